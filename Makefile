@@ -1,0 +1,43 @@
+PYTHON ?= python3
+BLOCK ?= comparator
+JOBS ?= $(shell nproc)
+SEGORA = $(PYTHON) -m segora.cli
+
+netlist = build/netlist/$(BLOCK).spice
+gds = build/gds/$(BLOCK).gds
+
+.PHONY: all install render layout views test coverage signoff clean
+
+all: render layout
+
+build/.installed: pyproject.toml
+	@$(PYTHON) -c "import segora, jinja2, yaml, numpy, scipy, pytest" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet -e ".[test]"
+	@mkdir -p build && touch $@
+
+install: build/.installed
+
+render: build/.installed
+	$(SEGORA) spec $(BLOCK)
+	$(SEGORA) render $(BLOCK)
+
+$(netlist): render
+
+layout: render
+	$(SEGORA) layout $(BLOCK) --run
+
+views: render
+	mkdir -p netlist
+	cp $(netlist) netlist/$(BLOCK).spice
+
+test: build/.installed
+	$(PYTHON) -m pytest -q
+
+coverage: render
+	$(SEGORA) coverage $(BLOCK)
+
+signoff: all
+	signoff run signoff/$(BLOCK).toml -j $(JOBS)
+
+clean:
+	rm -rf build

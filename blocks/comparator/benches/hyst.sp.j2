@@ -1,0 +1,228 @@
+* {{ block }}: hysteresis, the rising and falling trip points of the differential input
+{#
+  The trip search lives in the macros below; offset.sp.j2 imports them and runs the same search on
+  each mismatch sample.
+
+  The comparator is bistable between its trip points, and in this circuit neither ngspice's DC
+  sweep nor its operating point keeps the state: a DC sweep upward and downward gives the same trip
+  point, and .nodeset does not force the state. So the sweep is quasi-static, in the time domain,
+  where the circuit itself carries the state:
+  1. coarse: one slow transient ramp of the differential input from -SWEEP to +SWEEP and back, at
+     one STEP per COARSE_NS, the time step bounded to COARSE_NS (so the input moves at most one STEP
+     per time step); each coarse trip is the input where OUT crosses vdd/2, rounded outward to the
+     STEP grid;
+  2. fine: bisection of each trip on that grid cell down to RESOLUTION. Each bisection step is a
+     short transient from a prepared state to the test value: the prepared input lies an overdrive
+     beyond both coarse trips on the side that the search starts from (the comparator is not
+     bistable there, so the operating point is the state), held PREP_NS; then an edge of EDGE_NS to
+     APPROACH short of the test value, a pause of SETTLE_NS, a slow approach of APPROACH_NS to the
+     test value, and a hold of HOLD_NS there. The step counts as a flip if OUT is past vdd/2 at the
+     end. The bracket is checked first (its top must flip and its bottom must not) and moved by a
+     STEP at a time if not, at most WIDEN times.
+  The approach matters: a fast edge of 20 mV or more straight to the test value overshoots inside
+  the cell and flips it up to a few hundred uV short of its trip point (seen on mismatch samples at
+  ss, 1.08 V), which then stays latched; so the large edge stops APPROACH short and the rest is slow.
+  Near a trip point the flip slows down (critical slowing), so the bisection finds the input at which
+  the flip takes HOLD_NS (200 ns), not the static trip point: each trip is biased outward by a small
+  amount. On this cell (tt, and a mismatch sample at ss) either trip moves by about 1 uV from a hold
+  of 200 ns to 1 us. The bias is much the same on both sides, so it cancels in the offset and adds
+  about twice itself to the hysteresis.
+
+  The input is driven differentially about the common mode: INP = vcm + vd/2, INN = vcm - vd/2, and
+  every trip point is a value of vd = INP - INN. The falling trip is searched in the mirrored
+  variable u = -vd by the same code as the rising one (u = s * vd, s = 1 rising, -1 falling), so a
+  symmetric circuit gives mirrored numbers.
+
+  Settings: SWEEP, STEP, RESOLUTION in V; times in ns.
+#}
+{% set SWEEP = 0.150 %}
+{% set STEP = 0.001 %}
+{% set COARSE_NS = 100 %}
+{% set RESOLUTION = 1e-7 %}
+{% set HOLD_NS = 200 %}
+{% set PREP_NS = 5 %}
+{% set EDGE_NS = 20 %}
+{% set SETTLE_NS = 30 %}
+{% set APPROACH = 0.001 %}
+{% set APPROACH_NS = 100 %}
+{% set WIDEN = 10 %}
+{% set OVERDRIVE = spec.stimulus.overdrive_mv / 1000 %}
+{% set RAMP_NS = 2 * SWEEP / STEP * COARSE_NS %}
+{% set halvings = namespace(n=0) %}
+{% for n in range(64) if STEP / 2 ** n > RESOLUTION %}
+{% set halvings.n = n + 1 %}
+{% endfor %}
+{% set BISECTIONS = halvings.n %}
+{% macro circuit() %}
+.param vdd={{ spec.supply.nominal_v }} vcm={{ spec.stimulus.common_mode_v }}
+vsup vdd 0 {vdd}
+* the reference current, from the supply so that it counts in the supply current
+ibias vdd ibias {{ spec.bias.nominal_ua }}u
+xdut vdd 0 inp inn ibias out {{ block }}
+cload out 0 {{ spec.load.capacitance_ff }}f
+* the common mode, also read back by the control block
+vcmref ncm 0 {vcm}
+* half the differential input above the common mode and half below; the control block sets both
+vp inp ncm pwl(0 {{ -SWEEP / 2 }} 1n {{ -SWEEP / 2 }})
+vn inn ncm pwl(0 {{ SWEEP / 2 }} 1n {{ SWEEP / 2 }})
+{%- endmacro %}
+{#- vectors made in the const plot outlive every simulation's plot #}
+{% macro setup() %}
+* vectors of the const plot, which outlive each simulation's plot
+let vdd_run = 0
+let vcm_run = 0
+let vhalf = 0
+let pw = vector(12)
+let flipped = 0
+let tries = 0
+let lo = 0
+let hi = 0
+let mid = 0
+let prep = 0
+let coarse_rise = 0
+let coarse_fall = 0
+let trip_rise = 0
+let trip_fall = 0
+* the conditions of this run
+op
+let vdd_run = v(vdd)
+let vcm_run = v(ncm)
+let vhalf = vdd_run / 2
+destroy all
+{%- endmacro %}
+{#- sets both input sources: INP - vcm from the times and half-inputs in pw, INN - vcm mirrored #}
+{% macro apply() %}
+alter vp pwl = pw
+{% for k in range(1, 12, 2) %}
+let pw[{{ k }}] = -pw[{{ k }}]
+{% endfor %}
+alter vn pwl = pw
+{%- endmacro %}
+{#- the prepared input of side s, in u = s * vd: an overdrive short of the lower coarse trip in u #}
+{% macro prepare(s) %}
+let prep = {{ s }} * (coarse_rise + coarse_fall) / 2 - abs(coarse_rise - coarse_fall) / 2
+let prep = floor(prep / {{ STEP }}) * {{ STEP }} - {{ OVERDRIVE }}
+{%- endmacro %}
+{#- one bisection step of side s: from the prepared state to u = VALUE; sets flipped #}
+{% macro flip_test(s, value) %}
+{{ path(s, "prep", value + " - " ~ APPROACH, value, value, HOLD_NS) }}
+tran 0.1n {{ "%g" | format(PREP_NS + EDGE_NS + SETTLE_NS + APPROACH_NS + HOLD_NS) }}n 0 5n
+let flipped = {{ s }} * (v(out)[length(v(out)) - 1] - vhalf) > 0
+destroy all
+{%- endmacro %}
+{#- the input path of side s, in u = s * vd: the prepared state PREP, an edge to START, a pause, a
+    slow approach to NEAR, then a segment of LAST_NS to END #}
+{% macro path(s, prep, start, near, end, last_ns) %}
+let pw[0] = 0
+let pw[1] = {{ s }} * ({{ prep }}) / 2
+let pw[2] = {{ PREP_NS }}n
+let pw[3] = pw[1]
+let pw[4] = {{ PREP_NS + EDGE_NS }}n
+let pw[5] = {{ s }} * ({{ start }}) / 2
+let pw[6] = {{ PREP_NS + EDGE_NS + SETTLE_NS }}n
+let pw[7] = pw[5]
+let pw[8] = {{ PREP_NS + EDGE_NS + SETTLE_NS + APPROACH_NS }}n
+let pw[9] = {{ s }} * ({{ near }}) / 2
+let pw[10] = {{ "%g" | format(PREP_NS + EDGE_NS + SETTLE_NS + APPROACH_NS + last_ns) }}n
+let pw[11] = {{ s }} * ({{ end }}) / 2
+{{ apply() }}
+{%- endmacro %}
+{#- the slow ramp, up and down: the coarse trips #}
+{% macro coarse() %}
+* coarse: the slow ramp up and down
+let pw[0] = 0
+let pw[1] = {{ -SWEEP / 2 }}
+let pw[2] = {{ COARSE_NS }}n
+let pw[3] = {{ -SWEEP / 2 }}
+let pw[4] = {{ "%g" | format(COARSE_NS + RAMP_NS) }}n
+let pw[5] = {{ SWEEP / 2 }}
+let pw[6] = {{ "%g" | format(COARSE_NS + 2 * RAMP_NS) }}n
+let pw[7] = {{ -SWEEP / 2 }}
+let pw[8] = {{ "%g" | format(2 * COARSE_NS + 2 * RAMP_NS) }}n
+let pw[9] = {{ -SWEEP / 2 }}
+let pw[10] = {{ "%g" | format(3 * COARSE_NS + 2 * RAMP_NS) }}n
+let pw[11] = {{ -SWEEP / 2 }}
+{{ apply() }}
+tran 1n {{ "%g" | format(2 * COARSE_NS + 2 * RAMP_NS) }}n 0 {{ COARSE_NS }}n
+if v(out)[0] > vhalf
+  echo "Error: OUT is not low at the bottom of the sweep"
+end
+let vd = v(inp) - v(inn)
+meas tran coarse_rise_at when v(out)=$&vhalf rise=1
+meas tran coarse_fall_at when v(out)=$&vhalf fall=1
+meas tran coarse_rise_v find vd when v(out)=$&vhalf rise=1
+meas tran coarse_fall_v find vd when v(out)=$&vhalf fall=1
+if coarse_rise_at > {{ "%g" | format((COARSE_NS + RAMP_NS) * 1e-9) }}
+  echo "Error: OUT did not rise while the input rose"
+end
+if coarse_fall_at < {{ "%g" | format((COARSE_NS + RAMP_NS) * 1e-9) }}
+  echo "Error: OUT did not fall while the input fell"
+end
+let coarse_rise = coarse_rise_v
+let coarse_fall = coarse_fall_v
+destroy all
+{%- endmacro %}
+{#- the bisection of one trip point in u = s * vd, from the coarse trip in u; the trip (as vd) goes to RESULT #}
+{% macro bisect(s, coarse_u, result, name) %}
+* {{ name }} trip: the grid cell of the coarse trip, checked, then halved {{ BISECTIONS }} times
+{{ prepare(s) }}
+let hi = ceil({{ coarse_u }} / {{ STEP }}) * {{ STEP }}
+let lo = hi - {{ STEP }}
+let tries = 0
+{{ flip_test(s, "hi") }}
+while flipped < 0.5
+  let lo = hi
+  let hi = hi + {{ STEP }}
+  let tries = tries + 1
+  if tries > {{ WIDEN }}
+    echo "Error: no flip {{ WIDEN }} steps past the coarse {{ name }} trip"
+    break
+  end
+{{ flip_test(s, "hi") | indent(2, true) }}
+end
+let tries = 0
+{{ flip_test(s, "lo") }}
+while flipped > 0.5
+  let hi = lo
+  let lo = lo - {{ STEP }}
+  let tries = tries + 1
+  if tries > {{ WIDEN }}
+    echo "Error: a flip {{ WIDEN }} steps short of the coarse {{ name }} trip"
+    break
+  end
+{{ flip_test(s, "lo") | indent(2, true) }}
+end
+repeat {{ BISECTIONS }}
+  let mid = (lo + hi) / 2
+{{ flip_test(s, "mid") | indent(2, true) }}
+  if flipped > 0.5
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let {{ result }} = {{ s }} * (lo + hi) / 2
+{%- endmacro %}
+{#- the whole search: sets trip_rise and trip_fall, in V of vd #}
+{% macro search() %}
+{{ coarse() }}
+{{ bisect(1, "coarse_rise", "trip_rise", "rising") }}
+{{ bisect(-1, "-coarse_fall", "trip_fall", "falling") }}
+{%- endmacro %}
+{{ circuit() }}
+.control
+{{ setup() }}
+{{ search() }}
+let vdd = vdd_run
+let vcm = vcm_run
+let trip_rise_coarse_mv = coarse_rise * 1000
+let trip_fall_coarse_mv = coarse_fall * 1000
+let trip_rise_mv = trip_rise * 1000
+let trip_fall_mv = trip_fall * 1000
+let hyst_mv = trip_rise_mv - trip_fall_mv
+print vdd vcm
+print trip_rise_coarse_mv trip_fall_coarse_mv
+print trip_rise_mv trip_fall_mv
+print hyst_mv
+.endc
+.end

@@ -1,0 +1,69 @@
+{% import "benches/hyst.sp.j2" as trips with context %}
+* {{ block }}: input offset of one mismatch sample, from the trip search and from slow ramps
+{#
+  The trip points come from the search of hyst.sp.j2 (read its comment: a quasi-static coarse ramp,
+  then bisection from prepared states). vos_mv is their midpoint, as INP - INN, and hyst_mv their
+  difference, for this sample.
+
+  Then two short slow ramps at RATE (1 mV/us) check the offset in the time domain: from the state
+  prepared as for the bisection, the input moves as for a bisection step (edge, pause, slow
+  approach) to RAMP_BEFORE short of a trip point, then rises (or falls) through it at RATE to
+  RAMP_AFTER past it, with the time step bounded by RAMP_TMAX_NS (2 uV of input at RATE) over the
+  whole ramp; each trip is the input at which OUT crosses vdd/2, interpolated between time points.
+  vos_tran_mv is the midpoint of the two. The ramps lag the trip points by the flip time at 1 mV/us,
+  20 to 35 uV on this cell at ss, 1.08 V (40 samples), much the same on both sides: the two offsets
+  differed by 10 uV at most there. A ramp whose OUT does not cross by its end fails its measure, and
+  the run is void.
+
+  vos_agreement_pct = 100 |vos_tran - vos| / |vos|. An offset of zero within the search's resolution
+  is a failed measurement (and the agreement is not defined there): the run prints an Error line and
+  none of the offset figures.
+
+  Settings: RATE in V/s, RAMP_BEFORE and RAMP_AFTER in V, times in ns.
+#}
+{% set RATE = 1e-3 / 1e-6 %}
+{% set RAMP_BEFORE = 0.5e-3 %}
+{% set RAMP_AFTER = 1.5e-3 %}
+{% set RAMP_TMAX_NS = 2 %}
+{% set RAMP_NS = (RAMP_BEFORE + RAMP_AFTER) / RATE * 1e9 %}
+{% set RAMP_END_NS = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + trips.APPROACH_NS + RAMP_NS %}
+{#- the slow ramp of side s through the trip TRIP (V of vd); the input at which OUT crosses vdd/2 goes to RESULT #}
+{% macro ramp(s, trip, result, name) %}
+* slow ramp through the {{ name }} trip
+{{ trips.prepare(s) }}
+{{ trips.path(s, "prep", s ~ " * " ~ trip ~ " - " ~ (RAMP_BEFORE + trips.APPROACH), s ~ " * " ~ trip ~ " - " ~ RAMP_BEFORE, s ~ " * " ~ trip ~ " + " ~ RAMP_AFTER, RAMP_NS) }}
+tran 0.1n {{ "%g" | format(RAMP_END_NS) }}n 0 {{ RAMP_TMAX_NS }}n
+let vd = v(inp) - v(inn)
+meas tran {{ result }}_v find vd when v(out)=$&vhalf {{ "rise" if s > 0 else "fall" }}=1
+let {{ result }} = {{ result }}_v
+destroy all
+{%- endmacro %}
+{{ trips.circuit() }}
+.control
+{{ trips.setup() }}
+let ramp_rise = 0
+let ramp_fall = 0
+{{ trips.search() }}
+{{ ramp(1, "trip_rise", "ramp_rise", "rising") }}
+{{ ramp(-1, "trip_fall", "ramp_fall", "falling") }}
+let vdd = vdd_run
+let vcm = vcm_run
+let trip_rise_mv = trip_rise * 1000
+let trip_fall_mv = trip_fall * 1000
+let trip_rise_tran_mv = ramp_rise * 1000
+let trip_fall_tran_mv = ramp_fall * 1000
+let hyst_mv = trip_rise_mv - trip_fall_mv
+let vos_mv = (trip_rise_mv + trip_fall_mv) / 2
+let vos_tran_mv = (trip_rise_tran_mv + trip_fall_tran_mv) / 2
+print vdd vcm
+print trip_rise_mv trip_fall_mv trip_rise_tran_mv trip_fall_tran_mv
+print hyst_mv
+if abs(vos_mv) < {{ "%g" | format(trips.RESOLUTION * 1e3) }}
+  echo "Error: the offset is zero within the search's resolution of {{ "%g" | format(trips.RESOLUTION * 1e6) }} uV: not a measurement"
+else
+  let vos_agreement_pct = 100 * abs(vos_tran_mv - vos_mv) / abs(vos_mv)
+  let vos_within_limit = abs(vos_mv) <= {{ spec.stimulus.offset_limit_mv }}
+  print vos_mv vos_tran_mv vos_agreement_pct vos_within_limit
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan of the first release was reviewed before any design work, and its thirteen findings are recorded in "Design review of the first plan". A second reading of the plan, "Cases from a second review of the plan", added three cases. This table follows each finding into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 35
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The PMOS pair at a common mode of 0.05 V, draining into NMOS diodes at 0.4 to 0.6 V, runs in deep triode and steers almost no current, so the delay rows at the common-mode extremes fail.
+     - high
+     - Every pair drains into a low-impedance cascode node of the folded stage (FN1/FN2 about 0.15 to 0.2 V above ground for the PMOS pair, FP1/FP2 about 0.25 V below the supply for the NMOS and native pairs). No pair drains into a diode.
+     - The binding rows delay_rise_cm and delay_fall_cm (vcm 0.05 and 1.15 V, eight corners) in ``signoff run signoff/comparator.toml``, and the common-mode sweep of tests/test_coverage.py, which requires a VDS of at least 0.1 V on every pair that carries the signal.
+   * - R2
+     - At ss and -40 degrees Celsius an lvt NMOS and an lvt PMOS pair need 1.24 V of gate drive together, so neither conducts at mid-rail.
+     - high
+     - A native nfet_03v3_nvt pair covers mid-rail between the lvt PMOS pair (bottom) and the lvt NMOS pair (top).
+     - tests/test_coverage.py sweeps vcm from 0.05 to 1.15 V at ss_cold and ff_hot, at 1.08 and 1.2 V, and doc/comparator/coverage.md gives the result. The four conditions fail at present (listed misses in signoff/pending): from a common mode of 0.65 to 0.77 V upward the native pair still carries 10% or more of the signal while its drain sits within 0.1 V of its source. The stretch rows delay_rise_sweep and delay_fall_sweep print the hand-over in every sign-off run.
+   * - R3
+     - gm/ID tables of the native device at L of 1, 2 and 4 um fail, because its model covers 0.5 to 0.9 um only.
+     - high
+     - Native lengths are held to 0.5 to 0.9 um.
+     - Partly. The layout writer refuses a native length outside 0.5 to 0.9 um (tests/test_layout.py). The gm/ID tables and their refusal belong to a later issue and are not covered yet (segora:gmid in signoff/pending).
+   * - R4
+     - The hysteresis formula of the plan ignores the conductance at the decision nodes, so the prediction misses and the latch fault was put at tens of mV where 138 mV was simulated.
+     - high
+     - The hysteresis of this design is set by a current steered into the load nodes by the output, so the sweep of plus and minus 150 mV keeps both trip points of a strongly over-sized feedback inside it.
+     - The hyst bench sweeps plus and minus 150 mV. The predictions and the latch_oversized fault are not covered yet (segora:report:comparator and segora:fault:latch_oversized).
+   * - R5
+     - offset_agreement divides by the DC offset, so a sample near zero offset cannot agree within 20%, and a zero offset divides by zero.
+     - high
+     - Trip points are refined by bisection to 0.1 uV, the ramps are slow with a bounded time step and an interpolated crossing, and an offset of exactly zero voids the run.
+     - tests/test_benches.py (a sample with an offset under 50 uV, and a zero offset that must fail), and the offset_agreement row in every sign-off run.
+   * - R6
+     - The CI budget counted too few mismatch runs.
+     - medium
+     - Runs are counted from the limits files and each bench run is held under 10 s on one core.
+     - The README records the run time of each bench and the CI time of the landing.
+   * - R7
+     - ``[[rebuilt]]`` compared a generated file with itself.
+     - medium
+     - ``segora render`` writes into build/ only, and ``make views`` copies the netlist into netlist/. ``[[rebuilt]]`` in signoff/comparator.toml compares the two.
+     - tests/test_render.py shows that rendering never writes outside build/ and that a sizing change changes the rendered netlist, so a stale committed copy differs from it. The planted fault that shows the rebuilt check failing belongs to a later issue.
+   * - R8
+     - Unquoted commas in port descriptions were read as extra keys.
+     - medium
+     - Quoted in the locked specifications.
+     - tests/test_spec.py reads both locked specifications and refuses a port with an extra key.
+   * - R9
+     - The standard_threshold fault moves the rectifier output by 2 to 11% only.
+     - high
+     - A 3% check against the committed clean value.
+     - Not covered yet: the rectifier is not built (rectifier:spec, segora:fault:standard_threshold).
+   * - R10
+     - The rectifier output prediction left out the native threshold.
+     - medium
+     - The prediction subtracts it.
+     - Not covered yet (segora:report:rectifier).
+   * - R11
+     - The report read report.json before sign-off had run.
+     - low
+     - Report and datasheet run after sign-off.
+     - Not covered yet (segora:report:comparator).
+   * - R12
+     - Inside one mismatch sample, reset without setseed drew a new sample.
+     - medium
+     - The runner calls setseed before every reset.
+     - Not covered yet: the batch runner belongs to a later issue (segora:gmid). The sign-off benches never reset the seed, because signoff draws each sample.
+   * - R13
+     - The current budget left out the reference branches, IBIAS at 5.5 uA and shoot-through of the first inverter.
+     - low
+     - The output stage reaches both rails, and the supply rows are held at every corner.
+     - The supply rows at ff_hot in every sign-off run. The crossing run at IBIAS 5.5 uA and 1.32 V is not made yet (segora:crossings:comparator).
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - case
+     - failing case
+     - resolution here
+     - covered by
+   * - 1
+     - A hysteresis set by the ratio of a cross-coupled to a diode-connected pair near 1.1 rests on a small difference of two matched currents, so a mismatch of a few percent between them removes it in a large share of parts, and no row looked at the hysteresis of a mismatch sample.
+     - Held for the plan. The hysteresis is now made by a current of about 0.4 uA that the output state steers into one of the two load nodes. It equals twice that current over the input transconductance and does not rest on the matching of a latch. The offset bench prints hyst_mv for every mismatch sample.
+     - The project's row hysteresis_mismatch in signoff/comparator.toml holds offset.hyst_mv between 2 and 10 mV on every one of the 40 samples at ss, 1.08 V, vcm 0.54 V.
+   * - 2
+     - At high common mode the native pair, in deep triode, joins the two folding nodes through its common source and shunts the signal of the lvt NMOS pair.
+     - Held for the plan, as simulated at ff_hot, 1.2 V, vcm 1.15 V: with the first sizing the gain to the load nodes was 0.48 without isolation and 1.59 with it, and the falling delay 10.0 ns against 3.1 ns. Native cascodes (XAC1, XAC2) now sit between the native drains and the folding nodes. With the present sizing a copy without them keeps a gain of 0.60 against 3.02 and does not switch within 100 ns (doc/comparator/coverage.md, from ``segora coverage comparator``). The common-mode sweep also checks the differential gain that reaches the load nodes.
+     - tests/test_coverage.py: the comparison with a copy that has no cascodes (at least twice the gain), and the gain floor of the sweep, which holds at all four conditions.
+   * - 3
+     - The start-up bench of the rectifier scores a power-good that rises with VOUT before VOUT is ready, and gives no threshold for ready.
+     - Not built yet. The start-up bench, when written, must state the rising and falling power-good thresholds of VOUT, score a sample only if PG stays low until VOUT reaches the rising threshold and then goes high within 5 us and stays high, and add a run with VOUT falling. The case is listed in signoff/pending.
+     - Not covered yet (segora:crossings:rectifier stands for the start-up runs of the rectifier).
