@@ -1,6 +1,6 @@
 PYTHON ?= python3
 BLOCK ?= comparator
-JOBS ?= $(shell nproc)
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 SEGORA = $(PYTHON) -m segora.cli
 
 netlist = build/netlist/$(BLOCK).spice
