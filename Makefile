@@ -6,12 +6,12 @@ SEGORA = $(PYTHON) -m segora.cli
 netlist = build/netlist/$(BLOCK).spice
 gds = build/gds/$(BLOCK).gds
 
-.PHONY: all install render layout views test coverage signoff clean
+.PHONY: all install render layout views tables test coverage signoff clean
 
-all: render layout
+all: render layout tables
 
 build/.installed: pyproject.toml
-	@$(PYTHON) -c "import segora, jinja2, yaml, numpy, scipy, pytest" 2>/dev/null || \
+	@$(PYTHON) -c "import segora, jinja2, yaml, numpy, scipy, matplotlib, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet -e ".[test]"
 	@mkdir -p build && touch $@
 
@@ -29,6 +29,10 @@ layout: render
 views: render
 	mkdir -p netlist
 	cp $(netlist) netlist/$(BLOCK).spice
+
+tables: build/.installed
+	$(SEGORA) tables
+	$(SEGORA) mismatch
 
 test: build/.installed
 	$(PYTHON) -m pytest -q

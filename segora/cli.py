@@ -9,6 +9,8 @@ COMMANDS = {
     "render": "segora.render",
     "layout": "segora.layout",
     "coverage": "segora.coverage",
+    "tables": "segora.gmid",
+    "mismatch": "segora.mismatch",
 }
 
 

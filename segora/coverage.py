@@ -1,17 +1,17 @@
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import ngspice
 from . import spec as specification
 from .errors import SegoraError
+from .ngspice import DONE, Run, check_log
 
 BLOCK = "comparator"
 CORNERS = ("ss_cold", "ff_hot")
-KIT_FOLDERS = {"sky130": "sky130A"}
 
 STEP_V = 0.01
 HALF_DIFFERENTIAL_V = 0.0005
@@ -23,16 +23,8 @@ OVERDRIVE_V = 0.02
 TABLE_VCM = (0.05, 0.2, 0.4, 0.6, 0.8, 1.0, 1.15)
 
 JOBS = 3
-NGSPICE_MINUTES = 10
-DONE = "segora: runs written"
 SCALE = "v-sweep"
-LOG = "ngspice.out"
 SWEEPS = {"plus": HALF_DIFFERENTIAL_V, "minus": -HALF_DIFFERENTIAL_V}
-
-# ngspice prints these for a failed command or analysis and still exits with status 0
-LOG_PROBLEM = re.compile(r"error|warning|fatal|abort|fail|no such|not found|singular|cannot|can't|unknown",
-                         re.IGNORECASE)
-LOG_BENIGN = re.compile(r"^Note: (Starting dynamic gmin stepping|Dynamic gmin stepping completed)$")
 
 
 @dataclass(frozen=True)
@@ -117,11 +109,11 @@ def grid(low, high, step=STEP_V):
 
 
 def models_path(spec):
-    if spec.kit not in KIT_FOLDERS:
+    if spec.kit not in ngspice.KIT_FOLDERS:
         raise SegoraError(f"{specification.spec_path(spec.block)}: no model library known for kit {spec.kit}")
     if "PDK_ROOT" not in os.environ:
         raise SegoraError("PDK_ROOT is not set; ngspice needs the models under $PDK_ROOT")
-    relative = f"{KIT_FOLDERS[spec.kit]}/{spec.models}"
+    relative = f"{ngspice.KIT_FOLDERS[spec.kit]}/{spec.models}"
     if not (Path(os.environ["PDK_ROOT"]) / relative).is_file():
         raise SegoraError(f"$PDK_ROOT/{relative}: no such model library")
     return f"$PDK_ROOT/{relative}"
@@ -271,10 +263,6 @@ def column_names():
     return names
 
 
-def spiceinit():
-    return "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-
-
 def sweep_deck(circuit, spec, condition, vcms):
     vectors = columns(circuit)
     saves = sorted({term for _, expression in vectors for term in re.findall(r"v\([^)]*\)|@\S+\]", expression)})
@@ -307,44 +295,6 @@ def sweep_deck(circuit, spec, condition, vcms):
 
 
 # ngspice runs
-
-def run_ngspice(folder, deck, files):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in [LOG, *[f"{sweep}.dat" for sweep in SWEEPS], "case.dat"]:
-        (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
-    for name, text in files.items():
-        (folder / name).write_text(text)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment,
-                                timeout=NGSPICE_MINUTES * 60)
-    except FileNotFoundError:
-        raise SegoraError(f"{folder}: ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SegoraError(f"{folder}: ngspice did not finish in {NGSPICE_MINUTES} minutes") from None
-    (folder / LOG).write_text(result.stdout)
-    if result.returncode:
-        raise SegoraError(f"{folder}: ngspice exit status {result.returncode}, see {folder / LOG}")
-    check_log(folder)
-
-
-def check_log(folder):
-    folder = Path(folder)
-    path = folder / LOG
-    if not path.is_file():
-        raise SegoraError(f"{folder}: no {LOG}")
-    text = path.read_text(errors="replace")
-    for line in text.splitlines():
-        line = line.strip()
-        if LOG_PROBLEM.search(line) and not LOG_BENIGN.match(line):
-            raise SegoraError(f"{folder}: ngspice reported '{line}', see {path}")
-    if DONE not in text.splitlines():
-        raise SegoraError(f"{folder}: ngspice stopped before the end of its control block, see {path}")
-
 
 def read_table(path, names, scale):
     """Columns of a wrdata file with a header line, checked against the expected names and sweep points."""
@@ -662,12 +612,14 @@ def measure(block, netlist, runs, jobs=JOBS):
 
     def sweep(condition):
         folder = Path(runs) / condition.name
-        run_ngspice(folder, sweep_deck(circuit, spec, condition, vcms), {f"{block}_static.spice": static})
+        ngspice.run(Run(condition.name, sweep_deck(circuit, spec, condition, vcms), {f"{block}_static.spice": static},
+                        tuple(f"{sweep}.dat" for sweep in SWEEPS)), runs)
         return judge(condition.label, read_run(folder, vcms), reference)
 
     def case():
         folder = Path(runs) / "native_cascodes"
-        run_ngspice(folder, case_deck(circuit, spec, case_condition, case_vcm), case_files)
+        ngspice.run(Run(folder.name, case_deck(circuit, spec, case_condition, case_vcm), case_files,
+                        ("case.dat", "case_tran.dat")), runs)
         return judge_case(case_condition.label, case_vcm, *read_case(folder, case_vcm, case_condition.vdd))
 
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, JOBS))) as pool:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from segora import cli, coverage, render
+from segora import cli, coverage, ngspice, render
 from segora.errors import SegoraError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -184,10 +184,10 @@ def drop_last_row(folder, sweep):
 
 
 BROKEN = {
-    "no log": (lambda folder: (folder / coverage.LOG).unlink(), "no ngspice.out"),
-    "ngspice error": (lambda folder: shutil.copy(CASES / "error.out", folder / coverage.LOG), "Error: no such vector"),
-    "stopped early": (lambda folder: shutil.copy(CASES / "stopped.out", folder / coverage.LOG), "stopped before"),
-    "warning": (lambda folder: edit_file(folder / coverage.LOG, "No. of Data Rows : 3\n",
+    "no log": (lambda folder: (folder / ngspice.LOG).unlink(), "no ngspice.out"),
+    "ngspice error": (lambda folder: shutil.copy(CASES / "error.out", folder / ngspice.LOG), "Error: no such vector"),
+    "stopped early": (lambda folder: shutil.copy(CASES / "stopped.out", folder / ngspice.LOG), "stopped before"),
+    "warning": (lambda folder: edit_file(folder / ngspice.LOG, "No. of Data Rows : 3\n",
                                          "No. of Data Rows : 3\nWarning: singular matrix\n"), "Warning: singular"),
     "no sweep": (lambda folder: (folder / "minus.dat").unlink(), "no minus.dat"),
     "empty sweep": (lambda folder: (folder / "plus.dat").write_text(""), "plus.dat: vector v-sweep is missing"),
@@ -323,7 +323,7 @@ def test_sweep_deck(netlist, monkeypatch):
     assert deck.count("dc vcm 0.05 1.15 0.01\n") == 2
     assert "let gm_xa1 = @m.xdut.xa1.msky130_fd_pr__nfet_03v3_nvt[gm]\n" in deck
     assert "let vds_xp1 = v(xdut.sp) - v(xdut.fn1)\n" in deck
-    assert "set num_threads=1\n" in deck and "set ngbehavior=hsa\n" in coverage.spiceinit()
+    assert "set num_threads=1\n" in deck and "set ngbehavior=hsa\n" in ngspice.SPICEINIT
 
 
 def test_models_need_pdk_root(monkeypatch):
