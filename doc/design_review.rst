@@ -28,8 +28,8 @@ Findings of the first review
    * - R3
      - gm/ID tables of the native device at L of 1, 2 and 4 um fail, because its model covers 0.5 to 0.9 um only.
      - high
-     - Native lengths are held to 0.5 to 0.9 um.
-     - Partly. The layout writer refuses a native length outside 0.5 to 0.9 um (tests/test_layout.py). The gm/ID tables and their refusal belong to a later issue and are not covered yet (segora:gmid in signoff/pending).
+     - Native lengths are held to 0.5 to 0.9 um, and the tables are built for each finger width inside one model bin.
+     - The table build of ``make tables`` in every CI run sweeps the native device at 0.5 to 0.9 um only. tests/test_gmid.py shows that the lookup refuses a native device at L = 1 um, and a length between 0.5 and 0.6 um, where the two model bins do not join. The layout writer refuses a native length outside 0.5 to 0.9 um (tests/test_layout.py).
    * - R4
      - The hysteresis formula of the plan ignores the conductance at the decision nodes, so the prediction misses and the latch fault was put at tens of mV where 138 mV was simulated.
      - high
@@ -73,8 +73,8 @@ Findings of the first review
    * - R12
      - Inside one mismatch sample, reset without setseed drew a new sample.
      - medium
-     - The runner calls setseed before every reset.
-     - Not covered yet: the batch runner belongs to a later issue (segora:gmid). The sign-off benches never reset the seed, because signoff draws each sample.
+     - The runner (segora/ngspice.py) writes every point of a sample with setseed ahead of its reset.
+     - tests/test_mismatch.py runs one mismatch sample at two points through the runner and finds the same device current at both, and finds two different currents when the setseed lines are left out. The sign-off benches never reset the seed, because signoff draws each sample.
    * - R13
      - The current budget left out the reference branches, IBIAS at 5.5 uA and shoot-through of the first inverter.
      - low

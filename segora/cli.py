@@ -11,6 +11,7 @@ COMMANDS = {
     "coverage": "segora.coverage",
     "tables": "segora.gmid",
     "mismatch": "segora.mismatch",
+    "benchmark": "segora.benchmark",
 }
 
 

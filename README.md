@@ -8,7 +8,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make` | installs the `segora` package and its Python dependencies when they are missing, then checks the specification, renders the netlist and testbenches into build/ and draws the layout with Magic into build/gds |
+| `make` | installs the `segora` package and its Python dependencies when they are missing, then checks the specification, renders the netlist and testbenches into build/, draws the layout with Magic into build/gds and builds the gm/ID tables and mismatch coefficients into build/gmid |
 | `make test` | runs the test suite (pytest) |
 
 `make views` copies the rendered netlist into netlist/, the committed copy that layout-versus-schematic compares against. `make signoff` runs the sign-off of the comparator on what was just built.
@@ -25,6 +25,32 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | signoff | the project's sign-off |
 
 `signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
+
+## Device tables
+
+`make tables` runs `segora tables` and `segora mismatch`. Every simulation of the tool goes through segora/ngspice.py, which starts one batch ngspice process for each bench and corner in its own folder under build/run, with one thread, and fails on any error, warning, failed measure or unreadable line that ngspice prints.
+
+`segora tables` sweeps VGS from -0.6 to 1.8 V and VDS from 0 to 1.8 V in 25 mV steps, at VSB of 0 and 0.3 V, for each device at tt, ss, ff, sf and fs and at -40, 27 and 85 degrees Celsius, one ngspice process for each device, corner and temperature. It records ID, gm, gds, gmb, cgg, cgd, vth and vdsat into build/gmid, one compressed NumPy file a table, and draws ID/W, gm/gds and fT against gm/ID at tt and 27 degrees Celsius into build/gmid/plots.
+
+| device | lengths (um) | finger widths (um) |
+|---|---|---|
+| nfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1 |
+| pfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1 |
+| nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | 5, 0.42 |
+
+The native device is modelled only from 0.5 to 0.9 um, and its two length bins do not join at 0.6 um (at W of 5 um its current halves from 0.599 to 0.6 um), so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%. In the build of 2026-12-23 (`make tables`) the largest difference was 1.2%, in gm of the native device at sf and 85 degrees Celsius against a gm taken from 5 mV steps of its terminal current, which the source resistance of the device lowers.
+
+`segora mismatch` fits the Pelgrom coefficients from 40 fixed-seed samples at tt and 27 degrees Celsius of a pair of each device type at four sizes, with the threshold and beta mismatch solved from the drain currents at two gate voltages. A diode-connected pair at a fifth size, with seeds of its own, is the second simulation. Its offset sigma must equal the prediction from the coefficients within 20%. The build of 2026-12-23 gave:
+
+| device | AVT (mV um) | Abeta (% um) | pair | offset sigma, simulated | predicted |
+|---|---|---|---|---|---|
+| nfet_01v8_lvt | 8.43 | 0.20 | 4 / 0.5 um, 40 uA | 6.24 mV | 5.96 mV |
+| pfet_01v8_lvt | 15.42 | 1.34 | 4 / 0.5 um, 20 uA | 9.63 mV | 11.01 mV |
+| nfet_03v3_nvt | 15.63 | 0.51 | 2.5 / 0.6 um, 50 uA | 10.88 mV | 12.79 mV |
+
+The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair above). The threshold fitted from the printed vth instead of the currents missed the PMOS pair by 25%.
+
+`segora benchmark` compares the CPU time of one table run with one ngspice process for each point. On 2026-12-23, on this machine with other jobs running, a table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 169,944 device operating points in 13.1 s of CPU (77 us a point), and one process for each point of a 16-point grid took 7.6 s a point, a ratio of about 98,000. The same 16 points in one process took 7.5 s, mostly the model load.
 
 ## Layout of the repository
 
