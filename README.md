@@ -76,4 +76,4 @@ Each bench run is one ngspice process on one core, models included. The times be
 | offset | ss, 1.08 V, vcm 0.54 V, one mismatch sample | 40 | 6.0 s |
 | offset | tt, vcm 0.6 V, one mismatch sample | 40 | 7.1 s |
 
-The runs add up to about 12 minutes of one core. `bash .ci/run` on a fresh clone with an empty HOME took 4.2 minutes on the landing of the comparator's first pass (8 cores), of which the sign-off took 3.5 minutes (191 s of it in the benches).
+The runs add up to about 12 minutes of one core. `bash .ci/run` on a fresh clone with an empty HOME took 5.9 minutes on the landing of the gm/ID tables (8 cores), of which the sign-off took 3.2 minutes (180 s of it in the benches). The landing before it, without the tables, took 4.2 minutes.
