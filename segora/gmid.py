@@ -28,8 +28,10 @@ class Device(NamedTuple):
 # model bins do not join (the native device's current halves from L = 0.599 to 0.6 um at W = 5 um), across
 # which no length is interpolated
 DEVICES = {
-    "sky130_fd_pr__nfet_01v8_lvt": Device("n", (0.35, 0.5, 0.7, 1, 2, 4), (5, 1), (0.15, 20.2), "the lvt NMOS", 0.6),
-    "sky130_fd_pr__pfet_01v8_lvt": Device("p", (0.35, 0.5, 0.7, 1, 2, 4), (5, 1), (0.35, 20.2), "the lvt PMOS", 0.55),
+    "sky130_fd_pr__nfet_01v8_lvt": Device("n", (0.35, 0.5, 0.7, 1, 2, 4), (5, 1, 0.5), (0.15, 20.2), "the lvt NMOS",
+                                          0.6),
+    "sky130_fd_pr__pfet_01v8_lvt": Device("p", (0.35, 0.5, 0.7, 1, 2, 4), (5, 1, 0.5), (0.35, 20.2), "the lvt PMOS",
+                                          0.55),
     "sky130_fd_pr__nfet_03v3_nvt": Device("n", (0.5, 0.6, 0.7, 0.8, 0.9), (5, 0.42), (0.5, 0.9), "the native device",
                                           0.1, (0.6,)),
 }

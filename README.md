@@ -34,8 +34,8 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 
 | device | lengths (um) | finger widths (um) |
 |---|---|---|
-| nfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1 |
-| pfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1 |
+| nfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1, 0.5 |
+| pfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1, 0.5 |
 | nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | 5, 0.42 |
 
 The native device is modelled only from 0.5 to 0.9 um, and its two length bins do not join at 0.6 um (at W of 5 um its current halves from 0.599 to 0.6 um), so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%. In the build of 2026-12-23 (`make tables`) the largest difference was 1.2%, in gm of the native device at sf and 85 degrees Celsius against a gm taken from 5 mV steps of its terminal current, which the source resistance of the device lowers.
