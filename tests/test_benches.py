@@ -185,6 +185,18 @@ def test_garbled_cell_fails(tmp_path, benches, old, new):
         run_bench(tmp_path, benches["offset"], cell=garbled)
 
 
+@pytest.mark.parametrize("bench", ["delay", "supply", "hyst", "offset"])
+def test_deck_without_conditions_fails(tmp_path, benches, bench):
+    folder = tmp_path / bench
+    folder.mkdir()
+    text = f"* {bench} without conditions\n.include {FIXTURE}\n{benches[bench]}"
+    (folder / "run.sp").write_text(text)
+    done = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "run.sp"], cwd=folder,
+                          capture_output=True, text=True, timeout=60)
+    log = done.stdout + done.stderr
+    assert done.returncode or re.search(r"error", log, re.I), log[-400:]
+
+
 def test_missing_cell_file_fails(tmp_path, benches):
     with pytest.raises(BenchError):
         run_bench(tmp_path, benches["supply"], cell=tmp_path / "nowhere.spice")
@@ -214,7 +226,9 @@ def test_benches_take_their_conditions_from_the_spec(tmp_path, monkeypatch):
              for path in render.render("comparator", tmp_path / "build") if path.suffix == ".sp"}
     assert set(decks) >= {"delay", "supply", "hyst", "offset"}
     for name, deck in decks.items():
-        assert ".param vdd=1.1 vcm=0.5\n" in deck, name
+        # the conditions come from whoever runs the deck, never from a default of its own
+        assert not re.search(r"^\.param\s+(vdd|vcm)\b", deck, re.M), name
+        assert "vsup vdd 0 {vdd}\n" in deck and "{vcm}" in deck, name
         assert "ibias vdd ibias 4.0u\n" in deck, name
         assert "cload out 0 30f\n" in deck, name
         assert not re.search(r"sky130|\.lib|\.include", deck, re.I), name

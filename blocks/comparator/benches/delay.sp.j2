@@ -17,7 +17,6 @@
 {% set T_FALL = SETTLE_NS + EDGE_NS + HOLD_NS %}
 {% set T_STOP = T_FALL + EDGE_NS + HOLD_NS %}
 {% macro wave(sign) %}pwl(0 {{ -sign * OVERDRIVE / 2 }} {{ "%g" | format(T_RISE) }}n {{ -sign * OVERDRIVE / 2 }} {{ "%g" | format(T_RISE + EDGE_NS) }}n {{ sign * OVERDRIVE / 2 }} {{ "%g" | format(T_FALL) }}n {{ sign * OVERDRIVE / 2 }} {{ "%g" | format(T_FALL + EDGE_NS) }}n {{ -sign * OVERDRIVE / 2 }}){% endmacro %}
-.param vdd={{ spec.supply.nominal_v }} vcm={{ spec.stimulus.common_mode_v }}
 vsup vdd 0 {vdd}
 * the reference current, from the supply
 ibias vdd ibias {{ spec.bias.nominal_ua }}u

@@ -54,7 +54,6 @@
 {% endfor %}
 {% set BISECTIONS = halvings.n %}
 {% macro circuit() %}
-.param vdd={{ spec.supply.nominal_v }} vcm={{ spec.stimulus.common_mode_v }}
 vsup vdd 0 {vdd}
 * the reference current, from the supply so that it counts in the supply current
 ibias vdd ibias {{ spec.bias.nominal_ua }}u

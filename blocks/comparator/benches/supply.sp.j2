@@ -6,7 +6,6 @@
   within a tenth of the supply of the rail that the input asks for, or the run fails.
 #}
 {% set OVERDRIVE = spec.stimulus.overdrive_mv / 1000 %}
-.param vdd={{ spec.supply.nominal_v }} vcm={{ spec.stimulus.common_mode_v }}
 vsup vdd 0 {vdd}
 * the reference current, from the supply so that it counts in the supply current
 ibias vdd ibias {{ spec.bias.nominal_ua }}u
