@@ -5,6 +5,7 @@ SEGORA = $(PYTHON) -m segora.cli
 
 netlist = build/netlist/$(BLOCK).spice
 gds = build/gds/$(BLOCK).gds
+tables = build/gmid/.built
 
 .PHONY: all install render layout views tables test coverage signoff clean
 
@@ -30,11 +31,15 @@ views: render
 	mkdir -p netlist
 	cp $(netlist) netlist/$(BLOCK).spice
 
-tables: build/.installed
+# the tests read the tables, so they are built first
+$(tables): build/.installed segora/ngspice.py segora/gmid.py segora/mismatch.py
 	$(SEGORA) tables
 	$(SEGORA) mismatch
+	touch $@
 
-test: build/.installed
+tables: $(tables)
+
+test: build/.installed $(tables)
 	$(PYTHON) -m pytest -q
 
 coverage: render

@@ -9,7 +9,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | command | what it does |
 |---|---|
 | `make` | installs the `segora` package and its Python dependencies when they are missing, then checks the specification, renders the netlist and testbenches into build/, draws the layout with Magic into build/gds and builds the gm/ID tables and mismatch coefficients into build/gmid |
-| `make test` | runs the test suite (pytest) |
+| `make test` | builds the gm/ID tables when they are missing, then runs the test suite (pytest) |
 
 `make views` copies the rendered netlist into netlist/, the committed copy that layout-versus-schematic compares against. `make signoff` runs the sign-off of the comparator on what was just built.
 
