@@ -50,7 +50,7 @@ The native device is modelled only from 0.5 to 0.9 um, and its two length bins d
 
 The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair above). The threshold fitted from the printed vth instead of the currents missed the PMOS pair by 25%.
 
-`segora benchmark` compares the CPU time of one table run with one ngspice process for each point. On 2026-12-23, on this machine with other jobs running, a table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 169,944 device operating points in 13.1 s of CPU (77 us a point), and one process for each point of a 16-point grid took 7.6 s a point, a ratio of about 98,000. The same 16 points in one process took 7.5 s, mostly the model load.
+`segora benchmark` compares the CPU time of one table run with one ngspice process for each point. On 2026-12-23, on this machine with other simulations running beside it, a table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 254,916 device operating points (36 instances at 7,081 bias points) in 16.1 s of CPU, 63 us a point. One process for each point of a 16-point grid took 9.1 s a point, a ratio of about 143,000. The same 16 points in one process took 9.2 s, most of it the model load.
 
 ## Layout of the repository
 
