@@ -7,7 +7,7 @@ netlist = build/netlist/$(BLOCK).spice
 gds = build/gds/$(BLOCK).gds
 tables = build/gmid/.built
 
-.PHONY: all install render layout views tables test coverage signoff clean
+.PHONY: all install render layout views tables test coverage signoff report clean
 
 all: render layout tables
 
@@ -47,6 +47,10 @@ coverage: render
 
 signoff: all
 	signoff run signoff/$(BLOCK).toml -j $(JOBS)
+
+# reads the results of the last sign-off, so it runs after it
+report: build/.installed $(tables)
+	$(SEGORA) report $(BLOCK) --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -12,6 +12,7 @@ COMMANDS = {
     "tables": "segora.gmid",
     "mismatch": "segora.mismatch",
     "benchmark": "segora.benchmark",
+    "report": "segora.report",
 }
 
 
