@@ -19,12 +19,12 @@ Findings of the first review
      - The PMOS pair at a common mode of 0.05 V, draining into NMOS diodes at 0.4 to 0.6 V, runs in deep triode and steers almost no current, so the delay rows at the common-mode extremes fail.
      - high
      - Every pair drains into a low-impedance cascode node of the folded stage (FN1/FN2 about 0.15 to 0.2 V above ground for the PMOS pair, FP1/FP2 about 0.25 V below the supply for the NMOS and native pairs). No pair drains into a diode.
-     - The binding rows delay_rise_cm and delay_fall_cm (vcm 0.05 and 1.15 V, eight corners) in ``signoff run signoff/comparator.toml``, and the common-mode sweep of tests/test_coverage.py, which requires a VDS of at least 0.1 V on every pair that carries the signal.
+     - The binding rows delay_rise_cm and delay_fall_cm (vcm 0.05 and 1.15 V, eight corners) in ``signoff run signoff/comparator.toml``, the common-mode sweep of tests/test_coverage.py, which requires a VDS of at least 0.1 V on every pair that carries the signal, and the sizer, ``segora size comparator``, which refuses a sizing where a conducting input device has less than 0.1 V of VDS at vcm 0.05 or 1.15 V at any corner, and records the least VDS in the budget of blocks/comparator/sizing.yaml.
    * - R2
      - At ss and -40 degrees Celsius an lvt NMOS and an lvt PMOS pair need 1.24 V of gate drive together, so neither conducts at mid-rail.
      - high
      - A native nfet_03v3_nvt pair covers mid-rail between the lvt PMOS pair (bottom) and the lvt NMOS pair (top).
-     - tests/test_coverage.py sweeps vcm from 0.05 to 1.15 V at ss_cold and ff_hot, at 1.08 and 1.2 V, and doc/comparator/coverage.md gives the result. The four conditions fail at present (listed misses in signoff/pending): from a common mode of 0.65 to 0.77 V upward the native pair still carries 10% or more of the signal while its drain sits within 0.1 V of its source. The stretch rows delay_rise_sweep and delay_fall_sweep print the hand-over in every sign-off run.
+     - tests/test_coverage.py sweeps vcm from 0.05 to 1.15 V at ss_cold and ff_hot, at 1.08 and 1.2 V, and doc/comparator/coverage.md gives the result. The sizer writes the VGS budget of each pair at ss_cold and ff_hot, at 1.08 and 1.2 V, into blocks/comparator/sizing.yaml and fails when the pairs leave a gap in the common-mode range (tests/test_sizing.py, a case just inside and one just past the budget). The four conditions fail at present (listed misses in signoff/pending): from a common mode of 0.65 to 0.77 V upward the native pair still carries 10% or more of the signal while its drain sits within 0.1 V of its source. The stretch rows delay_rise_sweep and delay_fall_sweep print the hand-over in every sign-off run.
    * - R3
      - gm/ID tables of the native device at L of 1, 2 and 4 um fail, because its model covers 0.5 to 0.9 um only.
      - high
@@ -34,7 +34,7 @@ Findings of the first review
      - The hysteresis formula of the plan ignores the conductance at the decision nodes, so the prediction misses and the latch fault was put at tens of mV where 138 mV was simulated.
      - high
      - The hysteresis of this design is set by a current steered into the load nodes by the output, so the sweep of plus and minus 150 mV keeps both trip points of a strongly over-sized feedback inside it.
-     - The hyst bench sweeps plus and minus 150 mV. The predictions and the latch_oversized fault are not covered yet (segora:report:comparator and segora:fault:latch_oversized).
+     - The hyst bench sweeps plus and minus 150 mV. The hysteresis prediction, 2 I_H / gm_eff with the share of the signal current that the folding and load nodes take counted, is set beside the simulated figure in doc/comparator/report.md, and tests/test_sizing.py compares it with a case worked by hand. The delay prediction (slewing of the load nodes, then the output stages) is also in the report, and misses by more than a factor of 1.5 (listed under segora:report:comparator). The latch_oversized fault is not covered yet (segora:fault:latch_oversized).
    * - R5
      - offset_agreement divides by the DC offset, so a sample near zero offset cannot agree within 20%, and a zero offset divides by zero.
      - high
@@ -68,8 +68,8 @@ Findings of the first review
    * - R11
      - The report read report.json before sign-off had run.
      - low
-     - Report and datasheet run after sign-off.
-     - Not covered yet (segora:report:comparator).
+     - The report runs after sign-off and stops when report.json or a figure is missing. The datasheet is not built yet.
+     - ``segora report comparator`` runs after ``signoff run`` in CI (``make report``), and tests/test_report.py shows that it fails on a missing or garbled report.json and on a figure that it cannot find.
    * - R12
      - Inside one mismatch sample, reset without setseed drew a new sample.
      - medium
@@ -79,7 +79,7 @@ Findings of the first review
      - The current budget left out the reference branches, IBIAS at 5.5 uA and shoot-through of the first inverter.
      - low
      - The output stage reaches both rails, and the supply rows are held at every corner.
-     - The supply rows at ff_hot in every sign-off run. The crossing run at IBIAS 5.5 uA and 1.32 V is not made yet (segora:crossings:comparator).
+     - The supply rows at ff_hot in every sign-off run, and the current budget that the sizer holds at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V, with the reference branches and the shoot-through of the first inverter counted (tests/test_sizing.py, a case just inside and one just past 150 uA). The crossing run at IBIAS 5.5 uA and 1.32 V is not made yet (segora:crossings:comparator).
 
 Cases of the second review
 --------------------------

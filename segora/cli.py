@@ -9,6 +9,7 @@ COMMANDS = {
     "render": "segora.render",
     "layout": "segora.layout",
     "coverage": "segora.coverage",
+    "size": "segora.size",
     "tables": "segora.gmid",
     "mismatch": "segora.mismatch",
     "benchmark": "segora.benchmark",

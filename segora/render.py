@@ -8,7 +8,7 @@ from . import spec as specification
 from .errors import SegoraError
 
 SIZE_KEYS = {"w", "l", "nf"}
-SIZING_KEYS = {"block", "method", "devices", "layout"}
+SIZING_KEYS = {"block", "method", "devices", "layout", "budget", "knobs"}
 
 # drain and source extensions of a sky130 finger, as the kit's schematic symbols count them
 DIFFUSION_UM = 0.29

@@ -40,12 +40,13 @@ def test_sizing_change_reaches_only_the_built_netlist(project):
     committed = Path("netlist/comparator.spice").read_text()
 
     sizing = yaml.safe_load(Path("blocks/comparator/sizing.yaml").read_text())
-    sizing["devices"]["XA1"]["w"] /= 2
+    half = sizing["devices"]["XA1"]["w"] / 2
+    sizing["devices"]["XA1"]["w"] = half
     Path("blocks/comparator/sizing.yaml").write_text(yaml.safe_dump(sizing, sort_keys=False))
     render.render("comparator")
 
     assert built.read_text() != first
-    assert "XA1 AD1 INP SA VSS sky130_fd_pr__nfet_03v3_nvt w=5 " in built.read_text()
+    assert f"XA1 AD1 INP SA VSS sky130_fd_pr__nfet_03v3_nvt w={half:.6g} " in built.read_text()
     assert Path("netlist/comparator.spice").read_text() == committed
 
 

@@ -1,0 +1,884 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from .. import mismatch as pelgrom
+from ..errors import SegoraError
+from ..layout.devices import CONTACT_TO_EDGE, FAMILIES, GATE_TO_CONTACT, POLY_BELOW
+from ..layout.placement import TAP_HALF
+from ..prediction import Prediction
+from ..render import read_sizing
+from ..size import (DIODE, IBIAS, Condition, Sized, Tables, at_condition, device_point, knobs, layout_text,
+                    size_all, table_for, write_sizing)
+
+BLOCK = "comparator"
+SIZING = Path("blocks") / BLOCK / "sizing.yaml"
+
+# the widths are computed at the operating point of the tuned hand sizing (tt, 27 C, 1.2 V, IBIAS 5 uA, vcm 0.6 V),
+# where the lvt tails sit in triode (XTP at 0.11 V, XTN at 0.07 V), so their pairs are sized at the current they
+# carry there and the tails at a saturated VDS of the common modes where their pair works. Currents are per
+# device; a gm/ID is the target at tt, 27 C, a group name makes a mirror leg of that group at its VGS, and
+# {"vgs": V} is a fixed gate drive, for switches and inverters at their on-current
+KNOBS = [
+    # group             devices           type      L um  gm/ID or rule   current (ratio, of)     VDS V  VSB V
+    # bias from IBIAS
+    ("reference",       ("XB0",),         "nfet",   2,    12.7,           (1, IBIAS),             DIODE, 0),
+    ("pb_sink",         ("XBP",),         "nfet",   2,    "reference",    (0.99, IBIAS),          0.51,  0),
+    ("pb_diode",        ("XPB",),         "pfet",   2,    7.6,            (1, "pb_sink"),         DIODE, 0),
+    ("vcn_source",      ("XBCN",),        "pfet",   2,    "pb_diode",     (0.515, IBIAS),         0.3,   0),
+    ("vcn_diode",       ("XCN",),         "nfet",   4,    4.3,            (1, "vcn_source"),      DIODE, 0),
+    ("vcp_sink",        ("XBCP",),        "nfet",   2,    "reference",    (0.455, IBIAS),         0.33,  0),
+    ("vcp_diode",       ("XCP",),         "pfet",   2,    4.8,            (1, "vcp_sink"),        DIODE, 0),
+    ("vca_source",      ("XBCA",),        "pfet",   2,    "pb_diode",     (0.296, IBIAS),         0.66,  0),
+    # XCA sits in triode at VGS = VDS of a few mV; it is sized to drop 25 mV, the first VDS of the tables
+    ("vca_diode",       ("XCA",),         "native", 0.5,  {"vgs": 0.025}, (1, "vca_source"),      DIODE, 0.53),
+    ("vca_foot",        ("XCA2",),        "nfet",   1,    18.5,           (1, "vca_source"),      DIODE, 0),
+    # input pairs and tails; the lvt pairs take L = 0.7 um (0.5 um in the hand sizing) to lower the offset
+    ("tail_p",          ("XTP",),         "pfet",   2,    "pb_diode",     (3.9, IBIAS),           0.5,   0),
+    ("pair_p",          ("XP1", "XP2"),   "pfet",   0.7,  12.7,           (1.26, IBIAS),          0.79,  0.11),
+    ("tail_n",          ("XTN",),         "nfet",   2,    "reference",    (4.5, IBIAS),           0.3,   0),
+    ("pair_n",          ("XN1", "XN2"),   "nfet",   0.7,  20.6,           (1.56, IBIAS),          0.83,  0.065),
+    ("tail_native",     ("XTA",),         "nfet",   2,    "reference",    (3.13, IBIAS),          0.46,  0),
+    ("pair_native",     ("XA1", "XA2"),   "native", 0.9,  17.4,           (0.5, "tail_native"),   0.18,  0.46),
+    ("cascode_native",  ("XAC1", "XAC2"), "native", 0.5,  19.9,           (0.5, "tail_native"),   0.26,  0.64),
+    # folded cascode and loads. XPF1 and XPF2 at L = 1.2 um get fingers in the 5 um table's bin: at 1 um their
+    # 2.28 um fingers fell to the 1 um table, and an ngspice operating point drew 21.1 uA at a bias where that
+    # table gives 27.8 uA, which cut XNC1 and XNC2 off at vcm 0.6 V
+    ("fold_p",          ("XPF1", "XPF2"), "pfet",   1.2,  "pb_diode",     (5.06, IBIAS),          0.3,   0),
+    ("cascode_p",       ("XPC1", "XPC2"), "pfet",   0.35, 8.15,           (1.97, IBIAS),          0.21,  0.3),
+    ("fold_n",          ("XNF1", "XNF2"), "nfet",   2,    11.8,           (2.34, IBIAS),          0.305, 0),
+    ("cascode_n",       ("XNC1", "XNC2"), "nfet",   0.35, 21.3,           (1.09, IBIAS),          0.38,  0.305),
+    ("load",            ("XL1", "XL2"),   "nfet",   0.7,  9.3,            (0.93, IBIAS),          DIODE, 0),
+    # load current regulation
+    ("sense",           ("XS1", "XS2"),   "nfet",   1.4,  "load",         (0.36, "load"),         0.516, 0),
+    ("sq_diode",        ("XQ1",),         "pfet",   1,    7.4,            (0.72, "load"),         DIODE, 0),
+    ("cm_source",       ("XQ2",),         "pfet",   1,    "sq_diode",     (0.99, "sq_diode"),     0.6,   0),
+    ("cm_sink",         ("XQR",),         "nfet",   2,    "reference",    (0.711, "load"),        0.6,   0),
+    # hysteresis current and its switches, which drop 25 mV when on
+    ("hs_source",       ("XHS",),         "pfet",   3,    "pb_diode",     (0.1, IBIAS),           0.47,  0),
+    ("hs_switch",       ("XH1", "XH2"),   "pfet",   0.35, {"vgs": 0.725}, (1, "hs_source"),       0.025, 0.47),
+    # output stage
+    ("stage_input",     ("XO1", "XO2"),   "nfet",   0.35, "load",         (2.25, "load"),         0.55,  0),
+    ("stage_diode",     ("XO3",),         "pfet",   0.35, 6.5,            (2.15, "load"),         DIODE, 0),
+    ("stage_mirror",    ("XO4",),         "pfet",   0.35, "stage_diode",  (1.097, "stage_diode"), 0.725, 0),
+    ("clamp",           ("XCL",),         "native", 0.7,  14.1,           (0.17, "load"),         DIODE, 0.475),
+    ("second_pullup",   ("XO5",),         "pfet",   0.35, {"vgs": 0.727}, (1.95, "load"),         0.16,  0),
+    ("second_pulldown", ("XS3", "XS4"),   "nfet",   0.35, "load",         (0.97, "load"),         1.03,  0),
+    # inverters, at the on-current that charges the next node; O2 reaches about 1.04 V
+    ("inverter1_p",     ("XI1P",),        "pfet",   0.35, {"vgs": 1.2},   (9.5, IBIAS),           0.6,   0),
+    ("inverter1_n",     ("XI1N",),        "nfet",   0.35, {"vgs": 1.04},  (7.2, IBIAS),           0.6,   0),
+    ("inverter2_p",     ("XI2P",),        "pfet",   0.35, {"vgs": 1.2},   (28.5, IBIAS),          0.6,   0),
+    ("inverter2_n",     ("XI2N",),        "nfet",   0.35, {"vgs": 1.2},   (45, IBIAS),            0.6,   0),
+]
+
+# the stage_n row is aligned on its diffusion, so its deepest finger sets the row's height. XNC1 and XNC2 keep
+# fingers of at most 3 um, as in the hand sizing, because a deeper row stretches the gate stub of XCN (L = 4 um)
+# beyond 3 um and the stub becomes wide metal1, which needs 0.28 um to its neighbours (m1.3ab)
+FINGER_RULES = {"cascode_n": {"most_um": 3.0}}
+
+# the first group of each part of the netlist, with the comment that heads it in the sizing file
+SECTIONS = {
+    "reference": "bias from IBIAS",
+    "tail_p": "input pairs and tails",
+    "fold_p": "folded cascode and loads",
+    "sense": "load current regulation",
+    "hs_source": "hysteresis current",
+    "stage_input": "output stage",
+}
+
+PAIRS = {
+    # pair: (tail, the node its drains fold into, polarity)
+    "pair_p": ("tail_p", "FN", -1),
+    "pair_n": ("tail_n", "FP", 1),
+    "pair_native": ("tail_native", "AD", 1),
+}
+
+# the least VDS of an input device that carries the signal; a tail is counted down to 50 mV, where it still
+# delivers about half its current (XTN ran at 65 mV and 68 % of its current in the hand design's operating point)
+LEAST_VDS_V = 0.1
+TAIL_LEAST_VDS_V = 0.05
+# a pair whose solved current is below this share of its saturated tail current is counted as off
+CONDUCTING_SHARE = 0.1
+BUDGET_CORNERS = ("ss_cold", "ff_hot")
+CURRENT_CORNER = "ff_hot"
+SOLVE_TOLERANCE_V = 1e-6
+
+# the layout places every device in a box of its diffusion, contacts and gaps (as segora.layout draws them),
+# and the rows need about as much height again for their tap strips and metal1 and metal2 tracks, so the device
+# boxes are doubled; the guard rings are added apart
+PLACEMENT_FACTOR = 2.0
+
+
+def models(spec):
+    return {"nfet": spec.devices.nfet, "pfet": spec.devices.pfet, "native": spec.devices.native}
+
+
+def corner_condition(spec, name, vdd=None, ibias_ua=None):
+    corner = next((corner for corner in spec.corners if corner.name == name), None)
+    if corner is None:
+        raise SegoraError(f"{spec.path}: no corner named {name}")
+    return Condition(corner.process, corner.temp, corner.vdd if vdd is None else vdd,
+                     (spec.bias.nominal_ua if ibias_ua is None else ibias_ua) * 1e-6, name)
+
+
+def sizing_condition(spec):
+    return corner_condition(spec, "tt", spec.supply.nominal_v)
+
+
+def layout_pairs(layout):
+    groups = (layout or {}).get("groups", {}) if isinstance(layout, dict) else {}
+    return {device for group in groups.values() if isinstance(group, dict) for device in group.get("pair", ())}
+
+
+def _solve(update, low, high, where):
+    """The voltage v between low and high at which update(v) returns v."""
+    def gap(value):
+        return update(value) - value
+
+    below, above = gap(low), gap(high)
+    if below * above > 0:
+        raise SegoraError(f"{where}: no solution between {low:.3g} and {high:.3g} V")
+    return brentq(gap, low, high, xtol=SOLVE_TOLERANCE_V)
+
+
+# the circuit at one condition
+
+@dataclass
+class PairState:
+    name: str
+    current: float  # A per device
+    tail_current: float
+    saturated: float  # tail current at its own VDS from the knob table
+    vgs: float
+    vds: float
+    vsb: float
+    tail_vds: float
+    point: dict
+    conducting: bool
+
+    @property
+    def gm(self):
+        return self.point["gm_id"] * self.current if self.conducting else 0.0
+
+    @property
+    def gds(self):
+        return self.gm * self.point["gds_gm"]
+
+
+class Circuit:
+    """The comparator at one condition: group currents with the regulation loop closed, and node voltages."""
+
+    def __init__(self, sized, tables, condition):
+        self.sized, self.tables, self.condition = sized, tables, condition
+        groups = at_condition(sized, tables, condition)
+        # XQ2 carries what XQR sinks and XQ1 what both sense devices carry, which sets the load current
+        load = groups["load"].current * groups["cm_sink"].current / groups["cm_source"].current
+        for _ in range(2):
+            currents = {"load": load, "sq_diode": 2 * groups["sense"].current,
+                        "stage_diode": groups["stage_input"].current + groups["clamp"].current}
+            groups = at_condition(sized, tables, condition, currents)
+            load *= groups["cm_sink"].current / groups["cm_source"].current
+        self.groups = groups
+        self.nodes = self._nodes()
+        self._pairs = {}
+
+    def point(self, group, **bias):
+        return device_point(self.groups[group], self.tables, self.condition, **bias)
+
+    def _nodes(self):
+        groups, vdd = self.groups, self.condition.vdd
+        nodes = {"CN": groups["vcn_diode"].vgs, "Z": groups["load"].vgs, "CP": vdd - groups["vcp_diode"].vgs,
+                 "FOOT": groups["vca_foot"].vgs}
+        cascode_n, cascode_p = groups["cascode_n"], groups["cascode_p"]
+
+        def fn(value):
+            return nodes["CN"] - self.point("cascode_n", current=cascode_n.current, vds=max(nodes["Z"] - value, 0.05),
+                                            vsb=max(value, 0.0))["vgs"]
+
+        def fp(value):
+            return nodes["CP"] + self.point("cascode_p", current=cascode_p.current, vds=max(value - nodes["Z"], 0.05),
+                                            vsb=max(vdd - value, 0.0))["vgs"]
+
+        nodes["FN"] = _solve(fn, 0.0, nodes["Z"], f"{self.condition}: FN")
+        nodes["FP"] = _solve(fp, nodes["Z"], vdd, f"{self.condition}: FP")
+        bias = groups["vca_diode"]
+        nodes["CA"] = nodes["FOOT"] + self.point("vca_diode", current=bias.current, vds=DIODE,
+                                                 vsb=nodes["FOOT"])["vgs"]
+        return nodes
+
+    def drain_of_native(self, current):
+        """AD, the source of the native cascode, when it carries `current`."""
+        nodes = self.nodes
+
+        def ad(value):
+            return nodes["CA"] - self.point("cascode_native", current=current, vds=max(nodes["FP"] - value, 0.05),
+                                            vsb=min(max(value, 0.0), 1.0))["vgs"]
+
+        return _solve(ad, 0.0, nodes["FP"], f"{self.condition}: AD")
+
+    def _pair_point(self, name, vcm, current):
+        """VGS, VDS, VSB, tail VDS and the point of one device of a pair carrying `current` at `vcm`."""
+        vdd = self.condition.vdd
+        pair = self.groups[name]
+        _, node, polarity = PAIRS[name]
+        drain = self.drain_of_native(current) if node == "AD" else self.nodes[node]
+        state = {}
+
+        def update(vgs):
+            source = vcm + vgs if polarity < 0 else vcm - vgs
+            vsb = min(max(vdd - source if polarity < 0 else source, 0.0), 1.0)
+            vds = source - drain if polarity < 0 else drain - source
+            state.update(source=source, vsb=vsb, vds=vds)
+            state["point"] = device_point(pair, self.tables, self.condition, current=current,
+                                          vds=min(max(vds, 0.05), 1.75), vsb=vsb)
+            return state["point"]["vgs"]
+
+        vgs = _solve(update, -0.6, 1.5, f"{self.condition}: {name} at vcm {vcm:g} V")
+        update(vgs)
+        tail_vds = vdd - state["source"] if polarity < 0 else state["source"]
+        return vgs, state["vds"], state["vsb"], tail_vds, state["point"]
+
+    def tail_current(self, name, vds):
+        tail = self.groups[PAIRS[name][0]]
+        reference = self.groups[tail.knob.mirror]
+        first = 0.025
+        if vds <= 0:
+            return 0.0
+        point = self.point(tail.knob.group, vgs=reference.vgs, vds=max(vds, first))
+        return point["id_w"] * tail.width * min(1.0, vds / first)
+
+    def pair(self, name, vcm):
+        """The pair at a common mode, with its tail current solved against the tail's own VDS."""
+        key = (name, round(vcm, 6))
+        if key in self._pairs:
+            return self._pairs[key]
+        tail = self.groups[PAIRS[name][0]]
+        saturated = tail.current
+
+        def gap(total):
+            *_, tail_vds, _ = self._pair_point(name, vcm, total / 2)
+            return total - self.tail_current(name, tail_vds)
+
+        low, high = saturated * 1e-3, saturated * 1.5
+        while True:
+            try:
+                below = gap(low)
+                break
+            except SegoraError:
+                low *= 3
+                if low > 0.3 * saturated:
+                    below = None
+                    break
+        if below is None or below > 0:
+            state = PairState(name, 0.0, 0.0, saturated, math.nan, math.nan, math.nan, math.nan, {}, False)
+        else:
+            total = high if gap(high) < 0 else brentq(gap, low, high, xtol=saturated * 1e-6)
+            vgs, vds, vsb, tail_vds, point = self._pair_point(name, vcm, total / 2)
+            conducting = total >= CONDUCTING_SHARE * saturated and vds > 0
+            state = PairState(name, total / 2 if conducting else 0.0, total, saturated, vgs, vds, vsb, tail_vds,
+                              point, conducting)
+        self._pairs[key] = state
+        return state
+
+    # output stage levels
+
+    def weak_current(self, group, vgs, vds):
+        """Current of a device at a gate drive that may lie below the tables' branches, carried on below the
+        lowest VGS they reach with the exponential slope that gm/ID gives there."""
+        item = self.groups[group]
+        start = vgs
+        for _ in range(60):
+            try:
+                point = self.point(group, vgs=start, vds=vds)
+            except SegoraError:
+                start += 0.025
+                continue
+            return point["id_w"] * item.width * math.exp(min(vgs - start, 0.0) * point["gm_id"])
+        raise SegoraError(f"{self.condition}: {group} has no point of the tables from VGS = {vgs:.3g} V up")
+
+    def levels(self):
+        """Gate drive of XO5 with O1 clamped, the XO5 VSG at which it carries XS3 and XS4 at VDD/2, and O2 high."""
+        vdd = self.condition.vdd
+        pullup, pulldown = self.groups["second_pullup"], self.groups["second_pulldown"]
+        clamped = self.groups["stage_diode"].vgs + self.groups["clamp"].vgs
+        sink = 2 * pulldown.current
+        switch = self.point("second_pullup", current=sink, vds=vdd / 2)["vgs"]
+        first = 0.025
+
+        def excess(vds):
+            point = self.point("second_pullup", vgs=clamped, vds=max(vds, first))
+            return point["id_w"] * pullup.width * min(1.0, vds / first) - sink
+
+        drop = brentq(excess, 1e-4, vdd - 0.05, xtol=1e-6) if excess(vdd - 0.05) > 0 else vdd - 0.05
+        return {"clamped_vsg": clamped, "switch_vsg": switch, "o2_high": vdd - drop, "o1_low": vdd - clamped}
+
+    # figures
+
+    def supply(self, vcm, output):
+        """Supply current in A with the output settled high or low, and its terms."""
+        groups = self.groups
+        terms = {
+            "ibias": self.condition.ibias,
+            "XPB": groups["pb_diode"].current, "XBCN": groups["vcn_source"].current,
+            "XCP": groups["vcp_diode"].current, "XBCA": groups["vca_source"].current,
+            "XTP": self.pair("pair_p", vcm).tail_current,
+            "XPF1+XPF2": 2 * groups["fold_p"].current,
+            "XQ1+XQ2": groups["sq_diode"].current + groups["cm_source"].current,
+            "XHS": groups["hs_source"].current,
+            "XO1+XO2": 2 * groups["stage_input"].current,
+        }
+        if output == "high":
+            levels = self.levels()
+            terms["XO5"] = 2 * groups["second_pulldown"].current
+            terms["XI1P"] = self.weak_current("inverter1_p", self.condition.vdd - levels["o2_high"],
+                                              self.condition.vdd)
+        return sum(terms.values()), terms
+
+    def folding(self, vcm):
+        """Share of each pair's signal current that reaches the load nodes, and the conductances that set it."""
+        groups = self.groups
+        pair_p, pair_n, native = (self.pair(name, vcm) for name in PAIRS)
+
+        def conductances(group):
+            item = groups[group]
+            gm = item.point["gm_id"] * item.current
+            return gm, gm * item.point["gmb_gm"], gm * item.point["gds_gm"]
+
+        gm_pc, gmb_pc, gds_pc = conductances("cascode_p")
+        gm_nc, gmb_nc, gds_nc = conductances("cascode_n")
+        gm_ac, gmb_ac, gds_ac = conductances("cascode_native")
+        gm_l, _, gds_l = conductances("load")
+        gds_pf = conductances("fold_p")[2]
+        gds_nf = conductances("fold_n")[2]
+        gds_a = native.gds
+        through_ac = gm_ac + gmb_ac + gds_ac
+        through_pc = gm_pc + gmb_pc + gds_pc
+        through_nc = gm_nc + gmb_nc + gds_nc
+        fp = gds_pf + pair_n.gds + gds_ac * gds_a / (through_ac + gds_a)
+        fn = gds_nf + pair_p.gds
+        out_pc = gds_pc * fp / (through_pc + fp)
+        out_nc = gds_nc * fn / (through_nc + fn)
+        share_fp = 1 / (1 + fp * (1 + gds_pc / (gm_l + gds_l + out_nc)) / through_pc)
+        share_fn = 1 / (1 + fn * (1 + gds_nc / (gm_l + gds_l + out_pc)) / through_nc)
+        share_ac = through_ac / (through_ac + gds_a)
+        shares = {"pair_p": share_fn, "pair_n": share_fp, "pair_native": share_fp * share_ac}
+        gm = {name: self.pair(name, vcm).gm for name in PAIRS}
+        return {"gm": gm, "shares": shares, "gm_eff": sum(gm[name] * shares[name] for name in PAIRS),
+                "g_fp": fp, "g_fn": fn, "g_z": gm_l + gds_l + out_pc + out_nc}
+
+    def hysteresis(self, vcm):
+        """Hysteresis in V, and its terms in uA and uS."""
+        folded = self.folding(vcm)
+        current = self.groups["hs_source"].current
+        if folded["gm_eff"] <= 0:
+            raise SegoraError(f"{self.condition}: no input pair conducts at vcm {vcm:g} V")
+        terms = {"i_h_ua": current * 1e6, "gm_us": {name: value * 1e6 for name, value in folded["gm"].items()},
+                 "shares": folded["shares"], "gm_eff_us": folded["gm_eff"] * 1e6, "g_fp_us": folded["g_fp"] * 1e6,
+                 "g_fn_us": folded["g_fn"] * 1e6, "g_z_us": folded["g_z"] * 1e6}
+        return 2 * current / folded["gm_eff"], terms
+
+    def capacitance(self, node, swings):
+        """Capacitance at a node from the tables' cgg and cgd of the devices on it, with the gate-drain part
+        scaled by the swings of both ends (Miller); junctions and wiring are not counted."""
+        total, parts = 0.0, {}
+        for group, terminal, other in CONNECTIONS[node]:
+            item = self.groups[group]
+            cgg, cgd = item.point["cgg_w"] * item.width, item.point["cgd_w"] * item.width
+            if terminal == "gate":
+                value = cgg + (cgd * swings[other] / swings[node] if other else 0.0)
+            elif terminal == "drain":
+                value = cgd * (1 + swings[other] / swings[node])
+            else:
+                value = cgg - cgd
+            parts[f"{group}.{terminal}"] = parts.get(f"{group}.{terminal}", 0.0) + value
+            total += value
+        return total, parts
+
+    def drive(self, group, vgs, vds):
+        item = self.groups[group]
+        return self.point(group, vgs=vgs, vds=vds)["id_w"] * item.width
+
+    def delay(self, vcm, edge, overdrive, load):
+        """Propagation delay in s for the output rising or falling, and the time of each node."""
+        vdd = self.condition.vdd
+        folded = self.folding(vcm)
+        gm_eff, current = folded["gm_eff"], self.groups["hs_source"].current
+        excess = gm_eff * overdrive - current
+        if excess <= 0:
+            raise SegoraError(f"{self.condition}: at vcm {vcm:g} V the overdrive of {overdrive * 1e3:g} mV steers "
+                              f"{gm_eff * overdrive * 1e6:.3g} uA, under the hysteresis current "
+                              f"{current * 1e6:.3g} uA")
+        groups, levels = self.groups, self.levels()
+        swing_z = (gm_eff * overdrive + current) / (2 * folded["g_z"])
+        total = 2 * groups["load"].current
+        winning = min((total + excess) / 2, total)
+        losing = max((total - excess) / 2, 0.0)
+        ratio = groups["stage_input"].current / groups["load"].current
+        mirror = groups["stage_mirror"].current / groups["stage_diode"].current
+        diode = groups["stage_diode"]
+        step_oa = ratio * (winning - losing)
+        swing_oa = step_oa / (diode.point["gm_id"] * diode.current)
+        sink = 2 * groups["second_pulldown"].current
+        if edge == "rise":
+            stages = [
+                ("O1", levels["switch_vsg"], ratio * winning - mirror * ratio * losing),
+                ("O2", vdd / 2, self.drive("second_pullup", levels["clamped_vsg"], vdd / 2) - sink),
+                ("O3", vdd / 2, self.drive("inverter1_n", levels["o2_high"], vdd / 2)),
+                ("OUT", vdd / 2, self.drive("inverter2_p", vdd, vdd / 2)),
+            ]
+        else:
+            stages = [
+                ("O1", max(levels["clamped_vsg"] - levels["switch_vsg"], 0.0),
+                 mirror * ratio * winning - ratio * losing),
+                ("O2", levels["o2_high"] - vdd / 2, sink),
+                ("O3", vdd / 2, self.drive("inverter1_p", vdd, vdd / 2)),
+                ("OUT", vdd / 2, self.drive("inverter2_n", vdd, vdd / 2)),
+            ]
+        swings = {"Z1": swing_z, "Z2": swing_z, "OA": swing_oa, "O1": levels["clamped_vsg"],
+                  "O2": levels["o2_high"], "O3": vdd, "OUT": vdd, None: 0.0, "quiet": 0.0}
+        capacitance_z = max(self.capacitance("Z1", swings)[0], self.capacitance("Z2", swings)[0])
+        steps = [("Z", capacitance_z, swing_z, excess / 2),
+                 ("OA", self.capacitance("OA", swings)[0], swing_oa, step_oa)]
+        for node, swing, drive in stages:
+            capacitance = self.capacitance(node, swings)[0] + (load if node == "OUT" else 0.0)
+            steps.append((node, capacitance, swing, drive))
+        terms, delay = {}, 0.0
+        for node, capacitance, swing, drive in steps:
+            if drive <= 0:
+                raise SegoraError(f"{self.condition}: node {node} has no current to switch it ({drive:.3g} A)")
+            time = capacitance * swing / drive
+            terms[node] = {"c_ff": capacitance * 1e15, "dv_v": swing, "i_ua": drive * 1e6, "t_ns": time * 1e9}
+            delay += time
+        terms["gm_eff_us"] = gm_eff * 1e6
+        terms["g_z_us"] = folded["g_z"] * 1e6
+        terms["i_h_ua"] = current * 1e6
+        return delay, terms
+
+    def offset(self, vcm, coefficients):
+        """Input-referred offset sigma in V: Pelgrom sum of the pairs, folding sources and loads."""
+        folded = self.folding(vcm)
+        groups = self.groups
+        entries = []
+        for name in PAIRS:
+            state = self.pair(name, vcm)
+            if state.conducting:
+                entries.append((name, groups[name], state.gm, state.current, folded["shares"][name]))
+        for name, share in (("fold_p", folded["shares"]["pair_n"]), ("fold_n", folded["shares"]["pair_p"]),
+                            ("load", 1.0)):
+            item = groups[name]
+            entries.append((name, item, item.point["gm_id"] * item.current, item.current, share))
+        terms, total = {}, 0.0
+        for name, item, gm, current, share in entries:
+            found = coefficients[item.device]
+            area = item.width * item.knob.length
+            sigma_vt = found.avt_mv_um * 1e-3 / math.sqrt(area)
+            sigma_beta = found.abeta_pct_um * 1e-2 / math.sqrt(area)
+            sigma = share * math.hypot(gm * sigma_vt, current * sigma_beta)
+            terms[name] = {"sigma_i_na": sigma * 1e9, "share": share, "area_um2": area}
+            total += sigma ** 2
+        return math.sqrt(total) / folded["gm_eff"], terms
+
+
+# the hysteresis switches move their gates only after the load nodes have settled, so they add no Miller
+# capacitance to the transition
+CONNECTIONS = {
+    # node: (group, terminal on the node, the device's other node that moves); None for a diode
+    "Z1": [("load", "gate", None), ("sense", "gate", "quiet"), ("stage_input", "gate", "OA"),
+           ("second_pulldown", "gate", "O2"), ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"),
+           ("hs_switch", "drain", "quiet")],
+    "Z2": [("load", "gate", None), ("sense", "gate", "quiet"), ("stage_input", "gate", "O1"),
+           ("second_pulldown", "gate", "O2"), ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"),
+           ("hs_switch", "drain", "quiet")],
+    "OA": [("stage_diode", "gate", None), ("stage_mirror", "gate", "O1"), ("clamp", "gate", None),
+           ("stage_input", "drain", "Z1")],
+    "O1": [("second_pullup", "gate", "O2"), ("stage_mirror", "drain", "OA"), ("stage_input", "drain", "Z2"),
+           ("clamp", "source", "OA")],
+    "O2": [("inverter1_p", "gate", "O3"), ("inverter1_n", "gate", "O3"), ("second_pullup", "drain", "O1"),
+           ("second_pulldown", "drain", "Z1"), ("second_pulldown", "drain", "Z2")],
+    "O3": [("inverter2_p", "gate", "OUT"), ("inverter2_n", "gate", "OUT"), ("hs_switch", "gate", "quiet"),
+           ("inverter1_p", "drain", "O2"), ("inverter1_n", "drain", "O2")],
+    "OUT": [("hs_switch", "gate", "quiet"), ("inverter2_p", "drain", "O3"), ("inverter2_n", "drain", "O3")],
+}
+
+
+# budgets
+
+def window(circuit, name):
+    """Common-mode span in which a pair at half its saturated tail current keeps its tail at TAIL_LEAST_VDS_V and
+    its own VDS at LEAST_VDS_V or more, with the numbers at both ends."""
+    vdd = circuit.condition.vdd
+    pair, tail = circuit.groups[name], circuit.groups[PAIRS[name][0]]
+    _, node, polarity = PAIRS[name]
+    current = tail.current / 2
+    tail_vds = TAIL_LEAST_VDS_V
+    drain = circuit.drain_of_native(current) if node == "AD" else circuit.nodes[node]
+
+    def gate(source, vds):
+        vsb = vdd - source if polarity < 0 else source
+        point = device_point(pair, circuit.tables, circuit.condition, current=current, vds=max(vds, 0.05),
+                             vsb=min(max(vsb, 0.0), 1.0))
+        return source - point["vgs"] if polarity < 0 else source + point["vgs"], point["vgs"]
+
+    if polarity < 0:
+        low, vgs_low = gate(drain + LEAST_VDS_V, LEAST_VDS_V)
+        source = vdd - tail_vds
+        high, vgs_high = gate(source, source - drain)
+        fold_vds = drain
+    else:
+        low, vgs_low = gate(tail_vds, drain - tail_vds)
+        high, vgs_high = gate(drain - LEAST_VDS_V, LEAST_VDS_V)
+        fold_vds = vdd - circuit.nodes["FP"]
+    record = {"vgs_v": [vgs_low, vgs_high], "tail_vds_v": tail_vds, "fold_vds_v": fold_vds, "window_v": [low, high]}
+    if node == "AD":
+        record["cascode_vds_v"] = circuit.nodes["FP"] - drain
+    return record
+
+
+def common_modes(spec, vdd):
+    """The lowest and highest input common mode at a supply."""
+    low, high = spec.stimulus.common_mode_range_v
+    # the range is written for the nominal supply; at another supply its top keeps its distance from VDD
+    return low, round(high - spec.supply.nominal_v + vdd, 6)
+
+
+def gaps(windows, low, high):
+    """Parts of [low, high] that no window covers, as [start, end] pairs."""
+    found, reached = [], low
+    for start, end in sorted(windows):
+        if start > reached:
+            found.append([reached, min(start, high)])
+        reached = max(reached, end)
+        if reached >= high:
+            break
+    if reached < high:
+        found.append([reached, high])
+    return [gap for gap in found if gap[1] > gap[0]]
+
+
+def vgs_budget(sized, tables, spec, circuits):
+    record, problems = {}, []
+    for corner in BUDGET_CORNERS:
+        for vdd in (spec.supply.range_v[0], spec.supply.nominal_v):
+            condition = corner_condition(spec, corner, vdd)
+            circuit = circuits(condition)
+            windows = {name: window(circuit, name) for name in PAIRS}
+            uncovered = gaps([item["window_v"] for item in windows.values()], *common_modes(spec, vdd))
+            record[f"{corner}_{vdd:g}v"] = {**windows, "uncovered_v": uncovered}
+            if uncovered:
+                spans = ", ".join(f"{name} {item['window_v'][0]:.3f} to {item['window_v'][1]:.3f} V"
+                                  for name, item in windows.items())
+                problems.append(f"VGS budget at {condition}: no pair carries the signal from "
+                                f"{', '.join(f'{start:.3f} to {end:.3f} V' for start, end in uncovered)} "
+                                f"(windows: {spans})")
+    return record, problems
+
+
+def vds_budget(sized, tables, spec, circuits):
+    record, problems = {}, []
+    conditions = [corner_condition(spec, corner.name) for corner in spec.corners]
+    conditions += [corner_condition(spec, corner, spec.supply.range_v[0]) for corner in BUDGET_CORNERS]
+    for condition in conditions:
+        circuit = circuits(condition)
+        entry = {}
+        for vcm in common_modes(spec, condition.vdd):
+            found = {}
+            for name in PAIRS:
+                state = circuit.pair(name, vcm)
+                found[name] = state.vds if state.conducting else "off"
+                if state.conducting and state.vds < LEAST_VDS_V:
+                    problems.append(f"VDS budget at {condition}, vcm {vcm:g} V: {name} conducts with VDS "
+                                    f"{state.vds:.3f} V, under {LEAST_VDS_V:g} V")
+            if all(value == "off" for value in found.values()):
+                problems.append(f"VDS budget at {condition}, vcm {vcm:g} V: no input pair conducts")
+            entry[f"vcm_{vcm:g}"] = found
+        record[f"{condition.name}_{condition.vdd:g}v"] = entry
+    return record, problems
+
+
+def supply_limit(spec):
+    limits = [limit.max for limit in spec.limits if limit.figure in ("supply.idd_high_ua", "supply.idd_low_ua")
+              and limit.max is not None and not limit.stretch]
+    if not limits:
+        raise SegoraError(f"{spec.path}: no supply-current limit to hold the current budget to")
+    return min(limits) * 1e-6
+
+
+def current_budget(sized, tables, spec, circuits):
+    """Supply current in both output states at tt (nominal IBIAS) and at ff_hot with the highest IBIAS and supply,
+    at the lowest common mode, where the PMOS tail runs saturated."""
+    limit = supply_limit(spec)
+    record, problems = {"limit_ua": limit * 1e6}, []
+    cases = [corner_condition(spec, "tt"),
+             corner_condition(spec, CURRENT_CORNER, spec.supply.range_v[1], spec.bias.range_ua[1])]
+    for condition in cases:
+        circuit = circuits(condition)
+        vcm = common_modes(spec, condition.vdd)[0]
+        entry = {"ibias_ua": condition.ibias * 1e6, "vdd_v": condition.vdd, "vcm_v": vcm}
+        for output in ("high", "low"):
+            total, terms = circuit.supply(vcm, output)
+            entry[output] = {"total_ua": total * 1e6, **{key: value * 1e6 for key, value in terms.items()}}
+            if total > limit:
+                problems.append(f"current budget at {condition}, output {output}: {total * 1e6:.1f} uA is over "
+                                f"the {limit * 1e6:g} uA limit")
+        record[condition.name] = entry
+    return record, problems
+
+
+def budgets(sized, tables, spec):
+    cache = {}
+
+    def circuits(condition):
+        if condition not in cache:
+            cache[condition] = Circuit(sized, tables, condition)
+        return cache[condition]
+
+    record, problems = {}, []
+    for name, check in (("vgs", vgs_budget), ("vds", vds_budget), ("current", current_budget)):
+        found, missed = check(sized, tables, spec, circuits)
+        record[name] = found
+        problems += missed
+    return record, problems
+
+
+# sizing
+
+@dataclass
+class Result:
+    sized: dict
+    budget: dict
+    path: Path
+
+    def summary(self):
+        lines = [f"{'group':22} {'devices':12} {'L':>5} {'W':>7} {'nf':>3} {'I uA':>8} {'gm/ID':>6} {'VGS':>6}"]
+        for group, item in self.sized.items():
+            lines.append(f"{group:22} {','.join(item.knob.devices):12} {item.knob.length:5g} {item.width:7.2f} "
+                         f"{item.nf:3d} {item.current * 1e6:8.3f} {item.point['gm_id']:6.2f} {item.vgs:6.3f}")
+        for name, entry in self.budget["current"].items():
+            if isinstance(entry, dict):
+                lines.append(f"current budget at {name}: {entry['high']['total_ua']:.1f} uA high, "
+                             f"{entry['low']['total_ua']:.1f} uA low (limit {self.budget['current']['limit_ua']:g} uA)")
+        return lines
+
+
+def knob_table(rows=None, finger_rules=None):
+    return knobs(KNOBS if rows is None else rows, "segora/blocks/comparator.py: KNOBS",
+                 FINGER_RULES if finger_rules is None else finger_rules)
+
+
+def size(spec, tables, path=SIZING, rows=None):
+    """Size the comparator from the knobs, check its budgets and write the sizing file, keeping its layout plan."""
+    path = Path(path)
+    present = read_sizing(path)
+    layout = layout_text(path)
+    if layout is None:
+        raise SegoraError(f"{path}: no layout section to carry over")
+    table = knob_table(rows)
+    devices = [device for knob in table for device in knob.devices]
+    if missing := [name for name in present["devices"] if name not in devices]:
+        raise SegoraError(f"{path}: device {missing[0]} has no group in the knob table")
+    if extra := [name for name in devices if name not in present["devices"]]:
+        raise SegoraError(f"{path}: the knob table sizes {extra[0]}, which the sizing file does not hold")
+    sized = size_all(table, tables, models(spec), sizing_condition(spec), layout_pairs(present.get("layout")),
+                     "segora/blocks/comparator.py: KNOBS")
+    budget, problems = budgets(sized, tables, spec)
+    if problems:
+        raise SegoraError(f"{path} was not written, {len(problems)} budget(s) missed:\n  " + "\n  ".join(problems))
+    groups = [(SECTIONS.get(group), [(name, item.size()) for name in item.knob.devices])
+              for group, item in sized.items()]
+    records = {"budget": (budget, 3), "knobs": ({knob.group: knob.record() for knob in table}, 1)}
+    write_sizing(path, BLOCK, groups, records, layout)
+    return Result(sized, budget, path)
+
+
+def read_sized(path, tables, spec, rows=None):
+    """The groups of a sizing file, with the knob table's biases and the file's widths, at the sizing condition."""
+    path = Path(path)
+    data = read_sizing(path)
+    table = knob_table(rows)
+    condition = sizing_condition(spec)
+    roles = models(spec)
+    sized = {}
+    for knob in table:
+        sizes = []
+        for name in knob.devices:
+            if name not in data["devices"]:
+                raise SegoraError(f"{path}: no size for {name} of group {knob.group}")
+            sizes.append(data["devices"][name])
+        first = sizes[0]
+        if any(size != first for size in sizes[1:]):
+            raise SegoraError(f"{path}: the devices of group {knob.group} differ in size")
+        if abs(first["l"] - knob.length) > 1e-9:
+            raise SegoraError(f"{path}: {knob.devices[0]} has L = {first['l']:g} um, the knob table {knob.length:g}")
+        count = int(first.get("nf", 1))
+        finger = first["w"] / count
+        device = roles[knob.kind]
+        table_width = table_for(device, finger)
+        if table_width is None:
+            raise SegoraError(f"{path}: {knob.devices[0]} has fingers of {finger:g} um, in a bin that no table serves")
+        vds = knob.vds if knob.vds != DIODE else 0.5
+        sized[knob.group] = Sized(knob, device, 0.0, first["w"], count, finger, table_width, vds)
+    grouped = at_condition(sized, tables, condition)
+    return {group: grouped[group] for group in sized}
+
+
+# predictions
+
+def binding(values, measure, largest=True):
+    """The key whose value has the largest (or smallest) measure; the first such key on a tie."""
+    chosen = None
+    for key, value in values.items():
+        score = measure(value)
+        if chosen is None or (score > chosen[1] if largest else score < chosen[1]):
+            chosen = (key, score)
+    if chosen is None:
+        raise SegoraError("no corner to choose from")
+    return chosen[0]
+
+
+def _figure(spec, figure):
+    for limit in spec.limits:
+        if limit.figure == figure and not limit.stretch:
+            return limit
+    return None
+
+
+def area(sized, layout):
+    """Device boxes of the drawing times the placement factor, plus the guard rings of the pairs."""
+    paired = {}
+    for name, group in (layout or {}).get("groups", {}).items():
+        if isinstance(group, dict):
+            paired[name] = group["pair"]
+    in_pair = {device for devices in paired.values() for device in devices}
+    boxes, rings = 0.0, 0.0
+
+    def box(item, fingers, finger):
+        family = FAMILIES[item.device]
+        wide = fingers * (item.knob.length + 2 * GATE_TO_CONTACT / 1000) + 2 * CONTACT_TO_EDGE / 1000
+        high = finger + (family.gate_contact + POLY_BELOW) / 1000
+        return wide, high, family
+
+    by_device = {name: item for item in sized.values() for name in item.knob.devices}
+    for name, item in by_device.items():
+        if name in in_pair:
+            continue
+        wide, high, family = box(item, item.nf, item.finger)
+        boxes += (wide + family.device_gap / 1000) * (high + family.device_gap / 1000)
+    for group, devices in paired.items():
+        item = by_device[devices[0]]
+        units = item.nf // 2 if item.nf % 2 == 0 else item.nf
+        finger = item.finger if item.nf % 2 == 0 else item.finger / 2
+        unit, high, family = box(item, units, finger)
+        dummy, _, _ = box(item, 1, finger)
+        gap = family.device_gap / 1000
+        wide = 4 * unit + 2 * dummy + 5 * gap
+        boxes += (wide + gap) * (high + gap)
+        clearance = family.ring_clearance / 1000
+        band = 2 * TAP_HALF / 1000
+        rings += (wide + 2 * clearance + band) * (high + 2 * clearance + band) - wide * high
+    return PLACEMENT_FACTOR * boxes + rings, {"device_boxes_um2": boxes, "placement_factor": PLACEMENT_FACTOR,
+                                              "guard_rings_um2": rings, "rings": len(paired)}
+
+
+def _at(condition, vcm):
+    return {"vdd": condition.vdd, "vcm": vcm}
+
+
+def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT, spec=None):
+    """Hand predictions of the sizing file's figures at tt, 1.2 V, vcm 0.6 V and at the corner that binds."""
+    from .. import spec as specification
+    spec = spec or specification.read(BLOCK)
+    tables = tables if isinstance(tables, Tables) else Tables(tables or Path("build") / "gmid")
+    roles = models(spec)
+    coefficients = {device: pelgrom.coefficients(device, mismatch) for device in roles.values()}
+    sized = read_sized(sizing_path, tables, spec)
+    layout = read_sizing(sizing_path).get("layout")
+    vcm = spec.stimulus.common_mode_v
+    overdrive = spec.stimulus.overdrive_mv * 1e-3
+    load = spec.load.capacitance_ff * 1e-15
+    conditions = [corner_condition(spec, corner.name) for corner in spec.corners]
+    circuits = {condition.name: Circuit(sized, tables, condition) for condition in conditions}
+    found = []
+
+    def add(name, figure, value, unit, condition, equation, terms, at=None):
+        found.append(Prediction(name, figure, value, unit, condition.name, at or _at(condition, vcm), equation,
+                                terms))
+
+    def each(compute):
+        return {name: compute(circuit) for name, circuit in circuits.items()}
+
+    # supply
+    equation = ("I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XHS "
+                "+ 2 I_XO1{high}, every mirrored branch from the tables at its own VDS, XTP solved against its "
+                "pair at vcm")
+    for output, name, figure in (("high", "supply_current_high", "supply.idd_high_ua"),
+                                 ("low", "supply_current_low", "supply.idd_low_ua")):
+        values = each(lambda circuit: circuit.supply(vcm, output))
+        worst = binding(values, lambda value: value[0])
+        text = equation.format(high=" + 2 I_XS3 + I_XI1P (XO5 carries XS3 and XS4 with OUT high)"
+                               if output == "high" else "")
+        for corner in dict.fromkeys(("tt", worst)):
+            total, terms = values[corner]
+            add(name, figure, total * 1e6, "uA", circuits[corner].condition, text,
+                {key: value * 1e6 for key, value in terms.items()})
+
+    # hysteresis
+    values = each(lambda circuit: circuit.hysteresis(vcm))
+    limit = _figure(spec, "hyst.hyst_mv")
+
+    def margin(value):
+        volts = value[0] * 1e3
+        return min(volts / limit.min if limit.min else math.inf, limit.max / volts if limit.max else math.inf)
+
+    worst = binding(values, margin, largest=False)
+    for corner in dict.fromkeys(("tt", worst)):
+        value, terms = values[corner]
+        add("hysteresis", "hyst.hyst_mv", value * 1e3, "mV", circuits[corner].condition,
+            "V_H = 2 I_H / gm_eff, gm_eff = sum of gm f over the conducting pairs, f the share of a pair's signal "
+            "current that passes its folding node (f = 1 / (1 + g_fold (1 + gds_c / G_Z') / (gm + gmb + gds)_c), "
+            "and for the native pair also its own cascode); the conductance G_Z at the load nodes divides I_H "
+            "and the signal current alike, so it cancels", _terms(terms))
+
+    # delay
+    for edge, name, figure in (("rise", "delay_rise", "delay.tpd_rise_ns"),
+                               ("fall", "delay_fall", "delay.tpd_fall_ns")):
+        values = each(lambda circuit: circuit.delay(vcm, edge, overdrive, load))
+        worst = binding(values, lambda value: value[0])
+        for corner in dict.fromkeys(("tt", worst)):
+            value, terms = values[corner]
+            add(name, figure, value * 1e9, "ns", circuits[corner].condition,
+                "t = C_Z dV_Z / I_ex + sum over OA, O1, O2, O3, OUT of C dV / I, with I_ex = (gm_eff V_od - I_H) / 2 "
+                "the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), C from the "
+                "tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted",
+                _terms(terms))
+
+    # offset
+    offset_limit = next((limit for limit in spec.limits if limit.figure == "offset.vos_within_limit"), None)
+    cases = [(circuits["tt"], vcm)]
+    if offset_limit is not None and offset_limit.corners:
+        condition = corner_condition(spec, offset_limit.corners[0], offset_limit.at.get("vdd"))
+        cases.append((Circuit(sized, tables, condition), offset_limit.at.get("vcm", vcm)))
+    for circuit, common in cases:
+        value, terms = circuit.offset(common, coefficients)
+        add("offset_sigma", "offset.vos_mv", value * 1e3, "mV", circuit.condition,
+            "sigma_VOS = sqrt(sum of (f sigma_dI)^2) / gm_eff, sigma_dI = sqrt((gm AVT / sqrt(WL))^2 + "
+            "(I Abeta / sqrt(WL))^2) for the input pairs, the folding sources and the loads, with AVT and Abeta "
+            "at tt, 27 C", _terms(terms), _at(circuit.condition, common))
+
+    # area
+    value, terms = area(sized, layout)
+    add("area", f"{BLOCK}.area_um2", value, "um2", circuits["tt"].condition,
+        f"A = {PLACEMENT_FACTOR:g} x the device boxes (diffusion, contacts and gaps as drawn) + the guard rings "
+        "of the pairs", terms, {})
+    return found
+
+
+def _terms(terms):
+    plain = {}
+    for key, value in terms.items():
+        if isinstance(value, dict):
+            plain[key] = _terms(value)
+        else:
+            plain[key] = float(value)
+    return plain

@@ -1,0 +1,4 @@
+block: comparator
+method: hand
+devices:
+  XB0: {w: 4, l: 2}

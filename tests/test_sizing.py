@@ -1,0 +1,398 @@
+import math
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+import yaml
+
+from segora import render
+from segora import spec as specification
+from segora.blocks import comparator
+from segora.errors import SegoraError
+from segora.size import (DIODE, IBIAS, Condition, Tables, fingers, knobs, layout_text, operating, size_all,
+                         size_group, table_for)
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "gmid"
+CASES = Path(__file__).resolve().parent / "cases" / "sizing"
+SIZING = ROOT / "blocks" / "comparator" / "sizing.yaml"
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+NATIVE = "sky130_fd_pr__nfet_03v3_nvt"
+TT = Condition("tt", 27, 1.2, 5e-6, "tt")
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return specification.load(ROOT / "specs" / "comparator.yaml")
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return Tables(TABLES)
+
+
+@pytest.fixture(scope="module")
+def models(spec):
+    return comparator.models(spec)
+
+
+@pytest.fixture(scope="module")
+def sized_file(tmp_path_factory, spec, tables):
+    """The comparator sized once from a copy of the committed sizing file."""
+    folder = tmp_path_factory.mktemp("sized")
+    path = folder / "sizing.yaml"
+    shutil.copy(SIZING, path)
+    result = comparator.size(spec, tables, path)
+    return path, result
+
+
+def rows_with(**changes):
+    """The comparator's knob rows with some columns of some groups replaced: group=(column, value), ..."""
+    rows = []
+    for row in comparator.KNOBS:
+        row = list(row)
+        for column, value in changes.get(row[0], ()):
+            row[column] = value
+        rows.append(tuple(row))
+    return rows
+
+
+# widths and fingers
+
+def test_fingers_take_the_fewest_inside_the_bin():
+    assert fingers(10.18, 5, 7) == (2, 5.09)
+    assert fingers(6.2, 5, 7) == (1, 6.2)
+    # a pair needs an even count, so 6.2 um cannot stay in one 5 um finger
+    assert fingers(6.2, 5, 7, even=True) is None
+    assert fingers(6.2, 1, 3, even=True) == (4, 1.55)
+    assert fingers(6.2, 1, 3, limit=1.5) == (5, 1.24)
+    # 0.8 um of native device has no bin with a table: one finger lies in [0.7, 1), two under 0.42 um
+    assert fingers(0.8, 0.42, 0.7) is None
+    assert table_for(NATIVE, 0.8) is None
+    assert table_for(NATIVE, 0.42) == 0.42
+    assert table_for(NFET, 4.99) is None and table_for(NFET, 5.0) == 5
+
+
+MIRROR_ROWS = [
+    ("reference", ("XA",), "nfet", 2, 12.0, (1.0, IBIAS), DIODE, 0),
+    ("leg", ("XB",), "nfet", 1, "reference", (3.0, IBIAS), 0.5, 0),
+]
+
+
+@pytest.mark.parametrize("rows", [MIRROR_ROWS, MIRROR_ROWS[::-1]], ids=["reference_first", "leg_first"])
+def test_mirror_leg_follows_its_reference(rows, tables, models):
+    sized = size_all(knobs(rows), tables, models, TT)
+    reference, leg = sized["reference"], sized["leg"]
+    assert leg.vgs == pytest.approx(reference.vgs, abs=1e-9)
+
+    # by hand: ID/W of the leg at the reference's VGS, its own L and VDS, in the table of its own finger
+    lookup = tables.lookup(NFET, "tt", 27)
+    density = operating(lookup, 1, 0.5, leg.table, vgs=reference.vgs)["id_w"]
+    assert table_for(NFET, leg.finger) == leg.table
+    assert leg.width == pytest.approx(15e-6 / density, abs=0.01 * leg.nf)
+    assert leg.current == pytest.approx(15e-6)
+
+
+def test_mirror_results_do_not_depend_on_the_order(tables, models):
+    first = size_all(knobs(MIRROR_ROWS), tables, models, TT)
+    second = size_all(knobs(MIRROR_ROWS[::-1]), tables, models, TT)
+    assert {name: item.size() for name, item in first.items()} == {name: item.size() for name, item in second.items()}
+    assert list(second) == ["leg", "reference"]
+
+
+def test_device_that_no_table_serves_is_refused(tables, models):
+    rows = [("tiny", ("XT",), "nfet", 0.35, 10.0, (0.002, IBIAS), 0.6, 0)]
+    with pytest.raises(SegoraError, match="group tiny .XT.: no table can serve it"):
+        size_all(knobs(rows), tables, models, TT)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([("leg", ("XB",), "nfet", 1, "nowhere", (1.0, IBIAS), 0.5, 0)], "refers to group nowhere"),
+    ([("a", ("XA",), "nfet", 1, "b", (1.0, IBIAS), 0.5, 0), ("b", ("XB",), "nfet", 1, "a", (1.0, IBIAS), 0.5, 0)],
+     "refer to each other in a circle"),
+    ([("a", ("XA",), "nfet", 1, 10.0, (1.0, IBIAS), DIODE, 0), ("b", ("XA",), "nfet", 1, 10.0, (1.0, IBIAS), 0.5, 0)],
+     "device XA is in groups a and b"),
+    ([("a", ("XA",), "nmos", 1, 10.0, (1.0, IBIAS), 0.5, 0)], "is not nfet, pfet or native"),
+    ([("a", ("XA",), "nfet", 1, 10.0, (0, IBIAS), 0.5, 0)], "current ratio 0 is not positive"),
+    ([("a", ("XA",), "nfet", 1, "a", (1.0, IBIAS), DIODE, 0)], "cannot be diode-connected"),
+    ([("a", ("XA",), "nfet", 1, 10.0, (1.0, IBIAS), 0.5)], "needs 8 columns"),
+])
+def test_bad_knob_table_fails(rows, message, tables, models):
+    with pytest.raises(SegoraError, match=message):
+        size_all(knobs(rows), tables, models, TT)
+
+
+def test_missing_tables_fail_clearly(tmp_path, models):
+    with pytest.raises(SegoraError, match=r"nfet_01v8_lvt_tt_27.npz: no such gm/ID table, `segora tables` writes it"):
+        size_all(knobs(MIRROR_ROWS), Tables(tmp_path), models, TT)
+    shutil.copy(CASES / "garbled.npz", tmp_path / "nfet_01v8_lvt_tt_27.npz")
+    with pytest.raises(SegoraError, match="not a readable table file"):
+        size_all(knobs(MIRROR_ROWS), Tables(tmp_path), models, TT)
+
+
+def test_sizing_file_without_layout_fails(tmp_path, spec, tables):
+    path = tmp_path / "sizing.yaml"
+    shutil.copy(CASES / "no_layout.yaml", path)
+    with pytest.raises(SegoraError, match="no layout section to carry over"):
+        comparator.size(spec, tables, path)
+    assert path.read_text() == (CASES / "no_layout.yaml").read_text()
+
+
+# budgets
+
+def test_gaps_between_windows_in_either_order():
+    windows = [[0.0, 0.3], [0.2, 0.8], [0.7, 1.2]]
+    assert comparator.gaps(windows, 0.05, 1.15) == []
+    assert comparator.gaps(windows[::-1], 0.05, 1.15) == []
+    # 1 mV apart is a gap, 1 mV of overlap is none
+    assert comparator.gaps([[0.0, 0.5], [0.501, 1.2]], 0.05, 1.15) == [[0.5, 0.501]]
+    assert comparator.gaps([[0.501, 1.2], [0.0, 0.5]], 0.05, 1.15) == [[0.5, 0.501]]
+    assert comparator.gaps([[0.0, 0.5], [0.499, 1.2]], 0.05, 1.15) == []
+    assert comparator.gaps([[0.1, 0.5], [0.4, 1.1]], 0.05, 1.15) == [[0.05, 0.1], [1.1, 1.15]]
+
+
+def test_binding_corner_in_either_order():
+    assert comparator.binding({"tt": 1.0, "ff_hot": 3.0}, float) == "ff_hot"
+    assert comparator.binding({"ff_hot": 3.0, "tt": 1.0}, float) == "ff_hot"
+    assert comparator.binding({"tt": 1.0, "ff_hot": 3.0}, float, largest=False) == "tt"
+    assert comparator.binding({"ff_hot": 3.0, "tt": 1.0}, float, largest=False) == "tt"
+    with pytest.raises(SegoraError, match="no corner"):
+        comparator.binding({}, float)
+
+
+def _circuits(sized, tables):
+    kept = {}
+
+    def circuits(condition):
+        if condition not in kept:
+            kept[condition] = comparator.Circuit(sized, tables, condition)
+        return kept[condition]
+    return circuits
+
+
+def test_current_budget_just_inside_and_just_past(spec, tables, models, sized_file, tmp_path):
+    path, result = sized_file
+    entry = result.budget["current"]["ff_hot"]["high"]
+    limit = result.budget["current"]["limit_ua"]
+    # XPF1 and XPF2 mirror XPB, so their current and the total follow the fold_p ratio in proportion
+    ratio = dict((row[0], row[5][0]) for row in comparator.KNOBS)["fold_p"]
+    pairs = comparator.layout_pairs(yaml.safe_load(path.read_text())["layout"])
+    for offset_ua, passes in ((-0.5, True), (0.5, False)):
+        scaled = ratio * (1 + (limit + offset_ua - entry["total_ua"]) / entry["XPF1+XPF2"])
+        rows = rows_with(fold_p=[(5, (scaled, IBIAS))])
+        sized = size_all(knob_rows(rows), tables, models, comparator.sizing_condition(spec), pairs)
+        record, problems = comparator.current_budget(sized, tables, spec, _circuits(sized, tables))
+        total = record["ff_hot"]["high"]["total_ua"]
+        assert total == pytest.approx(limit + offset_ua, abs=0.2)
+        assert (problems == []) is passes, problems
+        if not passes:
+            assert "current budget at ff_hot" in problems[0] and "over the 150 uA limit" in problems[0]
+
+    copy = tmp_path / "sizing.yaml"
+    shutil.copy(path, copy)
+    before = copy.read_text()
+    with pytest.raises(SegoraError, match="was not written, 1 budget.s. missed:\n  current budget at ff_hot"):
+        comparator.size(spec, tables, copy, rows)
+    assert copy.read_text() == before
+
+
+def knob_rows(rows):
+    return knobs(rows, "test", comparator.FINGER_RULES)
+
+
+def test_vgs_budget_just_inside_and_just_past(spec, tables, models, sized_file, tmp_path):
+    # a lower gm/ID of the lvt NMOS pair raises its VGS, and so the bottom of its window, until it leaves a gap
+    # above the windows of the other two pairs at one of the budget conditions
+    path, _ = sized_file
+    pairs = comparator.layout_pairs(yaml.safe_load(path.read_text())["layout"])
+    base = size_all(knob_rows(comparator.KNOBS), tables, models, comparator.sizing_condition(spec), pairs)
+    conditions = [comparator.corner_condition(spec, corner, vdd) for corner in comparator.BUDGET_CORNERS
+                  for vdd in (spec.supply.range_v[0], spec.supply.nominal_v)]
+
+    def overlap(gm_id):
+        table = knob_rows(rows_with(pair_n=[(4, gm_id)]))
+        knob = next(item for item in table if item.group == "pair_n")
+        sized = dict(base)
+        sized["pair_n"] = size_group(knob, sized, tables, models, comparator.sizing_condition(spec), pairs, "test")
+        least = math.inf
+        for condition in conditions:
+            circuit = comparator.Circuit(sized, tables, condition)
+            windows = {name: comparator.window(circuit, name)["window_v"] for name in comparator.PAIRS}
+            below = max(windows["pair_p"][1], windows["pair_native"][1])
+            least = min(least, below - windows["pair_n"][0])
+        return least, sized
+
+    low, high = 10.0, 20.6
+    assert overlap(low)[0] < 0 < overlap(high)[0]
+    for _ in range(14):
+        middle = (low + high) / 2
+        if overlap(middle)[0] < 0:
+            low = middle
+        else:
+            high = middle
+    (inside, sized_inside), (past, sized_past) = overlap(high), overlap(low)
+    assert 0 <= inside < 0.005 and -0.005 < past < 0
+
+    assert comparator.vgs_budget(sized_inside, tables, spec, _circuits(sized_inside, tables))[1] == []
+    record, problems = comparator.vgs_budget(sized_past, tables, spec, _circuits(sized_past, tables))
+    assert len(problems) == 1 and problems[0].startswith("VGS budget at ")
+    gaps = [gap for entry in record.values() for gap in entry["uncovered_v"]]
+    assert len(gaps) == 1 and gaps[0][1] - gaps[0][0] == pytest.approx(-past, abs=1e-9)
+
+    copy = tmp_path / "sizing.yaml"
+    shutil.copy(path, copy)
+    with pytest.raises(SegoraError, match="1 budget.s. missed:\n  VGS budget at "):
+        comparator.size(spec, tables, copy, rows_with(pair_n=[(4, low)]))
+
+
+# predictions, checked by hand on small made-up circuits
+
+def item(current, gm_id=10.0, gmb_gm=0.0, gds_gm=0.0):
+    return SimpleNamespace(current=current, point={"gm_id": gm_id, "gmb_gm": gmb_gm, "gds_gm": gds_gm})
+
+
+class Made(comparator.Circuit):
+    """A circuit whose groups, pairs and parts are given, not looked up."""
+
+    def __init__(self, groups, pairs=None, vdd=1.2):
+        self.groups = groups
+        self.condition = Condition("tt", 27, vdd, 5e-6, "made")
+        self._pairs = {(name, 0.6): state for name, state in (pairs or {}).items()}
+
+
+def pair(current, gm_id, gds_gm):
+    return comparator.PairState("made", current, 2 * current, 2 * current, 0.5, 0.5, 0.0, 0.2,
+                                {"gm_id": gm_id, "gds_gm": gds_gm}, True)
+
+
+def test_hysteresis_by_hand():
+    groups = {
+        "cascode_p": item(10e-6, 10, 0.2, 0.1), "cascode_n": item(5e-6, 20, 0.2, 0.1),
+        "cascode_native": item(8e-6, 20, 0.1, 0.2), "load": item(5e-6, 10, 0.0, 0.02),
+        "fold_p": item(25e-6, 8, 0.0, 0.05), "fold_n": item(12e-6, 10, 0.0, 0.05),
+        "hs_source": item(0.5e-6),
+    }
+    pairs = {"pair_p": pair(6e-6, 12.5, 0.04), "pair_n": pair(8e-6, 20, 0.0125),
+             "pair_native": pair(8e-6, 17.5, 1 / 14)}
+    value, terms = Made(groups, pairs).hysteresis(0.6)
+
+    # in uS: cascodes pass gm + gmb + gds = 100 + 20 + 10 = 130 (P and N) and 160 + 16 + 32 = 208 (native);
+    # the native pair's gds of 10 gives its own cascode a share of 208 / 218 = 0.95413
+    # FP: 10 (XPF) + 2 (XN) + 32 * 10 / 218 = 13.46789; FN: 6 (XNF) + 3 (XP) = 9
+    # seen from the load node: XPC gives 10 * 13.46789 / 143.46789 = 0.93874, XNC 10 * 9 / 139 = 0.64748
+    # share at FP = 1 / (1 + 13.46789 (1 + 10 / 51.64748) / 130) = 0.889949
+    # share at FN = 1 / (1 + 9 (1 + 10 / 51.93874) / 130) = 0.923736
+    # gm_eff = 75 * 0.923736 + 160 * 0.889949 + 140 * 0.889949 * 0.954128 = 330.55 uS
+    # V_H = 2 * 0.5 uA / 330.55 uS = 3.0252 mV
+    assert terms["shares"]["pair_p"] == pytest.approx(0.923736, rel=1e-5)
+    assert terms["shares"]["pair_n"] == pytest.approx(0.889949, rel=1e-5)
+    assert terms["shares"]["pair_native"] == pytest.approx(0.889949 * 208 / 218, rel=1e-5)
+    assert terms["gm_eff_us"] == pytest.approx(330.55, rel=1e-4)
+    assert value == pytest.approx(3.0252e-3, rel=1e-4)
+
+
+class Staged(Made):
+    """The delay's parts given by hand: load-node transconductance, output levels, drives and capacitances."""
+
+    CAPACITANCE_FF = {"Z1": 18, "Z2": 20, "OA": 8, "O1": 5, "O2": 4, "O3": 12, "OUT": 2}
+    DRIVES_UA = {"second_pullup": 15, "inverter1_n": 40, "inverter1_p": 50, "inverter2_p": 140, "inverter2_n": 220}
+
+    def folding(self, vcm):
+        return {"gm_eff": 300e-6, "g_z": 50e-6}
+
+    def levels(self):
+        return {"clamped_vsg": 0.75, "switch_vsg": 0.55, "o2_high": 1.05, "o1_low": 0.45}
+
+    def drive(self, group, vgs, vds):
+        return self.DRIVES_UA[group] * 1e-6
+
+    def capacitance(self, node, swings):
+        return self.CAPACITANCE_FF[node] * 1e-15, {}
+
+
+def test_delay_by_hand():
+    groups = {"hs_source": item(0.5e-6), "load": item(5e-6), "stage_input": item(11e-6),
+              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6)}
+    circuit = Staged(groups)
+    rise, rise_terms = circuit.delay(0.6, "rise", 0.02, 50e-15)
+    fall, fall_terms = circuit.delay(0.6, "fall", 0.02, 50e-15)
+
+    # gm_eff V_od = 300 uS * 20 mV = 6 uA, so 5.5 uA beyond the 0.5 uA of hysteresis, 2.75 uA a load node;
+    # the load nodes move (6 + 0.5) / (2 * 50 uS) = 65 mV, the slower has 20 fF: 20 * 0.065 / 2.75 = 0.472727 ns
+    # loads 7.75 and 2.25 uA of 10, XO1/XO2 at 2.2 times the load, XO4 at 1.1 times XO3
+    # OA: 2.2 * 5.5 = 12.1 uA through 1 / 60 uS, 0.201667 V: 8 * 0.201667 / 12.1 = 0.133333 ns
+    # rise: O1 falls 0.55 V by 2.2 * 7.75 - 1.1 * 2.2 * 2.25 = 11.605 uA: 5 * 0.55 / 11.605 = 0.236967 ns
+    #       O2 rises 0.6 V by 15 - 9 = 6 uA: 0.4 ns; O3 falls 0.6 V by 40 uA: 12 * 0.6 / 40 = 0.18 ns
+    #       OUT rises 0.6 V by 140 uA into 52 fF: 0.222857 ns; in all 1.645884 ns
+    # fall: O1 rises 0.2 V by 1.1 * 2.2 * 7.75 - 2.2 * 2.25 = 13.805 uA: 0.072437 ns
+    #       O2 falls 0.45 V by 9 uA: 0.2 ns; O3 rises by 50 uA: 0.144 ns; OUT falls by 220 uA: 0.141818 ns
+    #       in all 1.164315 ns
+    assert rise_terms["Z"]["t_ns"] == pytest.approx(0.472727, rel=1e-5)
+    assert rise_terms["OA"]["t_ns"] == pytest.approx(0.133333, rel=1e-5)
+    assert rise_terms["O1"]["t_ns"] == pytest.approx(0.236967, rel=1e-5)
+    assert fall_terms["O1"]["t_ns"] == pytest.approx(0.072437, rel=1e-5)
+    assert rise == pytest.approx(1.645884e-9, rel=1e-5)
+    assert fall == pytest.approx(1.164315e-9, rel=1e-5)
+
+
+def test_delay_fails_when_the_overdrive_cannot_beat_the_hysteresis():
+    groups = {"hs_source": item(7e-6), "load": item(5e-6), "stage_input": item(11e-6),
+              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6)}
+    with pytest.raises(SegoraError, match="under the hysteresis current"):
+        Staged(groups).delay(0.6, "rise", 0.02, 50e-15)
+
+
+# the written file
+
+def test_sizing_twice_gives_the_same_file(sized_file, spec, tables, tmp_path):
+    path, _ = sized_file
+    again = tmp_path / "sizing.yaml"
+    shutil.copy(path, again)
+    comparator.size(spec, tables, again)
+    assert again.read_bytes() == path.read_bytes()
+
+
+def test_written_file_keeps_the_plan_and_renders(sized_file, tmp_path, monkeypatch):
+    path, result = sized_file
+    text = path.read_text()
+    assert text.startswith("# Generated by `segora size comparator`")
+    assert "Do not edit it by hand" in text.splitlines()[0]
+    assert layout_text(path) == layout_text(SIZING)
+    data = yaml.safe_load(text)
+    assert data["method"] == "gm/ID"
+    assert data["budget"]["current"]["limit_ua"] == 150
+    assert not any("m" in size for size in data["devices"].values())
+    for pair_devices in comparator.layout_pairs(data["layout"]):
+        assert data["devices"][pair_devices].get("nf", 1) % 2 == 0
+
+    for part in ("specs", "blocks", "netlist"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    shutil.copy(path, tmp_path / "blocks" / "comparator" / "sizing.yaml")
+    monkeypatch.chdir(tmp_path)
+    render.render("comparator")
+    netlist = Path("build/netlist/comparator.spice").read_text()
+    assert "gm/ID sizing" in netlist.splitlines()[0]
+    size = data["devices"]["XP1"]
+    assert f"XP1 FN1 INP SP VDD sky130_fd_pr__pfet_01v8_lvt w={size['w']:g} l={size['l']:g} nf={size['nf']} " in netlist
+
+
+def test_predictions_of_the_written_file(sized_file, tables, spec):
+    path, _ = sized_file
+    found = comparator.predictions(path, tables, ROOT / "build" / "gmid" / "mismatch.json", spec)
+    figures = {(item.figure, item.corner) for item in found}
+    for figure in ("supply.idd_high_ua", "supply.idd_low_ua", "hyst.hyst_mv", "delay.tpd_rise_ns",
+                   "delay.tpd_fall_ns", "offset.vos_mv"):
+        assert (figure, "tt") in figures
+    assert ("comparator.area_um2", "tt") in figures
+    for item in found:
+        assert math.isfinite(item.value) and item.value > 0 and item.equation and item.terms
+    high = {item.corner: item.value for item in found if item.figure == "supply.idd_high_ua"}
+    low = {item.corner: item.value for item in found if item.figure == "supply.idd_low_ua"}
+    assert high["tt"] > low["tt"]
+
+
+def test_predictions_fail_on_a_missing_mismatch_file(sized_file, tables, spec, tmp_path):
+    path, _ = sized_file
+    with pytest.raises(SegoraError, match="no such file, segora mismatch writes it"):
+        comparator.predictions(path, tables, tmp_path / "mismatch.json", spec)
