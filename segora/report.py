@@ -16,8 +16,6 @@ from .prediction import Prediction
 
 FACTOR = 1.5
 
-OWN_CORNER = "tt"
-OWN_AT = {"vdd": 1.2, "vcm": 0.6}
 OWN_BENCHES = ("delay", "supply", "hyst")
 SEEDS = tuple(range(1, 41))
 
@@ -286,7 +284,7 @@ def compare(block, predictions, limits, result, signoff, build, jobs=None):
     if unplaced:
         names = "; ".join(f"{item.figure} at {condition_text(item, limits)}" for item in unplaced)
         raise SegoraError(f"{result.path}: no simulated figure for {names} (the report runs its own benches "
-                          f"only at {OWN_CORNER}, {OWN_AT['vdd']:g} V, vcm {OWN_AT['vcm']:g} V)")
+                          f"only for {', '.join(OWN_BENCHES)} and the offset sigma, at a corner of the limits)")
     if own:
         found.update(simulate(block, [predictions[index] for index in own], own, limits, result, signoff, build,
                               jobs))
@@ -342,9 +340,7 @@ def cell_check(result, figure):
 
 def own_run_can_give(prediction, limits):
     bench = prediction.figure.split(".")[0]
-    return (prediction.corner == OWN_CORNER
-            and same_settings(settings(prediction.corner, prediction.at, limits), settings(OWN_CORNER, OWN_AT, limits))
-            and (bench in OWN_BENCHES or prediction.figure in SIGMA_FIGURES))
+    return prediction.corner in limits.corners and (bench in OWN_BENCHES or prediction.figure in SIGMA_FIGURES)
 
 
 def simulate(block, predictions, indices, limits, result, signoff, build, jobs=None):
@@ -353,42 +349,51 @@ def simulate(block, predictions, indices, limits, result, signoff, build, jobs=N
         raise SegoraError(f"{netlist}: no extracted netlist of the sign-off")
     cells = netlist.read_text()
     models = ngspice.models_path()
-    corner = limits.corners[OWN_CORNER]
-    condition = settings(OWN_CORNER, OWN_AT, limits)
-    label = condition_label(OWN_CORNER, condition)
 
+    # one run of each bench at each condition that a prediction names, and the samples of the sigma
     wanted = {}
     for prediction in predictions:
         bench, name = prediction.figure.split(".", 1)
-        wanted.setdefault(bench, set()).add(name)
+        condition = settings(prediction.corner, prediction.at, limits)
+        label = condition_label(prediction.corner, condition)
+        entry = wanted.setdefault((bench, label), {"corner": prediction.corner, "condition": condition,
+                                                   "names": set()})
+        entry["names"].add(name)
 
     batch = []
-    for bench in sorted(wanted):
+    for (bench, label), entry in sorted(wanted.items()):
         text = bench_text(block, bench, build, result)
+        corner = limits.corners[entry["corner"]]
         if bench == SIGMA_BENCH:
             for seed in SEEDS:
-                deck = compose(block, bench, text, models, corner, condition, seed)
+                deck = compose(block, bench, text, models, corner, entry["condition"], seed)
                 batch.append(Run(f"{bench}/{label}_seed_{seed}", deck, {"cells.spice": cells}))
         else:
-            deck = compose(block, bench, text, models, corner, condition)
+            deck = compose(block, bench, text, models, corner, entry["condition"])
             batch.append(Run(f"{bench}/{label}", deck, {"cells.spice": cells}))
     root = build / "run" / "report"
     folders = dict(zip((job.name for job in batch), ngspice.run_all(batch, root, jobs)))
 
     figures = {}
-    for bench, names in wanted.items():
+    for (bench, label), entry in wanted.items():
+        names, condition = entry["names"], entry["condition"]
         if bench == SIGMA_BENCH:
             runs = [folders[f"{bench}/{label}_seed_{seed}"] for seed in SEEDS]
             samples = {name: [read_run(folder, names, condition)[name] for folder in runs] for name in names}
             where = f"{runs[0]} to {runs[-1].name}"
             for name, values in samples.items():
                 sigma = positive(float(np.std(values, ddof=1)), where, f"sigma of {bench}.{name}")
-                figures[f"{bench}.{name}"] = Simulated(sigma, where, len(runs))
+                figures[bench, name, label] = Simulated(sigma, where, len(runs))
         else:
             folder = folders[f"{bench}/{label}"]
             for name, value in read_run(folder, names, condition).items():
-                figures[f"{bench}.{name}"] = Simulated(positive(value, folder, f"{bench}.{name}"), str(folder), 1)
-    return {index: figures[prediction.figure] for index, prediction in zip(indices, predictions)}
+                figures[bench, name, label] = Simulated(positive(value, folder, f"{bench}.{name}"), str(folder), 1)
+    found = {}
+    for index, prediction in zip(indices, predictions):
+        bench, name = prediction.figure.split(".", 1)
+        label = condition_label(prediction.corner, settings(prediction.corner, prediction.at, limits))
+        found[index] = figures[bench, name, label]
+    return found
 
 
 def condition_label(corner, condition):
@@ -502,11 +507,11 @@ def page(block, rows, result, signoff, build, limits):
              f"bench and condition, and checks that the two lie within a factor of {FACTOR:g}. "
              f"It is generated by `segora report {block}` from {sources}.", "",
              "A figure from sign-off is the worst value of its row, at the corner and condition where that row "
-             "binds. The runs of the report itself are made at tt, 1.2 V and vcm 0.6 V with the models of the tt "
-             "section, one bench at one condition a run."]
+             "binds. The runs of the report itself are made at the condition of their prediction, with the models of "
+             "that corner's section, one bench at one condition a run."]
     if samples:
         lines[-1] += (f" An offset prediction is compared with the standard deviation of vos_mv over "
-                      f"{len(SEEDS)} mismatch samples of the tt_mm section, with the seeds {SEEDS[0]} to "
+                      f"{len(SEEDS)} mismatch samples of the mismatch section of its corner, with the seeds {SEEDS[0]} to "
                       f"{SEEDS[-1]}, one run a sample.")
     lines += ["", "The ratio is the prediction divided by the simulated figure.", "",
               f"| figure | condition | prediction | simulation | ratio | within {FACTOR:g} | run |",

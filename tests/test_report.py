@@ -277,9 +277,17 @@ def test_area_missing_fails(project, monkeypatch):
 
 
 def test_figure_nowhere_fails(project, monkeypatch):
-    prediction = predicted("delay_cold", "delay.tpd_rise_ns", 2.0, "ns", "ss_cold", {"vcm": 0.6})
-    with pytest.raises(SegoraError, match=r"no simulated figure for delay.tpd_rise_ns at ss_cold, 1.2 V, vcm 0.6 V"):
+    # a sampled figure that is not a sigma: sign-off gives a statistic of it and the report runs no such bench
+    prediction = predicted("agreement", "offset.vos_agreement_pct", 2.0, "%", "tt", {"vcm": 0.6})
+    with pytest.raises(SegoraError, match=r"no simulated figure for offset.vos_agreement_pct at tt"):
         make([prediction], monkeypatch)
+
+
+def test_figure_at_another_corner_is_simulated(project, monkeypatch, capsys):
+    prediction = predicted("delay_cold", "delay.tpd_rise_ns", 2.0, "ns", "ss_cold", {"vcm": 0.6})
+    with pytest.raises(SegoraError, match="segora:report:comparator"):
+        make([prediction], monkeypatch)
+    assert "delay.tpd_rise_ns ratio 0.624 (ss_cold, 1.2 V, vcm 0.6 V)" in capsys.readouterr().out
 
 
 def test_item_text_against_figure_fails(project, monkeypatch):

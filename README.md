@@ -52,6 +52,12 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 `segora benchmark` compares the CPU time of one table run with one ngspice process for each point. On 2026-12-23, on this machine with other simulations running beside it, a table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 254,916 device operating points (36 instances at 7,081 bias points) in 16.1 s of CPU, 63 us a point. One process for each point of a 16-point grid took 9.1 s a point, a ratio of about 143,000. The same 16 points in one process took 9.2 s, most of it the model load.
 
+## Sizing and report
+
+`segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. Run it, then `make views`, whenever the knobs change.
+
+`segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout, taken from build/signoff/comparator/report.json, or beside the tool's own runs of the same benches on the same extracted netlist where report.json has no such figure (the figures at tt, and the offset sigma from 40 mismatch samples at tt). A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
+
 ## Layout of the repository
 
 | path | contents |
