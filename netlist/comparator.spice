@@ -53,18 +53,18 @@ XH1 Z1 OUT HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.14
 XH2 Z2 O3 HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 
 * output stage: load currents compared in a mirror
-XO1 OA Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.39 l=0.35 nf=1 ad=0.4031 as=0.4031 pd=3.36 ps=3.36 nrd=0.208633 nrs=0.208633
-XO2 O1 Z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.39 l=0.35 nf=1 ad=0.4031 as=0.4031 pd=3.36 ps=3.36 nrd=0.208633 nrs=0.208633
-XO3 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.05 l=0.35 nf=1 ad=0.5945 as=0.5945 pd=4.68 ps=4.68 nrd=0.141463 nrs=0.141463
-XO4 O1 OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.06 l=0.35 nf=1 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 nrd=0.140777 nrs=0.140777
+XO1 OA Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.76 l=0.35 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0.164773 nrs=0.164773
+XO2 O1 Z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.76 l=0.35 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0.164773 nrs=0.164773
+XO3 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.95 l=0.35 nf=1 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 nrd=0.0983051 nrs=0.0983051
+XO4 O1 OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.97 l=0.35 nf=1 ad=0.8613 as=0.8613 pd=6.52 ps=6.52 nrd=0.0976431 nrs=0.0976431
 * a native diode from OA keeps O1 within about 0.4 V of OA when XO2 wins. Without it O1 falls
 * close to ground, and the falling edge spent about half a nanosecond climbing back.
 XCL OA OA O1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 
 * second gain stage, its trip point set where both load currents are equal
 XO5 O2 O1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.35 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2
-XS3 O2 Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.35 nf=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 nrd=0.604167 nrs=0.604167
-XS4 O2 Z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.48 l=0.35 nf=1 ad=0.1392 as=0.1392 pd=1.54 ps=1.54 nrd=0.604167 nrs=0.604167
+XS3 O2 Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
+XS4 O2 Z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 
 * inverters
 XI1P O3 O2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29

@@ -1,3 +1,4 @@
+import contextlib
 import math
 import shutil
 from pathlib import Path
@@ -6,7 +7,7 @@ from types import SimpleNamespace
 import pytest
 import yaml
 
-from segora import render
+from segora import cli, render
 from segora import spec as specification
 from segora.blocks import comparator
 from segora.errors import SegoraError
@@ -313,7 +314,8 @@ class Staged(Made):
 
 def test_delay_by_hand():
     groups = {"hs_source": item(0.5e-6), "load": item(5e-6), "stage_input": item(11e-6),
-              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6)}
+              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6),
+              "weak_pulldown": item(4.5e-6)}
     circuit = Staged(groups)
     rise, rise_terms = circuit.delay(0.6, "rise", 0.02, 50e-15)
     fall, fall_terms = circuit.delay(0.6, "fall", 0.02, 50e-15)
@@ -338,7 +340,8 @@ def test_delay_by_hand():
 
 def test_delay_fails_when_the_overdrive_cannot_beat_the_hysteresis():
     groups = {"hs_source": item(7e-6), "load": item(5e-6), "stage_input": item(11e-6),
-              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6)}
+              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6),
+              "weak_pulldown": item(4.5e-6)}
     with pytest.raises(SegoraError, match="under the hysteresis current"):
         Staged(groups).delay(0.6, "rise", 0.02, 50e-15)
 
@@ -396,3 +399,11 @@ def test_predictions_fail_on_a_missing_mismatch_file(sized_file, tables, spec, t
     path, _ = sized_file
     with pytest.raises(SegoraError, match="no such file, segora mismatch writes it"):
         comparator.predictions(path, tables, tmp_path / "mismatch.json", spec)
+
+
+def test_committed_sizing_is_what_the_sizer_writes(tmp_path):
+    copy = tmp_path / "sizing.yaml"
+    shutil.copy(SIZING, copy)
+    with contextlib.chdir(ROOT):
+        assert cli.main(["size", "comparator", "--sizing", str(copy)]) == 0
+    assert copy.read_text() == SIZING.read_text()

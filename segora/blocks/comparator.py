@@ -60,12 +60,14 @@ KNOBS = [
     ("hs_source",       ("XHS",),         "pfet",   3,    "pb_diode",     (0.1, IBIAS),           0.47,  0),
     ("hs_switch",       ("XH1", "XH2"),   "pfet",   0.35, {"vgs": 0.725}, (1, "hs_source"),       0.025, 0.47),
     # output stage
-    ("stage_input",     ("XO1", "XO2"),   "nfet",   0.35, "load",         (2.25, "load"),         0.55,  0),
-    ("stage_diode",     ("XO3",),         "pfet",   0.35, 6.5,            (2.15, "load"),         DIODE, 0),
+    ("stage_input",     ("XO1", "XO2"),   "nfet",   0.35, "load",         (2.85, "load"),         0.55,  0),
+    ("stage_diode",     ("XO3",),         "pfet",   0.35, 6.5,            (3.1, "load"),          DIODE, 0),
     ("stage_mirror",    ("XO4",),         "pfet",   0.35, "stage_diode",  (1.097, "stage_diode"), 0.725, 0),
     ("clamp",           ("XCL",),         "native", 0.7,  14.1,           (0.17, "load"),         DIODE, 0.475),
     ("second_pullup",   ("XO5",),         "pfet",   0.35, {"vgs": 0.727}, (1.95, "load"),         0.16,  0),
-    ("second_pulldown", ("XS3", "XS4"),   "nfet",   0.35, "load",         (0.97, "load"),         1.03,  0),
+    # XS4 at L = 2 um and the least width of 0.42 um is kept weak, so the O2 sink follows Z1 through XS3
+    ("second_pulldown", ("XS3",),         "nfet",   0.35, "load",         (1.7, "load"),          1.03,  0),
+    ("weak_pulldown",   ("XS4",),         "nfet",   2,    "load",         (0.26, "load"),         1.03,  0),
     # inverters, at the on-current that charges the next node; O2 reaches about 1.04 V
     ("inverter1_p",     ("XI1P",),        "pfet",   0.35, {"vgs": 1.2},   (9.5, IBIAS),           0.6,   0),
     ("inverter1_n",     ("XI1N",),        "nfet",   0.35, {"vgs": 1.04},  (7.2, IBIAS),           0.6,   0),
@@ -73,9 +75,9 @@ KNOBS = [
     ("inverter2_n",     ("XI2N",),        "nfet",   0.35, {"vgs": 1.2},   (45, IBIAS),            0.6,   0),
 ]
 
-# the stage_n row is aligned on its diffusion, so its deepest finger sets the row's height. XNC1 and XNC2 keep
-# fingers of at most 3 um, as in the hand sizing, because a deeper row stretches the gate stub of XCN (L = 4 um)
-# beyond 3 um and the stub becomes wide metal1, which needs 0.28 um to its neighbours (m1.3ab)
+# the row of stage_n_z2 and stage_n_z1 is aligned on its diffusion, so its deepest finger sets the row's height.
+# XNC1 and XNC2 keep fingers of at most 3 um, as in the hand sizing, because a deeper row stretches the gate stub
+# of XCN (L = 4 um) beyond 3 um and the stub becomes wide metal1, which needs 0.28 um to its neighbours (m1.3ab)
 FINGER_RULES = {"cascode_n": {"most_um": 3.0}}
 
 # the first group of each part of the netlist, with the comment that heads it in the sizing file
@@ -301,9 +303,9 @@ class Circuit:
     def levels(self):
         """Gate drive of XO5 with O1 clamped, the XO5 VSG at which it carries XS3 and XS4 at VDD/2, and O2 high."""
         vdd = self.condition.vdd
-        pullup, pulldown = self.groups["second_pullup"], self.groups["second_pulldown"]
+        pullup = self.groups["second_pullup"]
         clamped = self.groups["stage_diode"].vgs + self.groups["clamp"].vgs
-        sink = 2 * pulldown.current
+        sink = self.sink()
         switch = self.point("second_pullup", current=sink, vds=vdd / 2)["vgs"]
         first = 0.025
 
@@ -313,6 +315,10 @@ class Circuit:
 
         drop = brentq(excess, 1e-4, vdd - 0.05, xtol=1e-6) if excess(vdd - 0.05) > 0 else vdd - 0.05
         return {"clamped_vsg": clamped, "switch_vsg": switch, "o2_high": vdd - drop, "o1_low": vdd - clamped}
+
+    def sink(self):
+        """Current of XS3 and XS4 together, which pull O2 down."""
+        return self.groups["second_pulldown"].current + self.groups["weak_pulldown"].current
 
     # figures
 
@@ -331,7 +337,7 @@ class Circuit:
         }
         if output == "high":
             levels = self.levels()
-            terms["XO5"] = 2 * groups["second_pulldown"].current
+            terms["XO5"] = self.sink()
             terms["XI1P"] = self.weak_current("inverter1_p", self.condition.vdd - levels["o2_high"],
                                               self.condition.vdd)
         return sum(terms.values()), terms
@@ -420,7 +426,7 @@ class Circuit:
         diode = groups["stage_diode"]
         step_oa = ratio * (winning - losing)
         swing_oa = step_oa / (diode.point["gm_id"] * diode.current)
-        sink = 2 * groups["second_pulldown"].current
+        sink = self.sink()
         if edge == "rise":
             stages = [
                 ("O1", levels["switch_vsg"], ratio * winning - mirror * ratio * losing),
@@ -489,14 +495,14 @@ CONNECTIONS = {
            ("second_pulldown", "gate", "O2"), ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"),
            ("hs_switch", "drain", "quiet")],
     "Z2": [("load", "gate", None), ("sense", "gate", "quiet"), ("stage_input", "gate", "O1"),
-           ("second_pulldown", "gate", "O2"), ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"),
+           ("weak_pulldown", "gate", "O2"), ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"),
            ("hs_switch", "drain", "quiet")],
     "OA": [("stage_diode", "gate", None), ("stage_mirror", "gate", "O1"), ("clamp", "gate", None),
            ("stage_input", "drain", "Z1")],
     "O1": [("second_pullup", "gate", "O2"), ("stage_mirror", "drain", "OA"), ("stage_input", "drain", "Z2"),
            ("clamp", "source", "OA")],
     "O2": [("inverter1_p", "gate", "O3"), ("inverter1_n", "gate", "O3"), ("second_pullup", "drain", "O1"),
-           ("second_pulldown", "drain", "Z1"), ("second_pulldown", "drain", "Z2")],
+           ("second_pulldown", "drain", "Z1"), ("weak_pulldown", "drain", "Z2")],
     "O3": [("inverter2_p", "gate", "OUT"), ("inverter2_n", "gate", "OUT"), ("hs_switch", "gate", "quiet"),
            ("inverter1_p", "drain", "O2"), ("inverter1_n", "drain", "O2")],
     "OUT": [("hs_switch", "gate", "quiet"), ("inverter2_p", "drain", "O3"), ("inverter2_n", "drain", "O3")],
@@ -816,7 +822,7 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
                                  ("low", "supply_current_low", "supply.idd_low_ua")):
         values = each(lambda circuit: circuit.supply(vcm, output))
         worst = binding(values, lambda value: value[0])
-        text = equation.format(high=" + 2 I_XS3 + I_XI1P (XO5 carries XS3 and XS4 with OUT high)"
+        text = equation.format(high=" + I_XS3 + I_XS4 + I_XI1P (XO5 carries XS3 and XS4 with OUT high)"
                                if output == "high" else "")
         for corner in dict.fromkeys(("tt", worst)):
             total, terms = values[corner]
