@@ -426,8 +426,8 @@ def compose(block, bench, text, models, corner, condition, seed=None):
         lines = lines[:finish[-1]]
     parameters = [f".param {key}={value:g}" for key, value in sorted(condition.items())]
 
-    # ngspice takes the last definition of a parameter and the bench holds its own, so the condition is
-    # written again after the bench
+    # ngspice takes the last definition of a parameter, so the condition is written again after the bench, as
+    # sign-off writes it, and no .param of a bench can override it
     lines[ends[0]:ends[0]] = [f"echo {DONE}"]
     lines[starts[0] + 1:starts[0] + 1] = ["set num_threads=1"]
     lines += parameters + [".end"]
