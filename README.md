@@ -82,4 +82,4 @@ Each bench run is one ngspice process on one core, models included. The times be
 | offset | ss, 1.08 V, vcm 0.54 V, one mismatch sample | 40 | 6.0 s |
 | offset | tt, vcm 0.6 V, one mismatch sample | 40 | 7.1 s |
 
-The runs add up to about 12 minutes of one core. `bash .ci/run` on a fresh clone with an empty HOME took 5.9 minutes on the landing of the gm/ID tables (8 cores), of which the sign-off took 3.2 minutes (180 s of it in the benches). The landing before it, without the tables, took 4.2 minutes.
+The runs add up to about 12 minutes of one core. `bash .ci/run` on a fresh clone with an empty HOME took 14.5 minutes on the landing of the gm/ID sizing and its report (8 cores). Of that, the test suite took 3.5 minutes (210 s, after the tables were built), the benches of the sign-off 215 s, and the rest went to the installs, the tables, the build, the rest of the sign-off and the 85 own runs of the report. The landing of the tables took 5.9 minutes, and the first landing, without tables, sizer or report, 4.2 minutes.
