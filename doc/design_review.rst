@@ -24,7 +24,7 @@ Findings of the first review
      - At ss and -40 degrees Celsius an lvt NMOS and an lvt PMOS pair need 1.24 V of gate drive together, so neither conducts at mid-rail.
      - high
      - A native nfet_03v3_nvt pair covers mid-rail between the lvt PMOS pair (bottom) and the lvt NMOS pair (top).
-     - tests/test_coverage.py sweeps vcm from 0.05 to 1.15 V at ss_cold and ff_hot, at 1.08 and 1.2 V, and doc/comparator/coverage.md gives the result. The sizer writes the VGS budget of each pair at ss_cold and ff_hot, at 1.08 and 1.2 V, into blocks/comparator/sizing.yaml and fails when the pairs leave a gap in the common-mode range (tests/test_sizing.py, a case just inside and one just past the budget). The four conditions fail at present (listed misses in signoff/pending): from a common mode of 0.65 to 0.77 V upward the native pair still carries 10% or more of the signal while its drain sits within 0.1 V of its source. The stretch rows delay_rise_sweep and delay_fall_sweep print the hand-over in every sign-off run.
+     - tests/test_coverage.py sweeps vcm from 0.05 to 1.15 V at ss_cold and ff_hot, at 1.08 and 1.2 V, and doc/comparator/coverage.md gives the result. The sizer writes the VGS budget of each pair at ss_cold and ff_hot, at 1.08 and 1.2 V, into blocks/comparator/sizing.yaml and fails when the pairs leave a gap in the common-mode range (tests/test_sizing.py, a case just inside and one just past the budget). The four conditions fail at present (listed misses in signoff/pending): from a common mode of 0.65 to 0.80 V upward the native pair still carries 10% or more of the signal while its drain sits within 0.1 V of its source. The stretch rows delay_rise_sweep and delay_fall_sweep print the hand-over in every sign-off run.
    * - R3
      - gm/ID tables of the native device at L of 1, 2 and 4 um fail, because its model covers 0.5 to 0.9 um only.
      - high
@@ -98,7 +98,7 @@ Cases of the second review
      - The project's row hysteresis_mismatch in signoff/comparator.toml holds offset.hyst_mv between 2 and 10 mV on every one of the 40 samples at ss, 1.08 V, vcm 0.54 V.
    * - 2
      - At high common mode the native pair, in deep triode, joins the two folding nodes through its common source and shunts the signal of the lvt NMOS pair.
-     - Held for the plan, as simulated at ff_hot, 1.2 V, vcm 1.15 V: with the first sizing the gain to the load nodes was 0.48 without isolation and 1.59 with it, and the falling delay 10.0 ns against 3.1 ns. Native cascodes (XAC1, XAC2) now sit between the native drains and the folding nodes. With the present sizing a copy without them keeps a gain of 0.60 against 3.02 and does not switch within 100 ns (doc/comparator/coverage.md, from ``segora coverage comparator``). The common-mode sweep also checks the differential gain that reaches the load nodes.
+     - Held for the plan, as simulated at ff_hot, 1.2 V, vcm 1.15 V: with the first sizing the gain to the load nodes was 0.48 without isolation and 1.59 with it, and the falling delay 10.0 ns against 3.1 ns. Native cascodes (XAC1, XAC2) now sit between the native drains and the folding nodes. With the present sizing a copy without them keeps a gain of 0.62 against 3.11, and its rising and falling delays on the schematic are 4.85 and 5.20 ns against 2.22 and 2.30 ns (doc/comparator/coverage.md, from ``segora coverage comparator``). The common-mode sweep also checks the differential gain that reaches the load nodes.
      - tests/test_coverage.py: the comparison with a copy that has no cascodes (at least twice the gain), and the gain floor of the sweep, which holds at all four conditions.
    * - 3
      - The start-up bench of the rectifier scores a power-good that rises with VOUT before VOUT is ready, and gives no threshold for ready.

@@ -25,10 +25,10 @@ Common-mode ranges in volts. The last column gives the range where the native ca
 
 | condition | lvt PMOS | native | lvt NMOS | native cascodes saturated |
 | --- | --- | --- | --- | --- |
-| ss_cold, 1.08 V | 0.05 to 0.48 | 0.05 to 1.08 | 0.51 to 1.15 | 0.05 to 1.15 |
-| ss_cold, 1.20 V | 0.05 to 0.58 | 0.05 to 1.09 | 0.52 to 1.15 | 0.05 to 1.15 |
-| ff_hot, 1.08 V | 0.05 to 0.86 | 0.05 to 1.01 | 0.38 to 1.15 | 0.05 to 1.15 |
-| ff_hot, 1.20 V | 0.05 to 0.99 | 0.05 to 1.01 | 0.38 to 1.15 | 0.05 to 1.15 |
+| ss_cold, 1.08 V | 0.05 to 0.44 | 0.05 to 1.11 | 0.48 to 1.15 | 0.05 to 1.15 |
+| ss_cold, 1.20 V | 0.05 to 0.54 | 0.05 to 1.12 | 0.49 to 1.15 | 0.05 to 1.15 |
+| ff_hot, 1.08 V | 0.05 to 0.79 | 0.05 to 1.02 | 0.36 to 1.15 | 0.05 to 1.15 |
+| ff_hot, 1.20 V | 0.05 to 0.93 | 0.05 to 1.03 | 0.36 to 1.15 | 0.05 to 1.15 |
 
 ## Least VDS
 
@@ -36,19 +36,19 @@ Least VDS of any pair over the points where that pair carries the signal.
 
 | condition | VDS (V) | device | vcm (V) | share | drain current (uA) |
 | --- | --- | --- | --- | --- | --- |
-| ss_cold, 1.08 V | 0.009 | XA1 (native) | 1.08 | 10% | 8.20 |
-| ss_cold, 1.20 V | 0.009 | XA1 (native) | 1.09 | 10% | 8.22 |
-| ff_hot, 1.08 V | 0.012 | XA1 (native) | 1.01 | 10% | 7.81 |
-| ff_hot, 1.20 V | 0.013 | XA1 (native) | 1.01 | 10% | 7.82 |
+| ss_cold, 1.08 V | 0.009 | XA1 (native) | 1.11 | 10% | 8.15 |
+| ss_cold, 1.20 V | 0.009 | XA1 (native) | 1.12 | 10% | 8.17 |
+| ff_hot, 1.08 V | 0.012 | XA1 (native) | 1.02 | 10% | 7.22 |
+| ff_hot, 1.20 V | 0.012 | XA1 (native) | 1.03 | 10% | 7.23 |
 
 ## Gain to Z1 and Z2
 
 | condition | 0.05 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1 V | 1.15 V | least against its floor |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold, 1.08 V | 2.30 | 3.30 | 2.66 | 3.49 | 4.87 | 3.24 | 3.13 | 1.68 times, at 0.97 V |
-| ss_cold, 1.20 V | 2.92 | 4.31 | 4.11 | 4.62 | 5.73 | 3.68 | 3.51 | 1.53 times, at 0.99 V |
-| ff_hot, 1.08 V | 3.18 | 3.58 | 4.14 | 6.05 | 3.43 | 2.32 | 2.02 | 1.10 times, at 1.15 V |
-| ff_hot, 1.20 V | 3.82 | 4.28 | 4.97 | 7.40 | 5.05 | 3.57 | 3.02 | 1.36 times, at 1.15 V |
+| ss_cold, 1.08 V | 2.19 | 3.16 | 2.44 | 4.01 | 5.18 | 3.05 | 2.85 | 1.47 times, at 1.07 V |
+| ss_cold, 1.20 V | 2.81 | 4.22 | 3.86 | 5.04 | 6.28 | 3.84 | 3.58 | 1.52 times, at 1.03 V |
+| ff_hot, 1.08 V | 3.50 | 3.79 | 4.52 | 6.23 | 3.35 | 2.36 | 2.12 | 1.14 times, at 1.15 V |
+| ff_hot, 1.20 V | 4.19 | 4.53 | 5.45 | 7.72 | 5.05 | 3.47 | 3.11 | 1.40 times, at 1.15 V |
 
 ## Native cascodes
 
@@ -56,17 +56,17 @@ At high common mode the native pair is in deep triode. Without the cascodes its 
 
 | netlist | gain | rising delay (ns) | falling delay (ns) |
 | --- | --- | --- | --- |
-| with native cascodes | 3.02 | 2.25 | 1.89 |
-| without native cascodes | 0.60 | no switching in 100 ns | no switching in 100 ns |
+| with native cascodes | 3.11 | 2.22 | 2.30 |
+| without native cascodes | 0.62 | 4.85 | 5.20 |
 
-The cascodes must keep at least 2 times the gain of the copy without them, and keep 5.00 times. The gain floor of the sweep at this point is 2.23.
+The cascodes must keep at least 2 times the gain of the copy without them, and keep 5.01 times. The gain floor of the sweep at this point is 2.22.
 
 ## Failing checks
 
-- ss_cold, 1.08 V: the native pair carries the signal with VDS below 0.1 V at 34 point(s) between 0.75 and 1.08 V, least 0.009 V on XA1 at 1.08 V
-- ss_cold, 1.20 V: the native pair carries the signal with VDS below 0.1 V at 33 point(s) between 0.77 and 1.09 V, least 0.009 V on XA1 at 1.09 V
-- ff_hot, 1.08 V: the native pair carries the signal with VDS below 0.1 V at 37 point(s) between 0.65 and 1.01 V, least 0.012 V on XA1 at 1.01 V
-- ff_hot, 1.20 V: the native pair carries the signal with VDS below 0.1 V at 35 point(s) between 0.67 and 1.01 V, least 0.013 V on XA1 at 1.01 V
+- ss_cold, 1.08 V: the native pair carries the signal with VDS below 0.1 V at 34 point(s) between 0.78 and 1.11 V, least 0.009 V on XA1 at 1.11 V
+- ss_cold, 1.20 V: the native pair carries the signal with VDS below 0.1 V at 33 point(s) between 0.80 and 1.12 V, least 0.009 V on XA1 at 1.12 V
+- ff_hot, 1.08 V: the native pair carries the signal with VDS below 0.1 V at 38 point(s) between 0.65 and 1.02 V, least 0.012 V on XA1 at 1.02 V
+- ff_hot, 1.20 V: the native pair carries the signal with VDS below 0.1 V at 37 point(s) between 0.67 and 1.03 V, least 0.012 V on XA1 at 1.03 V
 
 ## Generation
 
