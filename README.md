@@ -72,7 +72,7 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 ## Run times
 
-Each bench run is one ngspice process on one core, models included. The times below were measured by running the decks of a `signoff run signoff/comparator.toml` one at a time on one core (`taskset -c 7 ngspice -b run.sp`), on the extracted layout, while other jobs loaded the machine.
+Each bench run is one ngspice process on one core, models included. The times below were measured by running the decks of a `signoff run signoff/comparator.toml` one at a time on one core (`taskset -c 7 ngspice -b run.sp`), on the extracted layout of the hand sizing of the first landing, while other jobs loaded the machine. They were not measured again for the gm/ID sizing, whose devices and benches are the same in kind.
 
 | bench | condition | runs in a sign-off | time of one run |
 |---|---|---|---|
