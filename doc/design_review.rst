@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the first release was reviewed before any design work, and its thirteen findings are recorded in "Design review of the first plan". A second reading of the plan, "Cases from a second review of the plan", added three cases. This table follows each finding into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
+"Design review of the first plan" records thirteen findings on the plan of the first release, and "Cases from a second review of the plan" adds three cases. This table follows each of them into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -34,7 +34,7 @@ Findings of the first review
      - The hysteresis formula of the plan ignores the conductance at the decision nodes, so the prediction misses and the latch fault was put at tens of mV where 138 mV was simulated.
      - high
      - The hysteresis of this design is set by a current steered into the load nodes by the output, so the sweep of plus and minus 150 mV keeps both trip points of a strongly over-sized feedback inside it.
-     - The hyst bench sweeps plus and minus 150 mV. The hysteresis prediction, 2 I_H / gm_eff with the share of the signal current that the folding and load nodes take counted, is set beside the simulated figure in doc/comparator/report.md, and tests/test_sizing.py compares it with a case worked by hand. The delay prediction (slewing of the load nodes, then the output stages) is also in the report, and misses by more than a factor of 1.5 (listed under segora:report:comparator). The latch_oversized fault is not covered yet (segora:fault:latch_oversized).
+     - The hyst bench sweeps plus and minus 150 mV. The hysteresis prediction, 2 I_H / gm_eff with the share of the signal current that the folding and load nodes take counted, is set beside the simulated figure in doc/comparator/report.md, and tests/test_sizing.py compares it with a worked case whose arithmetic is written in the test. The delay prediction (slewing of the load nodes, then the output stages) is also in the report, and misses by more than a factor of 1.5 (listed under segora:report:comparator). The latch_oversized fault is not covered yet (segora:fault:latch_oversized).
    * - R5
      - offset_agreement divides by the DC offset, so a sample near zero offset cannot agree within 20%, and a zero offset divides by zero.
      - high

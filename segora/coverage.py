@@ -299,26 +299,7 @@ def sweep_deck(circuit, spec, condition, vcms):
 def read_table(path, names, scale):
     """Columns of a wrdata file with a header line, checked against the expected names and sweep points."""
     folder = path.parent
-    if not path.is_file():
-        raise SegoraError(f"{folder}: no {path.name}")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    expected = [SCALE, *names]
-    if not lines or lines[0].split() != expected:
-        found = lines[0].split() if lines else []
-        missing = [name for name in expected if name not in found]
-        detail = f"vector {missing[0]} is missing" if missing else "header is not as written by the deck"
-        raise SegoraError(f"{folder}: {path.name}: {detail}")
-    table = {name: [] for name in expected}
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(expected) or not all(math.isfinite(value) for value in values):
-            raise SegoraError(f"{folder}: {path.name}: line {number} cannot be read: {line.strip()[:80]}")
-        for name, value in zip(expected, values):
-            table[name].append(value)
+    table = {name: values.tolist() for name, values in ngspice.read_columns(path, names, scale=SCALE).items()}
     if len(table[SCALE]) != len(scale):
         raise SegoraError(f"{folder}: {path.name}: {len(table[SCALE])} sweep points, expected {len(scale)}")
     for found, wanted in zip(table[SCALE], scale):
@@ -542,24 +523,10 @@ def read_case(folder, vcm, vdd):
 
 def read_waves(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames: time first, then names."""
-    folder = path.parent
-    if not path.is_file():
-        raise SegoraError(f"{folder}: no {path.name}")
-    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0].split() != ["time", *names]:
-        raise SegoraError(f"{folder}: {path.name}: header is not as written by the deck")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise SegoraError(f"{folder}: {path.name}: cannot read line {number}") from None
-        if len(values) != len(names) + 1 or any(value != value for value in values):
-            raise SegoraError(f"{folder}: {path.name}: cannot read line {number}")
-        rows.append(values)
-    if len(rows) < 2:
-        raise SegoraError(f"{folder}: {path.name}: no waveform")
-    return {name: [row[index] for row in rows] for index, name in enumerate(["time", *names])}
+    table = ngspice.read_columns(path, names, scale="time")
+    if len(table["time"]) < 2:
+        raise SegoraError(f"{path.parent}: {path.name}: no waveform")
+    return {name: values.tolist() for name, values in table.items()}
 
 
 def crossing(times, values, level, sign, after=0.0):

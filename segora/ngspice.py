@@ -158,16 +158,18 @@ def read_figures(folder, names):
     return found
 
 
-def read_columns(path, names, points=None):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, scale first."""
+def read_columns(path, names, points=None, scale=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, scale first (named, if given)."""
     path = Path(path)
     folder = path.parent
     if not path.is_file():
         raise SegoraError(f"{folder}: no {path.name}")
     with path.open(errors="replace") as handle:
         header = handle.readline().split()
-        if header[1:] != list(names):
-            missing = [name for name in names if name not in header[1:]]
+        expected = [scale, *names] if scale else list(names)
+        found = header if scale else header[1:]
+        if found != expected:
+            missing = [name for name in expected if name not in found]
             detail = f"vector {missing[0]} is missing" if missing else "header is not as written by the deck"
             raise SegoraError(f"{folder}: {path.name}: {detail}")
         rows = []

@@ -244,9 +244,9 @@ def test_comparison_fails_when_the_cascoded_comparator_does_not_switch(tmp_path)
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace("v(out_bare)", "v(out_other)"), "header is not as written"),
-    (lambda text: text.replace("2.100000000e-08", "2.1e-08x"), "cannot read line 5"),
-    (lambda text: text.replace("v(tinp)", "v(tinp)", 1).replace(" 1.200000000e+00 2.000000000e-01", " nan 2.000000000e-01"), "cannot read line 5"),
+    (lambda text: text.replace("v(out_bare)", "v(out_other)"), r"vector v\(out_bare\) is missing"),
+    (lambda text: text.replace("2.100000000e-08", "2.1e-08x"), "line 5 cannot be read"),
+    (lambda text: text.replace("v(tinp)", "v(tinp)", 1).replace(" 1.200000000e+00 2.000000000e-01", " nan 2.000000000e-01"), "line 5 cannot be read"),
 ])
 def test_garbled_waveform_fails(tmp_path, damage, message):
     folder = tmp_path / "case"

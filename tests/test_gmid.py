@@ -120,9 +120,12 @@ def test_missing_table_file(tmp_path):
         gmid.load(tmp_path / "nowhere.npz")
 
 
-def test_garbled_table_file():
+def test_garbled_table_file(tmp_path):
+    # a zip header followed by text, as a table file cut off in writing would start
+    path = tmp_path / "garbled.npz"
+    path.write_bytes(b"PK\x03\x04 this is not a table, the archive stops here\n")
     with pytest.raises(SegoraError, match="garbled.npz: not a readable table file"):
-        gmid.load(CASES / "garbled.npz")
+        gmid.load(path)
 
 
 def test_truncated_table_file(tmp_path):

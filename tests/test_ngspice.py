@@ -134,6 +134,13 @@ def test_columns_garbled(tmp_path, body, header, message):
         ngspice.read_columns(write_data(tmp_path, body, header), ["v(a)", "v(b)"], points=2)
 
 
+def test_columns_with_a_named_scale(tmp_path):
+    path = write_data(tmp_path, "0 1 2\n")
+    assert list(ngspice.read_columns(path, ["v(a)", "v(b)"], scale="v-sweep")["v(a)"]) == [1]
+    with pytest.raises(SegoraError, match="vector time is missing"):
+        ngspice.read_columns(path, ["v(a)", "v(b)"], scale="time")
+
+
 def test_columns_missing_file(tmp_path):
     with pytest.raises(SegoraError, match="no sweep.dat"):
         ngspice.read_columns(tmp_path / "sweep.dat", ["v(a)"])

@@ -87,7 +87,7 @@ def test_mirror_leg_follows_its_reference(rows, tables, models):
     reference, leg = sized["reference"], sized["leg"]
     assert leg.vgs == pytest.approx(reference.vgs, abs=1e-9)
 
-    # by hand: ID/W of the leg at the reference's VGS, its own L and VDS, in the table of its own finger
+    # worked: ID/W of the leg at the reference's VGS, its own L and VDS, in the table of its own finger
     lookup = tables.lookup(NFET, "tt", 27)
     density = operating(lookup, 1, 0.5, leg.table, vgs=reference.vgs)["id_w"]
     assert table_for(NFET, leg.finger) == leg.table
@@ -127,7 +127,7 @@ def test_bad_knob_table_fails(rows, message, tables, models):
 def test_missing_tables_fail_clearly(tmp_path, models):
     with pytest.raises(SegoraError, match=r"nfet_01v8_lvt_tt_27.npz: no such gm/ID table, `segora tables` writes it"):
         size_all(knobs(MIRROR_ROWS), Tables(tmp_path), models, TT)
-    shutil.copy(CASES / "garbled.npz", tmp_path / "nfet_01v8_lvt_tt_27.npz")
+    (tmp_path / "nfet_01v8_lvt_tt_27.npz").write_text("not a zip archive of gm/ID curves\n")
     with pytest.raises(SegoraError, match="not a readable table file"):
         size_all(knobs(MIRROR_ROWS), Tables(tmp_path), models, TT)
 
@@ -247,7 +247,7 @@ def test_vgs_budget_just_inside_and_just_past(spec, tables, models, sized_file, 
         comparator.size(spec, tables, copy, rows_with(pair_n=[(4, low)]))
 
 
-# predictions, checked by hand on small made-up circuits
+# predictions against worked arithmetic on small made-up circuits
 
 def item(current, gm_id=10.0, gmb_gm=0.0, gds_gm=0.0):
     return SimpleNamespace(current=current, point={"gm_id": gm_id, "gmb_gm": gmb_gm, "gds_gm": gds_gm})
@@ -294,7 +294,7 @@ def test_hysteresis_by_hand():
 
 
 class Staged(Made):
-    """The delay's parts given by hand: load-node transconductance, output levels, drives and capacitances."""
+    """The delay's parts given directly: load-node transconductance, output levels, drives and capacitances."""
 
     CAPACITANCE_FF = {"Z1": 18, "Z2": 20, "OA": 8, "O1": 5, "O2": 4, "O3": 12, "OUT": 2}
     DRIVES_UA = {"second_pullup": 15, "inverter1_n": 40, "inverter1_p": 50, "inverter2_p": 140, "inverter2_n": 220}
