@@ -4,7 +4,6 @@ JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 SEGORA = $(PYTHON) -m segora.cli
 
 netlist = build/netlist/$(BLOCK).spice
-gds = build/gds/$(BLOCK).gds
 tables = build/gmid/.built
 
 .PHONY: all install render layout views tables test coverage signoff report clean
@@ -21,8 +20,6 @@ install: build/.installed
 render: build/.installed
 	$(SEGORA) spec $(BLOCK)
 	$(SEGORA) render $(BLOCK)
-
-$(netlist): render
 
 layout: render
 	$(SEGORA) layout $(BLOCK) --run
