@@ -480,6 +480,7 @@ class Lookup:
             for quantity in QUANTITIES:
                 self.data[quantity][target] = table.data[quantity][index]
         self.branches = {}
+        self.interpolants = {}
 
     @staticmethod
     def _bias(width, length, vsb, vds):
@@ -499,7 +500,7 @@ class Lookup:
         position = (value - low) / (high - low)
         return [(upper - 1, 1 - position), (upper, position)]
 
-    def _points(self, length, vds, width, vsb):
+    def points(self, length, vds, width, vsb):
         """Curves around a bias, each with its weight."""
         spec = DEVICES[self.device]
         shortest, longest = spec.modelled
@@ -542,35 +543,48 @@ class Lookup:
             raise SegoraError(f"{self.source}: no current at {self._bias(*values)}, so no gm/ID there")
         return self.branches[index]
 
+    def interpolant(self, index):
+        """Interpolants of one curve, built once, because a sizer asks for the same curves many times."""
+        if index not in self.interpolants:
+            item = self.branch(index)
+            # gm/ID falls along a branch and PCHIP needs a rising abscissa
+            down = item.gm_id[::-1]
+            self.interpolants[index] = {
+                "size": {name: PchipInterpolator(down, (np.log(getattr(item, name)) if name in LOGARITHMIC
+                                                        else getattr(item, name))[::-1]) for name in RESULTS},
+                "vgs": PchipInterpolator(item.vgs, item.gm_id),
+                "current": PchipInterpolator(np.log(item.id_w), item.gm_id),
+            }
+        return self.interpolants[index]
+
     def size(self, gm_id, length, vds, width, vsb=0.0):
         """ID/W (A/um), gm/gds, fT (Hz), VGS and vdsat (V) at a gm/ID (S/A)."""
-        branches = [(self.branch(index), weight) for index, weight in self._points(length, vds, width, vsb)]
+        points = self.points(length, vds, width, vsb)
+        branches = [(self.branch(index), weight) for index, weight in points]
         self._refuse(branches, lambda item: item.gm_id, gm_id, f"gm/ID = {gm_id:g} S/A", "S/A",
                      length, vds, width, vsb)
         result = dict.fromkeys(RESULTS, 0.0)
-        for item, weight in branches:
+        for index, weight in points:
+            curves = self.interpolant(index)["size"]
             for name in RESULTS:
-                values = getattr(item, name)
-                if name in LOGARITHMIC:
-                    values = np.log(values)
-                # gm/ID falls along a branch and PCHIP needs a rising abscissa
-                result[name] += weight * float(PchipInterpolator(item.gm_id[::-1], values[::-1])(gm_id))
+                result[name] += weight * float(curves[name](gm_id))
         for name in LOGARITHMIC:
             result[name] = math.exp(result[name])
         return result
 
     def gm_id_at_vgs(self, vgs, length, vds, width, vsb=0.0):
-        branches = [(self.branch(index), weight) for index, weight in self._points(length, vds, width, vsb)]
+        points = self.points(length, vds, width, vsb)
+        branches = [(self.branch(index), weight) for index, weight in points]
         self._refuse(branches, lambda item: item.vgs, vgs, f"VGS = {vgs:g} V", "V", length, vds, width, vsb)
-        return sum(weight * float(PchipInterpolator(item.vgs, item.gm_id)(vgs)) for item, weight in branches)
+        return sum(weight * float(self.interpolant(index)["vgs"](vgs)) for index, weight in points)
 
     def gm_id_at_current(self, id_w, length, vds, width, vsb=0.0):
         """gm/ID (S/A) at a current density ID/W (A/um)."""
-        branches = [(self.branch(index), weight) for index, weight in self._points(length, vds, width, vsb)]
+        points = self.points(length, vds, width, vsb)
+        branches = [(self.branch(index), weight) for index, weight in points]
         self._refuse(branches, lambda item: item.id_w, id_w, f"ID/W = {id_w:g} A/um", "A/um",
                      length, vds, width, vsb)
-        return sum(weight * float(PchipInterpolator(np.log(item.id_w), item.gm_id)(math.log(id_w)))
-                   for item, weight in branches)
+        return sum(weight * float(self.interpolant(index)["current"](math.log(id_w))) for index, weight in points)
 
     def _refuse(self, branches, values, value, asked, unit, length, vds, width, vsb):
         low = max(float(np.min(values(item))) for item, _ in branches)

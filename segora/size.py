@@ -1,10 +1,8 @@
 import math
-import weakref
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 import yaml
 
@@ -97,7 +95,7 @@ EXTRAS = ("gm", "gds", "gmb", "cgg", "cgd")
 
 def _extras(lookup, vgs, length, vds, width, vsb):
     totals = dict.fromkeys(EXTRAS, 0.0)
-    for index, weight in lookup._points(length, vds, width, vsb):
+    for index, weight in lookup.points(length, vds, width, vsb):
         for name in EXTRAS:
             totals[name] += weight * float(np.interp(vgs, lookup.axes["vgs"], lookup.data[name][index]))
     gm = totals["gm"]
@@ -105,53 +103,11 @@ def _extras(lookup, vgs, length, vds, width, vsb):
             "cgd_w": abs(totals["cgd"]) / width}
 
 
-# Lookup.size, gm_id_at_vgs and gm_id_at_current build their interpolants at every call, and the solves here call
-# them thousands of times, so the same interpolants are built once per curve and kept
-_CURVES = weakref.WeakKeyDictionary()
-
-
-def _curves(lookup, index):
-    kept = _CURVES.setdefault(lookup, {})
-    if index not in kept:
-        item = lookup.branch(index)
-        down = item.gm_id[::-1]
-        kept[index] = {
-            "size": {name: PchipInterpolator(down, (np.log(getattr(item, name)) if name in gmid.LOGARITHMIC
-                                                    else getattr(item, name))[::-1]) for name in gmid.RESULTS},
-            "vgs": PchipInterpolator(item.vgs, item.gm_id),
-            "current": PchipInterpolator(np.log(item.id_w), item.gm_id),
-        }
-    return kept[index]
-
-
-def _gm_id(lookup, length, vds, width, vsb, vgs=None, id_w=None):
-    points = lookup._points(length, vds, width, vsb)
-    branches = [(lookup.branch(index), weight) for index, weight in points]
-    if vgs is not None:
-        lookup._refuse(branches, lambda item: item.vgs, vgs, f"VGS = {vgs:g} V", "V", length, vds, width, vsb)
-        return sum(weight * float(_curves(lookup, index)["vgs"](vgs)) for index, weight in points)
-    lookup._refuse(branches, lambda item: item.id_w, id_w, f"ID/W = {id_w:g} A/um", "A/um", length, vds, width, vsb)
-    return sum(weight * float(_curves(lookup, index)["current"](math.log(id_w))) for index, weight in points)
-
-
-def _size(lookup, gm_id, length, vds, width, vsb):
-    points = lookup._points(length, vds, width, vsb)
-    branches = [(lookup.branch(index), weight) for index, weight in points]
-    lookup._refuse(branches, lambda item: item.gm_id, gm_id, f"gm/ID = {gm_id:g} S/A", "S/A", length, vds, width, vsb)
-    result = dict.fromkeys(gmid.RESULTS, 0.0)
-    for index, weight in points:
-        curves = _curves(lookup, index)["size"]
-        for name in gmid.RESULTS:
-            result[name] += weight * float(curves[name](gm_id))
-    for name in gmid.LOGARITHMIC:
-        result[name] = math.exp(result[name])
-    return result
-
-
 def _direct(lookup, length, vds, width, vsb, gm_id, vgs, id_w):
     if gm_id is None:
-        gm_id = _gm_id(lookup, length, vds, width, vsb, vgs=vgs, id_w=id_w)
-    point = _size(lookup, gm_id, length, vds, width, vsb)
+        gm_id = (lookup.gm_id_at_vgs(vgs, length, vds, width, vsb) if vgs is not None
+                 else lookup.gm_id_at_current(id_w, length, vds, width, vsb))
+    point = lookup.size(gm_id, length, vds, width, vsb)
     point["gm_id"] = gm_id
     if vgs is not None:
         point["vgs"] = vgs
