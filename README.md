@@ -24,7 +24,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | klayout | design rule check |
 | signoff | the project's sign-off |
 
-`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
+`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built. The LEF of the comparator is not built yet, so the sign-off's lef check reports N/A, and it has no row in signoff/pending because sign-off refuses a row under which nothing fails.
 
 ## Device tables
 
