@@ -43,13 +43,13 @@ Findings of the first review
    * - R6
      - The CI budget counted too few mismatch runs.
      - medium
-     - Runs are counted from the limits files and each bench run is held under 10 s on one core.
-     - The README records the run time of each bench and the CI time of the landing.
+     - Runs are counted from the limits files, and every bench run must stay under 10 s on one core.
+     - The README records the run time of each bench on one core and the CI time of the landing on two cores. No test holds the 10 s. The offset bench took 10.1 to 13.0 s a run on the gm/ID sizing and is listed in signoff/pending (segora:runtime:offset).
    * - R7
      - ``[[rebuilt]]`` compared a generated file with itself.
      - medium
      - ``segora render`` writes into build/ only, and ``make views`` copies the netlist into netlist/. ``[[rebuilt]]`` in signoff/comparator.toml compares the two.
-     - tests/test_render.py shows that rendering never writes outside build/ and that a sizing change changes the rendered netlist, so a stale committed copy differs from it. The planted fault that shows the rebuilt check failing belongs to a later issue.
+     - tests/test_render.py shows that rendering never writes outside build/ and that a sizing change changes the rendered netlist, so a stale committed copy differs from it. The planted fault that shows the rebuilt check failing is not built yet (segora:fault:rebuilt_stale).
    * - R8
      - Unquoted commas in port descriptions were read as extra keys.
      - medium

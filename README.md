@@ -24,7 +24,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | klayout | design rule check |
 | signoff | the project's sign-off |
 
-`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built. The LEF of the comparator is not built yet, so the sign-off's lef check reports N/A, and it has no row in signoff/pending because sign-off refuses a row under which nothing fails.
+`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built. The LEF of the comparator is not built yet, so the sign-off's lef check reports N/A. Sign-off refuses a row under which nothing fails, so the missing LEF is listed as the project's own row, segora:lef:comparator.
 
 ## Device tables
 
@@ -67,19 +67,22 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 | blocks/comparator/ | netlist and testbench templates, sizing.yaml with the layout plan |
 | netlist/ | committed netlists, copies of build/netlist |
 | signoff/ | sign-off configurations, the locked limits, the list of open items |
-| tests/ | pytest suites, inputs in tests/cases, patches in tests/faults |
+| tests/ | pytest suites, with their inputs in tests/cases |
 | doc/ | design review, reports |
 
 ## Run times
 
-Each bench run is one ngspice process on one core, models included. The times below were measured by running the decks of a `signoff run signoff/comparator.toml` one at a time on one core (`taskset -c 7 ngspice -b run.sp`), on the extracted layout of the hand sizing of the first landing, while other jobs loaded the machine. They were not measured again for the gm/ID sizing, whose devices and benches are the same in kind.
+Each bench run is one ngspice process on one core, models included. The times below were measured on 2026-12-23 on the gm/ID sizing of commit a5d7240. The decks that a `signoff run signoff/comparator.toml` left in build/signoff/comparator/spec were run again one at a time, twice each, on one core (`taskset -c 7 ngspice -b run.sp`), while a CI run loaded two other cores.
 
 | bench | condition | runs in a sign-off | time of one run |
 |---|---|---|---|
-| delay | tt, vcm 0.6 V | 64 | 1.3 s |
-| supply | tt, vcm 0.6 V | 8 | 0.4 s |
-| hyst | tt, vcm 0.6 V | 24 | 5.8 s |
-| offset | ss, 1.08 V, vcm 0.54 V, one mismatch sample | 40 | 6.0 s |
-| offset | tt, vcm 0.6 V, one mismatch sample | 40 | 7.1 s |
+| delay | tt, vcm 0.6 V | 64 | 1.8 to 2.0 s |
+| delay | ss_hot, vcm 0.6 V | | 1.9 to 2.0 s |
+| supply | tt, vcm 0.6 V | 8 | 0.9 s |
+| hyst | tt, vcm 0.6 V | 24 | 7.5 to 7.7 s |
+| offset | ss, 1.08 V, vcm 0.54 V, one mismatch sample | 40 | 10.1 to 11.0 s |
+| offset | tt, vcm 0.6 V, one mismatch sample | 40 | 11.2 to 13.0 s |
 
-The runs add up to about 12 minutes of one core. `bash .ci/run` on a fresh clone with an empty HOME took 14.5 minutes on the landing of the gm/ID sizing and its report (8 cores). Of that, the test suite took 3.5 minutes (210 s, after the tables were built), the benches of the sign-off 215 s, and the rest went to the installs, the tables, the build, the rest of the sign-off and the 85 own runs of the report. The landing of the tables took 5.9 minutes, and the first landing, without tables, sizer or report, 4.2 minutes.
+The runs add up to about 20 minutes of one core. The offset bench is over the 10 s that every bench run is held to, and stands in signoff/pending as segora:runtime:offset.
+
+`bash .ci/run` on a fresh clone of commit a5d7240 with an empty HOME, pinned to two cores (`taskset -c 0,1`), passed in 33 minutes (60 minutes of CPU). The test suite took 4 minutes of that, the sign-off benches 10 minutes and the report's own runs about 11 minutes.
