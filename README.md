@@ -85,4 +85,14 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 The runs add up to about 20 minutes of one core. The offset bench is over the 10 s that every bench run is held to, and stands in signoff/pending as segora:runtime:offset.
 
-`bash .ci/run` on a fresh clone of commit a5d7240 with an empty HOME, pinned to two cores (`taskset -c 0,1`), passed in 33 minutes (60 minutes of CPU). The test suite took 4 minutes of that, the sign-off benches 10 minutes and the report's own runs about 11 minutes.
+`bash .ci/run` prints the time at which each step starts. On a fresh clone of commit 8504f55 with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), it passed in 41 minutes (76 minutes of CPU). A run of commit a5d7240 the same way took 33 minutes, so the times vary by about a quarter from run to run.
+
+| step | time on two cores |
+|---|---|
+| install | 25 s |
+| tables and mismatch coefficients | 404 s |
+| tests | 223 s |
+| build | 8 s |
+| sign-off | 790 s |
+| report, 86 runs of its own | 1013 s |
+| total | 2463 s |
