@@ -76,14 +76,13 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 | bench | condition | runs in a sign-off | time of one run |
 |---|---|---|---|
-| delay | tt, vcm 0.6 V | 64 | 1.8 to 2.0 s |
-| delay | ss_hot, vcm 0.6 V | | 1.9 to 2.0 s |
+| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.8 to 2.0 s |
 | supply | tt, vcm 0.6 V | 8 | 0.9 s |
 | hyst | tt, vcm 0.6 V | 24 | 7.5 to 7.7 s |
 | offset | ss, 1.08 V, vcm 0.54 V, one mismatch sample | 40 | 10.1 to 11.0 s |
 | offset | tt, vcm 0.6 V, one mismatch sample | 40 | 11.2 to 13.0 s |
 
-The runs add up to about 20 minutes of one core. The offset bench is over the 10 s that every bench run is held to, and stands in signoff/pending as segora:runtime:offset.
+The runs add up to about 20 minutes of one core. The offset bench is over the 10 s that the plan allows a bench run, and stands in signoff/pending as segora:runtime:offset. No test holds that bound.
 
 `bash .ci/run` prints the time at which each step starts. On a fresh clone of commit 8504f55 with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), it passed in 41 minutes (76 minutes of CPU). A run of commit a5d7240 the same way took 33 minutes, so the times vary by about a quarter from run to run.
 
