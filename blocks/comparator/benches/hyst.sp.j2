@@ -19,14 +19,16 @@
      test value, and a hold of HOLD_NS there. The step counts as a flip if OUT is past vdd/2 at the
      end. The bracket is checked first (its top must flip and its bottom must not) and moved by a
      STEP at a time if not, at most WIDEN times.
-  The approach matters: a fast edge of 20 mV or more straight to the test value overshoots inside
-  the cell and flips it up to a few hundred uV short of its trip point (seen on mismatch samples at
-  ss, 1.08 V), which then stays latched; so the large edge stops APPROACH short and the rest is slow.
+  The approach matters: a fast edge of 20 mV or more straight to the test value can overshoot inside
+  the cell and flip it short of its trip point, where it then stays latched (seen on mismatch samples
+  at ss, 1.08 V, while this bench was written; the distance was not recorded); so the large edge
+  stops APPROACH short and the rest is slow.
   Near a trip point the flip slows down (critical slowing), so the bisection finds the input at which
   the flip takes HOLD_NS (200 ns), not the static trip point: each trip is biased outward by a small
-  amount. On this cell (tt, and a mismatch sample at ss) either trip moves by about 1 uV from a hold
-  of 200 ns to 1 us. The bias is much the same on both sides, so it cancels in the offset and adds
-  about twice itself to the hysteresis.
+  amount. On the extracted layout of the gm/ID sizing (tt, vcm 0.6 V, and one mismatch sample at ss,
+  1.08 V, vcm 0.54 V) a hold of 1 us instead of 200 ns moved neither trip by one step of the 1 uV
+  resolution. The bias is much the same on both sides, so it cancels in the offset and adds about
+  twice itself to the hysteresis.
 
   The input is driven differentially about the common mode: INP = vcm + vd/2, INN = vcm - vd/2, and
   every trip point is a value of vd = INP - INN. The falling trip is searched in the mirrored
@@ -38,7 +40,7 @@
 {% set SWEEP = 0.150 %}
 {% set STEP = 0.001 %}
 {% set COARSE_NS = 100 %}
-{% set RESOLUTION = 1e-7 %}
+{% set RESOLUTION = 1e-6 %}
 {% set HOLD_NS = 200 %}
 {% set PREP_NS = 5 %}
 {% set EDGE_NS = 20 %}

@@ -10,10 +10,11 @@
   approach) to RAMP_BEFORE short of a trip point, then rises (or falls) through it at RATE to
   RAMP_AFTER past it, with the time step bounded by RAMP_TMAX_NS (2 uV of input at RATE) over the
   whole ramp; each trip is the input at which OUT crosses vdd/2, interpolated between time points.
-  vos_tran_mv is the midpoint of the two. The ramps lag the trip points by the flip time at 1 mV/us,
-  20 to 35 uV on this cell at ss, 1.08 V (40 samples), much the same on both sides: the two offsets
-  differed by 10 uV at most there. A ramp whose OUT does not cross by its end fails its measure, and
-  the run is void.
+  vos_tran_mv is the midpoint of the two. The ramps lag the trip points by the flip time at 1 mV/us.
+  In a sign-off run of the 40 samples at ss, 1.08 V, vcm 0.54 V on the extracted layout of the gm/ID
+  sizing, with this bench, the rising ramp lagged by 48 to 65 uV and the falling one by 23 to 29 uV,
+  so half the difference stays in vos_tran: the two offsets differed by 21 uV at most. A ramp whose
+  OUT does not cross by its end fails its measure, and the run is void.
 
   vos_agreement_pct = 100 |vos_tran - vos| / |vos|. An offset of zero within the search's resolution
   is a failed measurement (and the agreement is not defined there): the run prints an Error line and
@@ -23,7 +24,7 @@
 #}
 {% set RATE = 1e-3 / 1e-6 %}
 {% set RAMP_BEFORE = 0.5e-3 %}
-{% set RAMP_AFTER = 1.5e-3 %}
+{% set RAMP_AFTER = 0.5e-3 %}
 {% set RAMP_TMAX_NS = 2 %}
 {% set RAMP_NS = (RAMP_BEFORE + RAMP_AFTER) / RATE * 1e9 %}
 {% set RAMP_END_NS = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + trips.APPROACH_NS + RAMP_NS %}
