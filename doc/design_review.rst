@@ -1,7 +1,7 @@
 Design review
 =============
 
-"Design review of the first plan" records thirteen findings on the plan of the first release, and "Cases from a second review of the plan" adds three cases. This table follows each of them into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
+"Design review of the first plan" records thirteen findings on the plan of the first release and five (R14 to R18) on the built comparator, and "Cases from a second review of the plan" adds three cases. This table follows each of them into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -38,13 +38,13 @@ Findings of the first review
    * - R5
      - offset_agreement divides by the DC offset, so a sample near zero offset cannot agree within 20%, and a zero offset divides by zero.
      - high
-     - Trip points are refined by bisection to 0.1 uV, the ramps are slow with a bounded time step and an interpolated crossing, and an offset of exactly zero voids the run.
+     - Trip points are refined by bisection to 1 uV, the ramps are slow with a bounded time step and an interpolated crossing, and an offset of exactly zero voids the run. The two ramps do not lag equally: in the sign-off run of commit 7f8618c at ss, 1.08 V the rising one lagged its trip by 48 to 65 uV and the falling one by 23 to 29 uV, so the two offsets of a sample differed by up to 21 uV, and the largest agreement figure of the 40 samples was 18.3% against the limit of 20%.
      - tests/test_benches.py (a sample with an offset under 50 uV, and a zero offset that must fail), and the offset_agreement row in every sign-off run.
    * - R6
      - The CI budget counted too few mismatch runs.
      - medium
      - Runs are counted from the limits files, and every bench run must stay under 10 s on one core.
-     - The README records the run time of each bench on one core and the CI time of the landing on two cores. No test holds the 10 s. The offset bench took 10.1 to 13.0 s a run on the gm/ID sizing and is listed in signoff/pending (segora:runtime:offset).
+     - The README records the run time of each bench on one core and the CI time of the landing on two cores. No test holds the 10 s. The offset bench took 10.1 to 13.0 s a run on the gm/ID sizing with trip points refined to 0.1 uV and ramps of 2 mV; refined to 1 uV, with ramps of 1 mV, it took 7.0 to 9.4 s with a second run on the core beside it (README, Run times).
    * - R7
      - ``[[rebuilt]]`` compared a generated file with itself.
      - medium
@@ -80,6 +80,34 @@ Findings of the first review
      - low
      - The output stage reaches both rails, and the supply rows are held at every corner.
      - The supply rows at ff_hot in every sign-off run, and the current budget that the sizer holds at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V, with the reference branches and the shoot-through of the first inverter counted (tests/test_sizing.py, a case just inside and one just past 150 uA). The crossing run at IBIAS 5.5 uA and 1.32 V is not made yet (segora:crossings:comparator).
+
+Findings on the built comparator
+--------------------------------
+
+None of these is fixed in the design yet. The table says where each one stands in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 55
+
+   * - id
+     - failing case
+     - where it stands
+   * - R14
+     - The delay depends on how far the input was before the edge: after a step from -100 mV to +20 mV the diode loads at Z1 and Z2 cut off and the common-mode loop of the load currents winds up, about 8 ns at tt and ss_hot before any wiring.
+     - Not covered yet. The project's large-step delay rows (every corner, vcm 0.05, 0.6 and 1.15 V, at most 3 ns) are not written in signoff/comparator.toml. Sign-off refuses a pending row under which nothing fails, so until the rows are written this table is where the finding is listed.
+   * - R15
+     - No cross-coupled positive-feedback gain stage, which the specification names, so the latch_oversized fault cannot be planted as worded.
+     - Not covered yet. Listed under segora:fault:latch_oversized in signoff/pending.
+   * - R16
+     - Four stages of 0.45 to 0.6 ns each follow the decision, so a floorplan alone cannot close the delay rows.
+     - Not covered yet. The four delay rows stand unmet in signoff/pending with their figures.
+   * - R17
+     - A half-width device of the lvt PMOS pair passes every binding offset row.
+     - Not covered yet. The offset-yield row at ss, 1.08 V and vcm 0.05 V and the second half-width fault are listed under segora:fault:half_width_input in signoff/pending.
+   * - R18
+     - The README's run times were measured on an earlier sizing.
+     - The README's run-time table was measured again on the gm/ID sizing.
 
 Cases of the second review
 --------------------------

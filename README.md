@@ -24,7 +24,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | klayout | design rule check |
 | signoff | the project's sign-off |
 
-`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built. The LEF of the comparator is not built yet, so the sign-off's lef check reports N/A. Sign-off refuses a row under which nothing fails, so the missing LEF is listed as the project's own row, segora:lef:comparator.
+`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built. The LEF of the comparator is not built yet. signoff/comparator.toml names it all the same, so the sign-off's lef check fails on the missing file, and that failure is listed in signoff/pending as comparator:lef. Sign-off refuses a pending row under which nothing fails.
 
 ## Device tables
 
@@ -72,17 +72,17 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 ## Run times
 
-Each bench run is one ngspice process on one core, models included. The times below were measured on 2026-12-23 on the gm/ID sizing of commit a5d7240. The decks that a `signoff run signoff/comparator.toml` left in build/signoff/comparator/spec were run again one at a time, twice each, on one core (`taskset -c 7 ngspice -b run.sp`), while a CI run loaded two other cores.
+Each bench run is one ngspice process on one core, models included. The times below were measured on 2026-12-23 on the gm/ID sizing, with the benches of commit 7f8618c, whose trip search refines to 1 uV and whose offset ramps end 0.5 mV past each trip. The decks that a `signoff run signoff/comparator.toml` of that commit left in build/signoff/comparator/spec were run again, two at a time on two cores (`taskset -c 0` and `taskset -c 1`, as on a two-core CI machine), twice each.
 
 | bench | condition | runs in a sign-off | time of one run |
 |---|---|---|---|
-| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.8 to 2.0 s |
-| supply | tt, vcm 0.6 V | 8 | 0.9 s |
-| hyst | tt, vcm 0.6 V | 24 | 7.5 to 7.7 s |
-| offset | ss, 1.08 V, vcm 0.54 V, one mismatch sample | 40 | 10.1 to 11.0 s |
-| offset | tt, vcm 0.6 V, one mismatch sample | 40 | 11.2 to 13.0 s |
+| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.8 to 1.9 s |
+| supply | tt and ff_hot, vcm 0.6 V | 8 | 0.8 to 0.9 s |
+| hyst | tt and ss_hot, vcm 0.6 V | 24 | 6.0 to 7.1 s |
+| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.1 to 9.4 s |
+| offset | tt, vcm 0.6 V, two mismatch samples | 40 | 7.0 to 8.2 s |
 
-The runs add up to about 20 minutes of one core. The offset bench is over the 10 s that the plan allows a bench run, and stands in signoff/pending as segora:runtime:offset. No test holds that bound.
+The runs add up to about 15 minutes of one core. Every bench run measured here is under the 10 s that the plan allows, the slowest by 0.6 s. No test holds that bound: a test would have to time a run in seconds.
 
 `bash .ci/run` prints the time at which each step starts. On a fresh clone of commit 8504f55 with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), it passed in 41 minutes (76 minutes of CPU). A run of commit a5d7240 the same way took 33 minutes, so the times vary by about a quarter from run to run.
 
