@@ -84,14 +84,14 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 The runs add up to about 15 minutes of one core. Every bench run measured here is under the 10 s that the plan allows, the slowest by 0.6 s. No test holds that bound: a test would have to time a run in seconds.
 
-`bash .ci/run` prints the time at which each step starts. On a fresh clone of commit 8504f55 with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), it passed in 41 minutes (76 minutes of CPU). A run of commit a5d7240 the same way took 33 minutes, so the times vary by about a quarter from run to run.
+`bash .ci/run` prints the time at which each step starts. Commit 96fab98 was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 30 minutes (54 minutes of CPU). Commit 789a072 has the same benches and design, and a run of it the same way took 24.5 minutes, in a clone under /tmp. That run's lock check reported N/A, since /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. These runs show that the time varies by about a quarter from run to run.
 
-| step | time on two cores |
+| step | time on two cores, commit 96fab98 |
 |---|---|
-| install | 25 s |
-| tables and mismatch coefficients | 404 s |
-| tests | 223 s |
-| build | 8 s |
-| sign-off | 790 s |
-| report, 86 runs of its own | 1013 s |
-| total | 2463 s |
+| install | 21 s |
+| tables and mismatch coefficients | 376 s |
+| tests | 266 s |
+| build | 9 s |
+| sign-off | 521 s |
+| report, 86 runs of its own | 627 s |
+| total | 1820 s |
