@@ -84,7 +84,7 @@ Findings of the first review
 Findings on the built comparator
 --------------------------------
 
-None of these is fixed in the design yet. The table says where each one stands in this repository.
+R14 to R17 are not fixed in the design yet, and R18 is fixed in the README. The table says where each one stands in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ None of these is fixed in the design yet. The table says where each one stands i
      - failing case
      - where it stands
    * - R14
-     - The delay depends on how far the input was before the edge: after a step from -100 mV to +20 mV the diode loads at Z1 and Z2 cut off and the common-mode loop of the load currents winds up, about 8 ns at tt and ss_hot before any wiring.
+     - The delay depends on how far the input was before the edge: after a step from -100 mV to +20 mV the diode loads at Z1 and Z2 cut off and the common-mode loop of the load currents winds up, 7.87 to 8.08 ns at tt and ss_hot before any wiring, in the review's runs of the committed schematic.
      - Not covered yet. The project's large-step delay rows (every corner, vcm 0.05, 0.6 and 1.15 V, at most 3 ns) are not written in signoff/comparator.toml. Sign-off refuses a pending row under which nothing fails, so until the rows are written this table is where the finding is listed.
    * - R15
      - No cross-coupled positive-feedback gain stage, which the specification names, so the latch_oversized fault cannot be planted as worded.

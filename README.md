@@ -82,7 +82,7 @@ Each bench run is one ngspice process on one core, models included. The times be
 | offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.1 to 9.4 s |
 | offset | tt, vcm 0.6 V, two mismatch samples | 40 | 7.0 to 8.2 s |
 
-The runs add up to about 15 minutes of one core. Every bench run measured here is under the 10 s that the plan allows, the slowest by 0.6 s. No test holds that bound: a test would have to time a run in seconds.
+The runs add up to about 15 minutes of one core. Every bench run measured here is under the 10 s that the plan allows; the slowest took 9.4 s. No test holds that bound: a test would have to time a run in seconds.
 
 `bash .ci/run` prints the time at which each step starts. Commit 96fab98 was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 30 minutes (54 minutes of CPU). Commit 789a072 has the same benches and design, and a run of it the same way took 24.5 minutes, in a clone under /tmp. That run's lock check reported N/A, since /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. These runs show that the time varies by about a quarter from run to run.
 
