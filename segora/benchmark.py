@@ -74,6 +74,12 @@ def table_points():
     return len(gmid.instances(DEVICE)) * len(gmid.grid(*gmid.VGS_V)) * len(gmid.grid(*gmid.VDS_V))
 
 
+def agree(folder, current, swept):
+    """A point run's current against the sweep's at the same bias, within AGREEMENT."""
+    if not (abs(swept) > 0 and abs(current - swept) <= AGREEMENT * abs(swept)):
+        raise SegoraError(f"{folder}: {current:.6g} A where the sweep gave {swept:.6g} A")
+
+
 def measure(root):
     # one run at a time, so that the children's CPU time belongs to the run just waited for
     _, table_seconds = timed(table_run(), root)
@@ -86,9 +92,7 @@ def measure(root):
                                           for column in range(len(VGS_V))):
         folder, seconds = timed(point_run(index, VGS_V[column], VDS_V[row]), root)
         point_seconds += seconds
-        current = ngspice.read_figures(folder, ["current"])["current"]
-        if abs(current - swept[row, column]) > AGREEMENT * abs(swept[row, column]):
-            raise SegoraError(f"{folder}: {current:.6g} A where the sweep gave {swept[row, column]:.6g} A")
+        agree(folder, ngspice.read_figures(folder, ["current"])["current"], swept[row, column])
     return {"points": len(VGS_V) * len(VDS_V), "sweep_seconds": sweep_seconds, "point_seconds": point_seconds,
             "table_points": table_points(), "table_seconds": table_seconds}
 

@@ -22,18 +22,20 @@ class Device(NamedTuple):
     label: str
     check_vgs: float
     steps: tuple = ()
+    modelled_widths: tuple = ()
 
 
-# lengths, finger widths and the modelled length range in um, check bias VGS in V, and lengths at which the
-# model bins do not join (the native device's current halves from L = 0.599 to 0.6 um at W = 5 um), across
-# which no length is interpolated
+# lengths, finger widths and the modelled length range in um, check bias VGS in V, lengths at which the model
+# bins do not join (the native device's current halves from L = 0.599 to 0.6 um at W = 5 um), across which no
+# length is interpolated, and the modelled finger-width range in um; the ranges are the outer lmin, lmax, wmin
+# and wmax of the model bins in libs.tech/combined/continuous/models_fet.spice of the kit
 DEVICES = {
     "sky130_fd_pr__nfet_01v8_lvt": Device("n", (0.35, 0.5, 0.7, 1, 2, 4), (5, 1, 0.5), (0.15, 20.2), "the lvt NMOS",
-                                          0.6),
+                                          0.6, (), (0.42, 1010)),
     "sky130_fd_pr__pfet_01v8_lvt": Device("p", (0.35, 0.5, 0.7, 1, 2, 4), (5, 1, 0.5), (0.35, 20.2), "the lvt PMOS",
-                                          0.55),
+                                          0.55, (), (0.42, 1010)),
     "sky130_fd_pr__nfet_03v3_nvt": Device("n", (0.5, 0.6, 0.7, 0.8, 0.9), (5, 0.42), (0.5, 0.9), "the native device",
-                                          0.1, (0.6,)),
+                                          0.1, (0.6,), (0.42, 101)),
 }
 PREFIX = "sky130_fd_pr__"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -507,6 +509,10 @@ class Lookup:
         if not shortest <= length <= longest:
             raise SegoraError(f"{self.source}: L = {length:g} um: {spec.label} is modelled only from {shortest:g} "
                               f"to {longest:g} um")
+        narrowest, widest = spec.modelled_widths
+        if not narrowest <= width <= widest:
+            raise SegoraError(f"{self.source}: W = {width:g} um: {spec.label} is modelled only from {narrowest:g} "
+                              f"to {widest:g} um in finger width")
         widths = self._neighbours("width", width)
         if widths is None or len(widths) != 1:
             listed = ", ".join(f"{value:g}" for value in self.axes["width"])

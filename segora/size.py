@@ -17,7 +17,8 @@ TABLES = Path("build") / "gmid"
 # is built); a lookup is made only in the table of the finger's own bin
 BINS = {
     "sky130_fd_pr__nfet_01v8_lvt": ((0.42, 1, 0.5), (1, 3, 1), (3, 5, None), (5, 7, 5), (7, math.inf, None)),
-    "sky130_fd_pr__pfet_01v8_lvt": ((0.42, 0.55, 0.5), (0.55, 1, None), (1, 3, 1), (3, 5, None), (5, 7, 5)),
+    "sky130_fd_pr__pfet_01v8_lvt": ((0.42, 0.55, 0.5), (0.55, 1, None), (1, 3, 1), (3, 5, None), (5, 7, 5),
+                                    (7, math.inf, None)),
     "sky130_fd_pr__nfet_03v3_nvt": ((0.42, 0.7, 0.42), (0.7, 1, None), (1, 4, None), (4, 101, 5)),
 }
 MOST_FINGERS = 16

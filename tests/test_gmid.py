@@ -101,6 +101,19 @@ def test_other_width_is_refused(tmp_path):
         lookup.size(12, 0.5, 0.6, 2)
 
 
+@pytest.mark.parametrize("device, width, refused", [(NATIVE, 0.41, True), (NATIVE, 0.42, False), (NATIVE, 102, True),
+                                                     (LVT, 0.41, True), (LVT, 1011, True)])
+def test_width_the_kit_does_not_model_is_refused(tmp_path, device, width, refused):
+    widest = 101 if device == NATIVE else 1010
+    lookup = gmid.Lookup([synthetic(tmp_path / "table.npz", device, widths=(5.0, 0.42), lengths=(0.5, 0.7))])
+    gm_id, _ = expected(0.5, 0.5, 0.6)
+    if refused:
+        with pytest.raises(SegoraError, match=rf"W = {width:g} um: .* is modelled only from 0.42 to {widest} um"):
+            lookup.size(gm_id, 0.5, 0.6, width)
+    else:
+        assert lookup.size(gm_id, 0.5, 0.6, width)["id_w"] > 0
+
+
 def test_gm_id_outside_the_branch_is_refused(tmp_path):
     lookup = gmid.Lookup([synthetic(tmp_path / "lvt.npz")])
     with pytest.raises(SegoraError, match="gm/ID = 40 S/A is outside the range reached"):

@@ -38,7 +38,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | pfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1, 0.5 |
 | nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | 5, 0.42 |
 
-The native device is modelled only from 0.5 to 0.9 um, and its two length bins do not join at 0.6 um (at W of 5 um its current halves from 0.599 to 0.6 um), so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%. In the build of 2026-12-23 (`make tables`) the largest difference was 1.2%, in gm of the native device at sf and 85 degrees Celsius against a gm taken from 5 mV steps of its terminal current, which the source resistance of the device lowers.
+The native device is modelled only from 0.5 to 0.9 um, and its two length bins do not join at 0.6 um (at W of 5 um its current halves from 0.599 to 0.6 um), so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. It also refuses a finger width outside the kit's models (0.42 to 1010 um for the lvt devices, 0.42 to 101 um for the native device), and looks a width up only in the table built inside the model bin of that finger width. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%. In the build of 2026-12-23 (`make tables`) the largest difference was 1.2%, in gm of the native device at sf and 85 degrees Celsius against a gm taken from 5 mV steps of its terminal current, which the source resistance of the device lowers.
 
 `segora mismatch` fits the Pelgrom coefficients from 40 fixed-seed samples at tt and 27 degrees Celsius of a pair of each device type at four sizes, with the threshold and beta mismatch solved from the drain currents at two gate voltages. A diode-connected pair at a fifth size, with seeds of its own, is the second simulation. Its offset sigma must equal the prediction from the coefficients within 20%. The build of 2026-12-23 gave:
 
@@ -50,7 +50,7 @@ The native device is modelled only from 0.5 to 0.9 um, and its two length bins d
 
 The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair above). The threshold fitted from the printed vth instead of the currents missed the PMOS pair by 25%.
 
-`segora benchmark` compares the CPU time of one table run with one ngspice process for each point. On 2026-12-23, on this machine with other simulations running beside it, a table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 254,916 device operating points (36 instances at 7,081 bias points) in 16.1 s of CPU, 63 us a point. One process for each point of a 16-point grid took 9.1 s a point, a ratio of about 143,000. The same 16 points in one process took 9.2 s, most of it the model load.
+`segora benchmark` compares the CPU time of one table run with one ngspice process for each point, and requires each point run to give the sweep's drain current within 0.1%. It was run on 2026-12-23 on the working tree of the commit that added its tests, pinned to one core (`taskset -c 2 segora benchmark`) while a table build ran on five others. The table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 254,916 device operating points (36 instances at 7,081 bias points) in 14.9 s of CPU, 58 us a point. One process for each point of a 16-point grid took 129.7 s, 8.1 s a point, a ratio of about 139,000 a point. The same 16 points in one process took 7.2 s, most of it the model load.
 
 ## Sizing and report
 
