@@ -84,14 +84,14 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 The runs add up to about 15 minutes of one core. Every bench run measured here is under the 10 s that the plan allows; the slowest took 9.4 s. No test holds that bound: a test would have to time a run in seconds.
 
-`bash .ci/run` prints the time at which each step starts. Commit 96fab98 was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 30 minutes (54 minutes of CPU). Commit 789a072 has the same benches and design, and a run of it the same way took 24.5 minutes, in a clone under /tmp. That run's lock check reported N/A, since /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. These runs show that the time varies by about a quarter from run to run.
+`bash .ci/run` prints the time at which each step starts. Commit 538cfaf was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 35 minutes (66 minutes of CPU). Commit 96fab98, with the same benches, design and table decks, took 30 minutes run the same way. Commit 789a072 took 24.5 minutes in a clone under /tmp, where the lock check reported N/A because /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. These runs show that the time varies by about a third from run to run. The tables, sign-off and report steps took longer in the run of 538cfaf than in that of 96fab98, and the tests shorter; the cause was not looked into.
 
-| step | time on two cores, commit 96fab98 |
-|---|---|
-| install | 21 s |
-| tables and mismatch coefficients | 376 s |
-| tests | 266 s |
-| build | 9 s |
-| sign-off | 521 s |
-| report, 86 runs of its own | 627 s |
-| total | 1820 s |
+| step | time on two cores, commit 538cfaf | commit 96fab98 |
+|---|---|---|
+| install | 20 s | 21 s |
+| tables and mismatch coefficients | 485 s | 376 s |
+| tests | 208 s | 266 s |
+| build | 10 s | 9 s |
+| sign-off | 601 s | 521 s |
+| report, 86 runs of its own | 800 s | 627 s |
+| total | 2124 s | 1820 s |
