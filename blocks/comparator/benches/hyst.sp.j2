@@ -27,8 +27,8 @@
   the flip takes HOLD_NS (200 ns), not the static trip point: each trip is biased outward by a small
   amount. On the extracted layout of the gm/ID sizing (this bench at tt, vcm 0.6 V, and the offset
   bench on one mismatch sample at ss, 1.08 V, vcm 0.54 V) a hold of 1 us instead of 200 ns moved
-  neither trip by one step of the 1 uV resolution. The bias is much the same on both sides, so it cancels in the offset and adds about
-  twice itself to the hysteresis.
+  neither trip by one step of the 1 uV resolution. The bias is much the same on both sides, so it
+  cancels in the offset and adds about twice itself to the hysteresis.
 
   The input is driven differentially about the common mode: INP = vcm + vd/2, INN = vcm - vd/2, and
   every trip point is a value of vd = INP - INN. The falling trip is searched in the mirrored
