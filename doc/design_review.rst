@@ -33,8 +33,8 @@ Findings of the first review
    * - R4
      - The hysteresis formula of the plan ignores the conductance at the decision nodes, so the prediction misses and the latch fault was put at tens of mV where 138 mV was simulated.
      - high
-     - The hysteresis of this design is set by a current steered into the load nodes by the output, so the sweep of plus and minus 150 mV keeps both trip points of a strongly over-sized feedback inside it.
-     - The hyst bench sweeps plus and minus 150 mV. The hysteresis prediction, 2 I_H / gm_eff with the share of the signal current that the folding and load nodes take counted, is set beside the simulated figure in doc/comparator/report.md, and tests/test_sizing.py compares it with a worked case whose arithmetic is written in the test. The delay prediction (slewing of the load nodes, then the output stages) is also in the report, and misses by more than a factor of 1.5 (listed under segora:report:comparator). The latch_oversized fault is not covered yet (segora:fault:latch_oversized).
+     - The hysteresis of this design is set by a current steered into the load nodes by the output, so the sweep of plus and minus 150 mV keeps both trip points of a strongly over-sized feedback inside it. This design has no alpha to set. Instead, ``segora size comparator`` sets the hysteresis current with the node conductances counted: the least and the greatest predicted hysteresis over the eight corners and the common modes from 0.05 to 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window.
+     - The hyst bench sweeps plus and minus 150 mV. The project's row hysteresis_sweep holds the hysteresis to 2 to 10 mV at vcm 0.05, 0.2, 0.4, 0.8, 1.0 and 1.15 V at every corner. tests/test_sizing.py tests the centring by hand and the sizer's hysteresis budget just inside and just past each limit. The hysteresis prediction, 2 I_H / gm_eff with the share of the signal current that the folding and load nodes take counted, is set beside the simulated figure in doc/comparator/report.md, and tests/test_sizing.py compares it with a worked case whose arithmetic is written in the test. The delay prediction (slewing of the load nodes, then the output stages) is also in the report, and misses by more than a factor of 1.5 (listed under segora:report:comparator). The latch_oversized fault is not covered yet (segora:fault:latch_oversized).
    * - R5
      - offset_agreement divides by the DC offset, so a sample near zero offset cannot agree within 20%, and a zero offset divides by zero.
      - high
@@ -122,13 +122,13 @@ Cases of the second review
      - covered by
    * - 1
      - A hysteresis set by the ratio of a cross-coupled to a diode-connected pair near 1.1 rests on a small difference of two matched currents, so a mismatch of a few percent between them removes it in a large share of parts, and no row looked at the hysteresis of a mismatch sample.
-     - Held for the plan. The hysteresis is now made by a current of about 0.4 uA that the output state steers into one of the two load nodes. It equals twice that current over the input transconductance and does not rest on the matching of a latch. The offset bench prints hyst_mv for every mismatch sample.
-     - The project's row hysteresis_mismatch in signoff/comparator.toml holds offset.hyst_mv between 2 and 10 mV on every one of the 40 samples at ss, 1.08 V, vcm 0.54 V.
+     - Held for the plan. The hysteresis is now made by a current of about 0.5 uA (0.102 times IBIAS) that the output state steers into one of the two load nodes. It equals twice that current over the input transconductance and does not rest on the matching of a latch. The offset bench prints hyst_mv for every mismatch sample.
+     - The project's row hysteresis_mismatch in signoff/comparator.toml holds offset.hyst_mv between 2 and 10 mV on every one of the 40 samples at ss, 1.08 V, vcm 0.54 V. The row hysteresis_sweep holds the nominal hysteresis in the same window across the common-mode range.
    * - 2
      - At high common mode the native pair, in deep triode, joins the two folding nodes through its common source and shunts the signal of the lvt NMOS pair.
-     - Held for the plan, as simulated at ff_hot, 1.2 V, vcm 1.15 V: with the first sizing the gain to the load nodes was 0.48 without isolation and 1.59 with it, and the falling delay 10.0 ns against 3.1 ns. Native cascodes (XAC1, XAC2) now sit between the native drains and the folding nodes. With the present sizing a copy without them keeps a gain of 0.62 against 3.11, and its rising and falling delays on the schematic are 4.85 and 5.20 ns against 2.22 and 2.30 ns (doc/comparator/coverage.md, from ``segora coverage comparator``). The common-mode sweep also checks the differential gain that reaches the load nodes.
+     - Held for the plan, as simulated at ff_hot, 1.2 V, vcm 1.15 V: with the first sizing the gain to the load nodes was 0.48 without isolation and 1.59 with it, and the falling delay 10.0 ns against 3.1 ns. Native cascodes (XAC1, XAC2) now sit between the native drains and the folding nodes. With the present sizing a copy without them keeps a gain of 0.62 against 3.11, and its rising and falling delays on the schematic are 5.53 and 5.36 ns against 2.23 and 2.31 ns (doc/comparator/coverage.md, from ``segora coverage comparator``). The common-mode sweep also checks the differential gain that reaches the load nodes.
      - tests/test_coverage.py: the comparison with a copy that has no cascodes (at least twice the gain), and the gain floor of the sweep, which holds at all four conditions.
    * - 3
      - The start-up bench of the rectifier scores a power-good that rises with VOUT before VOUT is ready, and gives no threshold for ready.
      - Not built yet. The start-up bench, when written, must state the rising and falling power-good thresholds of VOUT, score a sample only if PG stays low until VOUT reaches the rising threshold and then goes high within 5 us and stays high, and add a run with VOUT falling. The case is listed in signoff/pending.
-     - Not covered yet (segora:crossings:rectifier stands for the start-up runs of the rectifier).
+     - Not covered yet. Listed under rectifier:spec in signoff/pending.

@@ -48,9 +48,9 @@ XQ2 CM SQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.39 l=1 nf=1 ad=0.6931 as=0.693
 XQR CM IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.98 l=2 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54 nrd=0.0973154 nrs=0.0973154
 
 * hysteresis: a small current steered by the output into the load that holds the state
-XHS HS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.92 l=3 nf=2 ad=0.1334 as=0.2668 pd=1.5 ps=3 nrd=0.315217 nrs=0.315217
-XH1 Z1 OUT HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-XH2 Z2 O3 HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XHS HS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=3 nf=2 ad=0.1363 as=0.2726 pd=1.52 ps=3.04 nrd=0.308511 nrs=0.308511
+XH1 Z1 OUT HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.51 l=0.35 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 nrd=0.568627 nrs=0.568627
+XH2 Z2 O3 HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.51 l=0.35 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 nrd=0.568627 nrs=0.568627
 
 * output stage: load currents compared in a mirror
 XO1 OA Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.76 l=0.35 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0.164773 nrs=0.164773

@@ -551,6 +551,10 @@ def term_text(value):
         return f"{value[0]:.4g} {value[1]}"
     if isinstance(value, dict) and "value" in value:
         return f"{term_text(value['value'])} {value.get('unit', '')}".strip()
+    if isinstance(value, dict):
+        if any(isinstance(part, dict) for part in value.values()):
+            return "; ".join(f"{key}: {term_text(part)}" for key, part in value.items())
+        return ", ".join(f"{key} {term_text(part)}" for key, part in value.items())
     return str(value)
 
 

@@ -132,6 +132,17 @@ def test_item_text(text, value, unit, corner, at, sample):
     assert (item.value, item.unit, item.corner, item.at, item.sample) == (value, unit, corner, at, sample)
 
 
+@pytest.mark.parametrize("value, text", [
+    (68.153519, "68.15"),
+    ({"c_ff": 13.5708799, "t_ns": 0.342388}, "c_ff 13.57, t_ns 0.3424"),
+    ({"pair_p": {"share": 0.96855, "area_um2": 9.394}, "load": {"share": 1.0}},
+     "pair_p: share 0.9686, area_um2 9.394; load: share 1"),
+    ({"value": 2.5, "unit": "uA"}, "2.5 uA"),
+])
+def test_term_text(value, text):
+    assert report.term_text(value) == text
+
+
 @pytest.mark.parametrize("text, message", [
     ("3.74567 ns at ss_hot vcm=0.6", "cannot read the item text"),
     ("slow ns (at most 3) at ss_hot vcm=0.6", "cannot read the item text"),

@@ -202,7 +202,7 @@ def knob_rows(rows):
     return knobs(rows, "test", comparator.FINGER_RULES)
 
 
-def test_vgs_budget_just_inside_and_just_past(spec, tables, models, sized_file, tmp_path):
+def test_vgs_budget_just_inside_and_just_past(spec, tables, models, sized_file, tmp_path, monkeypatch):
     # a lower gm/ID of the lvt NMOS pair raises its VGS, and so the bottom of its window, until it leaves a gap
     # above the windows of the other two pairs at one of the budget conditions
     path, _ = sized_file
@@ -241,10 +241,94 @@ def test_vgs_budget_just_inside_and_just_past(spec, tables, models, sized_file, 
     gaps = [gap for entry in record.values() for gap in entry["uncovered_v"]]
     assert len(gaps) == 1 and gaps[0][1] - gaps[0][0] == pytest.approx(-past, abs=1e-9)
 
+    # the lower gm/ID raises the hysteresis, and the centred hysteresis current, near 0.077 x IBIAS, puts XHS in
+    # the PMOS bin of 0.55 to 1 um that no table serves; this test is of the VGS budget, so the current is held
+    # at the table's first guess, where the hysteresis budget is missed as well
+    monkeypatch.setattr(comparator, "centred_ratio", lambda ratio, *_: ratio)
     copy = tmp_path / "sizing.yaml"
     shutil.copy(path, copy)
-    with pytest.raises(SegoraError, match="1 budget.s. missed:\n  VGS budget at "):
+    with pytest.raises(SegoraError, match="2 budget.s. missed:\n  VGS budget at .*\n  hysteresis budget: "):
         comparator.size(spec, tables, copy, rows_with(pair_n=[(4, low)]))
+
+
+# the hysteresis current
+
+def test_centred_ratio_by_hand():
+    # 0.1 sqrt(2 mV 10 mV / (2.25 mV 8.53 mV)) = 0.1 sqrt(20 / 19.1925) = 0.102081, to three digits 0.102
+    assert comparator.centred_ratio(0.1, 2.25e-3, 8.53e-3, (2e-3, 10e-3)) == 0.102
+    # a range of 1 to 5 mV has its mean by ratio at sqrt(5) mV, 2 times under sqrt(20) mV, so the current doubles
+    assert comparator.centred_ratio(0.1, 1e-3, 5e-3, (2e-3, 10e-3)) == 0.2
+    assert comparator.centred_ratio(0.1, 4e-3, 20e-3, (2e-3, 10e-3)) == 0.05
+
+
+@pytest.mark.parametrize("least, greatest", [(0.0, 5e-3), (-1e-3, 5e-3), (5e-3, 4e-3)])
+def test_centred_ratio_of_a_garbled_range_fails(least, greatest):
+    with pytest.raises(SegoraError, match="cannot be centred"):
+        comparator.centred_ratio(0.1, least, greatest, (2e-3, 10e-3))
+
+
+def test_hysteresis_range_in_either_order():
+    values = {("tt", 0.6): 3e-3, ("ff_hot", 1.0): 8e-3, ("ss_cold", 0.8): 2.2e-3}
+    for order in (values, dict(reversed(values.items()))):
+        assert comparator.hysteresis_range(order) == ((("ss_cold", 0.8), 2.2e-3), (("ff_hot", 1.0), 8e-3))
+
+
+class Hysteresis:
+    """A circuit that gives a set hysteresis at each common mode."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def hysteresis(self, vcm):
+        return self.values.get(vcm, 4e-3), {}
+
+
+def hysteresis_spec(spec, low=2, high=10):
+    limit = SimpleNamespace(figure="hyst.hyst_mv", stretch=False, min=low, max=high)
+    return SimpleNamespace(path="made.yaml", limits=[limit], corners=spec.corners, stimulus=spec.stimulus,
+                           supply=spec.supply, bias=spec.bias)
+
+
+@pytest.mark.parametrize("values, problem", [
+    ({0.8: 2.01e-3, 1.0: 9.99e-3}, None),
+    ({0.8: 1.99e-3, 1.0: 9.99e-3}, "hysteresis budget: 1.99 mV at ss_cold, vcm 0.8 V is under the 2 mV limit"),
+    ({0.8: 2.01e-3, 1.0: 10.01e-3}, "hysteresis budget: 10.01 mV at ss_cold, vcm 1 V is over the 10 mV limit"),
+])
+def test_hysteresis_budget_just_inside_and_just_past(spec, values, problem):
+    sized = {"hs_source": SimpleNamespace(knob=SimpleNamespace(current=(0.1, IBIAS)))}
+
+    def circuits(condition):
+        return Hysteresis(values if condition.name == "ss_cold" else {})
+
+    record, problems = comparator.hysteresis_budget(sized, None, hysteresis_spec(spec), circuits)
+    assert problems == ([] if problem is None else [problem])
+    assert record["least"] == {"mv": pytest.approx(values[0.8] * 1e3), "corner": "ss_cold", "vcm_v": 0.8}
+    assert record["greatest"] == {"mv": pytest.approx(values[1.0] * 1e3), "corner": "ss_cold", "vcm_v": 1.0}
+    assert record["centre_mv"] == pytest.approx(4.47214, rel=1e-5)
+
+
+@pytest.mark.parametrize("low, high", [(None, 10), (2, None), (10, 2)])
+def test_hysteresis_window_missing_or_garbled_fails(spec, low, high):
+    with pytest.raises(SegoraError, match="no binding hysteresis row"):
+        comparator.hysteresis_window(hysteresis_spec(spec, low, high))
+
+
+def test_hysteresis_budget_over_another_common_mode_range_fails(spec):
+    made = hysteresis_spec(spec)
+    made.stimulus = SimpleNamespace(common_mode_range_v=(0.1, 1.15))
+    with pytest.raises(SegoraError, match="not the one the hysteresis current is centred over"):
+        comparator.hysteresis_budget({}, None, made, lambda condition: Hysteresis({}))
+
+
+def test_written_file_centres_the_hysteresis(sized_file):
+    path, result = sized_file
+    record = yaml.safe_load(path.read_text())["budget"]["hysteresis"]
+    # the ratio is rounded to three digits, which moves the mean by under 0.5 %
+    assert math.sqrt(record["least"]["mv"] * record["greatest"]["mv"]) == pytest.approx(record["centre_mv"],
+                                                                                        rel=5e-3)
+    assert 2 <= record["least"]["mv"] < record["greatest"]["mv"] <= 10
+    assert yaml.safe_load(path.read_text())["knobs"]["hs_source"]["current"] == record["current"]
+    assert result.summary()[-1].startswith(f"hysteresis current {record['current']['ratio']:g} x IBIAS: ")
 
 
 # predictions against worked arithmetic on small made-up circuits
@@ -265,6 +349,14 @@ class Made(comparator.Circuit):
 def pair(current, gm_id, gds_gm):
     return comparator.PairState("made", current, 2 * current, 2 * current, 0.5, 0.5, 0.0, 0.2,
                                 {"gm_id": gm_id, "gds_gm": gds_gm}, True)
+
+
+def test_pair_that_does_not_conduct_has_no_conductance():
+    # a pair that is off has no operating point; it adds neither gm nor gds to the folding nodes
+    off = comparator.PairState("made", 0.0, 0.0, 10e-6, math.nan, math.nan, math.nan, math.nan, {}, False)
+    assert (off.gm, off.gds) == (0.0, 0.0)
+    on = pair(5e-6, 12, 0.05)
+    assert on.gm == pytest.approx(60e-6) and on.gds == pytest.approx(3e-6)
 
 
 def test_hysteresis_by_hand():

@@ -56,7 +56,8 @@ KNOBS = [
     ("sq_diode",        ("XQ1",),         "pfet",   1,    7.4,            (0.72, "load"),         DIODE, 0),
     ("cm_source",       ("XQ2",),         "pfet",   1,    "sq_diode",     (0.99, "sq_diode"),     0.6,   0),
     ("cm_sink",         ("XQR",),         "nfet",   2,    "reference",    (0.711, "load"),        0.6,   0),
-    # hysteresis current and its switches, which drop 25 mV when on
+    # hysteresis current and its switches, which drop 25 mV when on; the ratio of hs_source is the first guess
+    # that `size` replaces with the one that centres the predicted hysteresis in its window
     ("hs_source",       ("XHS",),         "pfet",   3,    "pb_diode",     (0.1, IBIAS),           0.47,  0),
     ("hs_switch",       ("XH1", "XH2"),   "pfet",   0.35, {"vgs": 0.725}, (1, "hs_source"),       0.025, 0.47),
     # output stage
@@ -166,7 +167,7 @@ class PairState:
 
     @property
     def gds(self):
-        return self.gm * self.point["gds_gm"]
+        return self.gm * self.point["gds_gm"] if self.conducting else 0.0
 
 
 class Circuit:
@@ -632,6 +633,85 @@ def current_budget(sized, tables, spec, circuits):
     return record, problems
 
 
+# V_H = 2 I_H / gm_eff is proportional to the hysteresis current I_H, while gm_eff, with the node conductances
+# counted, moves with the corner and the common mode by a factor of about 4. The sizer therefore sets I_H so that
+# the geometric mean of the least and greatest predicted V_H, over the eight corners at nominal supply and these
+# common modes, lies at the geometric centre of the specification's window. They are the common modes of the
+# locked rows (0.05, 0.6 and 1.15 V) and of the sweep rows between them.
+HYSTERESIS_GROUP = "hs_source"
+HYSTERESIS_COMMON_MODES_V = (0.05, 0.2, 0.4, 0.6, 0.8, 1.0, 1.15)
+
+
+def hysteresis_window(spec):
+    """The binding hysteresis window of the specification, in V."""
+    limit = _figure(spec, "hyst.hyst_mv")
+    if limit is None or not limit.min or not limit.max or limit.min >= limit.max:
+        raise SegoraError(f"{spec.path}: no binding hysteresis row with a lower and an upper limit to centre on")
+    return limit.min * 1e-3, limit.max * 1e-3
+
+
+def hysteresis_range(values):
+    """The least and the greatest of {(corner, vcm): V_H}, each as (key, value); the first key on a tie."""
+    least = binding(values, float, largest=False)
+    greatest = binding(values, float)
+    return (least, values[least]), (greatest, values[greatest])
+
+
+def centred_ratio(ratio, least, greatest, window):
+    """The current ratio of I_H that moves sqrt(least greatest) to sqrt(low high), to three significant digits;
+    V_H is proportional to I_H, so one step gives it."""
+    low, high = window
+    if least <= 0 or greatest < least:
+        raise SegoraError(f"hysteresis range {least * 1e3:g} to {greatest * 1e3:g} mV cannot be centred")
+    return float(f"{ratio * math.sqrt(low * high / (least * greatest)):.3g}")
+
+
+def hysteresis_values(spec, circuits):
+    values = {}
+    for corner in spec.corners:
+        circuit = circuits(corner_condition(spec, corner.name))
+        for vcm in HYSTERESIS_COMMON_MODES_V:
+            values[corner.name, vcm] = circuit.hysteresis(vcm)[0]
+    return values
+
+
+def hysteresis_budget(sized, tables, spec, circuits):
+    """The predicted hysteresis over the corners and common modes, held to the specification's window."""
+    low, high = hysteresis_window(spec)
+    low_vcm, high_vcm = common_modes(spec, spec.supply.nominal_v)
+    if (HYSTERESIS_COMMON_MODES_V[0], HYSTERESIS_COMMON_MODES_V[-1]) != (low_vcm, high_vcm):
+        raise SegoraError(f"{spec.path}: the common-mode range {low_vcm:g} to {high_vcm:g} V is not the one the "
+                          f"hysteresis current is centred over")
+    (least_at, least), (greatest_at, greatest) = hysteresis_range(hysteresis_values(spec, circuits))
+    knob = sized[HYSTERESIS_GROUP].knob
+    record = {"window_mv": [low * 1e3, high * 1e3], "centre_mv": math.sqrt(low * high) * 1e3,
+              "current": {"ratio": knob.current[0], "of": knob.current[1]},
+              "common_modes_v": list(HYSTERESIS_COMMON_MODES_V),
+              "least": {"mv": least * 1e3, "corner": least_at[0], "vcm_v": least_at[1]},
+              "greatest": {"mv": greatest * 1e3, "corner": greatest_at[0], "vcm_v": greatest_at[1]}}
+    problems = []
+    if least < low:
+        problems.append(f"hysteresis budget: {least * 1e3:.4g} mV at {least_at[0]}, vcm {least_at[1]:g} V is under "
+                        f"the {low * 1e3:g} mV limit")
+    if greatest > high:
+        problems.append(f"hysteresis budget: {greatest * 1e3:.4g} mV at {greatest_at[0]}, vcm {greatest_at[1]:g} V "
+                        f"is over the {high * 1e3:g} mV limit")
+    return record, problems
+
+
+def with_hysteresis_ratio(rows, ratio):
+    """The knob rows with the current ratio of the hysteresis source replaced."""
+    found, changed = False, []
+    for row in rows:
+        if row[0] == HYSTERESIS_GROUP:
+            found = True
+            row = (*row[:5], (ratio, row[5][1]), *row[6:])
+        changed.append(row)
+    if not found:
+        raise SegoraError(f"the knob table has no group {HYSTERESIS_GROUP} to set the hysteresis current with")
+    return changed
+
+
 def budgets(sized, tables, spec):
     cache = {}
 
@@ -641,7 +721,8 @@ def budgets(sized, tables, spec):
         return cache[condition]
 
     record, problems = {}, []
-    for name, check in (("vgs", vgs_budget), ("vds", vds_budget), ("current", current_budget)):
+    for name, check in (("vgs", vgs_budget), ("vds", vds_budget), ("current", current_budget),
+                        ("hysteresis", hysteresis_budget)):
         found, missed = check(sized, tables, spec, circuits)
         record[name] = found
         problems += missed
@@ -665,6 +746,12 @@ class Result:
             if isinstance(entry, dict):
                 lines.append(f"current budget at {name}: {entry['high']['total_ua']:.1f} uA high, "
                              f"{entry['low']['total_ua']:.1f} uA low (limit {self.budget['current']['limit_ua']:g} uA)")
+        hysteresis = self.budget["hysteresis"]
+        least, greatest = hysteresis["least"], hysteresis["greatest"]
+        lines.append(f"hysteresis current {hysteresis['current']['ratio']:g} x {hysteresis['current']['of']}: "
+                     f"{least['mv']:.2f} mV ({least['corner']}, vcm {least['vcm_v']:g} V) to {greatest['mv']:.2f} mV "
+                     f"({greatest['corner']}, vcm {greatest['vcm_v']:g} V), window {hysteresis['window_mv'][0]:g} "
+                     f"to {hysteresis['window_mv'][1]:g} mV")
         return lines
 
 
@@ -680,14 +767,22 @@ def size(spec, tables, path=SIZING, rows=None):
     layout = layout_text(path)
     if layout is None:
         raise SegoraError(f"{path}: no layout section to carry over")
+    rows = KNOBS if rows is None else rows
     table = knob_table(rows)
     devices = [device for knob in table for device in knob.devices]
     if missing := [name for name in present["devices"] if name not in devices]:
         raise SegoraError(f"{path}: device {missing[0]} has no group in the knob table")
     if extra := [name for name in devices if name not in present["devices"]]:
         raise SegoraError(f"{path}: the knob table sizes {extra[0]}, which the sizing file does not hold")
-    sized = size_all(table, tables, models(spec), sizing_condition(spec), layout_pairs(present.get("layout")),
-                     "segora/blocks/comparator.py: KNOBS")
+    pairs = layout_pairs(present.get("layout"))
+    where = "segora/blocks/comparator.py: KNOBS"
+    sized = size_all(table, tables, models(spec), sizing_condition(spec), pairs, where)
+    # the hysteresis current of the table is a first guess; one step centres the predicted range in the window
+    (_, least), (_, greatest) = hysteresis_range(hysteresis_values(spec, lambda condition: Circuit(
+        sized, tables, condition)))
+    ratio = centred_ratio(sized[HYSTERESIS_GROUP].knob.current[0], least, greatest, hysteresis_window(spec))
+    table = knob_table(with_hysteresis_ratio(rows, ratio))
+    sized = size_all(table, tables, models(spec), sizing_condition(spec), pairs, where)
     budget, problems = budgets(sized, tables, spec)
     if problems:
         raise SegoraError(f"{path} was not written, {len(problems)} budget(s) missed:\n  " + "\n  ".join(problems))
@@ -838,13 +933,19 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
         return min(volts / limit.min if limit.min else math.inf, limit.max / volts if limit.max else math.inf)
 
     worst = binding(values, margin, largest=False)
-    for corner in dict.fromkeys(("tt", worst)):
-        value, terms = values[corner]
+    # and the least and the greatest over the corners and common modes that the hysteresis current is centred on
+    grid = {(corner, common): circuits[corner].hysteresis(common) for corner in circuits
+            for common in HYSTERESIS_COMMON_MODES_V}
+    (least, _), (greatest, _) = hysteresis_range({key: value[0] for key, value in grid.items()})
+    for corner, common in dict.fromkeys((("tt", vcm), (worst, vcm), least, greatest)):
+        value, terms = grid[corner, common] if (corner, common) in grid else circuits[corner].hysteresis(common)
         add("hysteresis", "hyst.hyst_mv", value * 1e3, "mV", circuits[corner].condition,
             "V_H = 2 I_H / gm_eff, gm_eff = sum of gm f over the conducting pairs, f the share of a pair's signal "
             "current that passes its folding node (f = 1 / (1 + g_fold (1 + gds_c / G_Z') / (gm + gmb + gds)_c), "
             "and for the native pair also its own cascode); the conductance G_Z at the load nodes divides I_H "
-            "and the signal current alike, so it cancels", _terms(terms))
+            "and the signal current alike, so it cancels. The sizer sets I_H so that the least and the greatest "
+            "V_H over the corners and common modes lie evenly, by ratio, about the centre of the window",
+            _terms(terms), _at(circuits[corner].condition, common))
 
     # delay
     for edge, name, figure in (("rise", "delay_rise", "delay.tpd_rise_ns"),
@@ -856,7 +957,9 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
             add(name, figure, value * 1e9, "ns", circuits[corner].condition,
                 "t = C_Z dV_Z / I_ex + sum over OA, O1, O2, O3, OUT of C dV / I, with I_ex = (gm_eff V_od - I_H) / 2 "
                 "the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), C from the "
-                "tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted",
+                "tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted; "
+                "every stage slews, and none regenerates, because no stage of this decision path has positive "
+                "feedback",
                 _terms(terms))
 
     # offset

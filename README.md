@@ -54,9 +54,9 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 ## Sizing and report
 
-`segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. Run it, then `make views`, whenever the knobs change.
+`segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
 
-`segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout, taken from build/signoff/comparator/report.json, or beside the tool's own runs of the same benches on the same extracted netlist where report.json has no such figure (the figures at tt, and the offset sigma from 40 mismatch samples at tt). A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
+`segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout, taken from build/signoff/comparator/report.json, or beside the tool's own runs of the same benches on the same extracted netlist where report.json has no such figure (the figures at tt, the hysteresis at the least and the greatest point of the sizer's range, and the offset sigma from 40 mismatch samples at tt). A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
 
 ## Layout of the repository
 
@@ -78,11 +78,11 @@ Each bench run is one ngspice process on one core, models included. The times be
 |---|---|---|---|
 | delay | tt and ss_hot, vcm 0.6 V | 64 | 1.8 to 1.9 s |
 | supply | tt and ff_hot, vcm 0.6 V | 8 | 0.8 to 0.9 s |
-| hyst | tt and ss_hot, vcm 0.6 V | 24 | 6.0 to 7.1 s |
+| hyst | tt and ss_hot, vcm 0.6 V | 24 in that commit, 56 now | 6.0 to 7.1 s |
 | offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.1 to 9.4 s |
 | offset | tt, vcm 0.6 V, two mismatch samples | 40 | 7.0 to 8.2 s |
 
-The runs add up to about 15 minutes of one core. Every bench run measured here is under the 10 s that the plan allows; the slowest took 9.4 s. No test holds that bound: a test would have to time a run in seconds.
+The runs add up to about 15 minutes of one core. The project's row hysteresis_sweep came later and adds 32 hyst runs, at vcm 0.2, 0.4, 0.8 and 1.0 V at every corner; its ends at 0.05 and 1.15 V are the runs of the row hysteresis_cm. At the times above that is about 3.5 minutes more of one core; these runs were not timed on their own. Every bench run measured here is under the 10 s that the plan allows; the slowest took 9.4 s. No test holds that bound: a test would have to time a run in seconds.
 
 `bash .ci/run` prints the time at which each step starts. Commit 538cfaf was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 35 minutes (66 minutes of CPU). Commit 96fab98, with the same benches, design and table decks, took 30 minutes run the same way. Commit 789a072 took 24.5 minutes in a clone under /tmp, where the lock check reported N/A because /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. These runs show that the time varies by about a third from run to run. The tables, sign-off and report steps took longer in the run of 538cfaf than in that of 96fab98, and the tests shorter; the cause was not looked into.
 

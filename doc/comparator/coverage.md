@@ -56,8 +56,8 @@ At high common mode the native pair is in deep triode. Without the cascodes its 
 
 | netlist | gain | rising delay (ns) | falling delay (ns) |
 | --- | --- | --- | --- |
-| with native cascodes | 3.11 | 2.22 | 2.30 |
-| without native cascodes | 0.62 | 4.85 | 5.20 |
+| with native cascodes | 3.11 | 2.23 | 2.31 |
+| without native cascodes | 0.62 | 5.53 | 5.36 |
 
 The cascodes must keep at least 2 times the gain of the copy without them, and keep 5.01 times. The gain floor of the sweep at this point is 2.22.
 

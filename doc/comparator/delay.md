@@ -35,13 +35,15 @@ Sixteen candidates were tried on the hand sizing, and one of them could not be d
 
 F2 does not pass the current budget of `segora size comparator`, which holds the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V: it gives 169.2 uA there. The committed sizing takes the part of F2 that fits that budget (149.3 uA): XS3 at 0.84/0.35 um, XS4 at 0.42/2 um, XO1 and XO2 at 1.76 um, XO3 and XO4 near 2.95 um, and the layout plan of attempt A. Its full sign-off gave:
 
-| row | gm/ID sizing without F2 | committed sizing |
-|---|---|---|
-| delay_rise | 3.79 ns (ss_hot, vcm 0.6 V) | 3.60 ns (ss_hot, vcm 0.6 V) |
-| delay_fall | 3.69 ns (fs, vcm 0.6 V) | 3.48 ns (ss_hot, vcm 0.6 V) |
-| delay_rise_cm | 4.23 ns (ss_hot, vcm 1.15 V) | 3.96 ns (ss_hot, vcm 1.15 V) |
-| delay_fall_cm | 4.19 ns (fs, vcm 1.15 V) | 3.91 ns (fs, vcm 1.15 V) |
-| supply current, highest | 126.8 uA (ff_hot) | 125.2 uA (ff_hot) |
-| offset_agreement | 11.3 % | 18.3 % |
+| row | gm/ID sizing without F2 | with the output stage of F2 | committed sizing |
+|---|---|---|---|
+| delay_rise | 3.79 ns (ss_hot, vcm 0.6 V) | 3.60 ns (ss_hot, vcm 0.6 V) | 3.60 ns (ss_hot, vcm 0.6 V) |
+| delay_fall | 3.69 ns (fs, vcm 0.6 V) | 3.48 ns (ss_hot, vcm 0.6 V) | 3.49 ns (ss_hot, vcm 0.6 V) |
+| delay_rise_cm | 4.23 ns (ss_hot, vcm 1.15 V) | 3.96 ns (ss_hot, vcm 1.15 V) | 3.97 ns (ss_hot, vcm 1.15 V) |
+| delay_fall_cm | 4.19 ns (fs, vcm 1.15 V) | 3.91 ns (fs, vcm 1.15 V) | 3.92 ns (fs, vcm 1.15 V) |
+| supply current, highest | 126.8 uA (ff_hot) | 125.2 uA (ff_hot) | 125.2 uA (ff_hot) |
+| offset_agreement | 11.3 % | 18.3 % | 18.5 % |
+
+The committed sizing differs from the one beside it only in the hysteresis current. `segora size comparator` now sets it so that the least and the greatest predicted hysteresis over the corners and the common modes from 0.05 to 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. That raised it from 0.1 to 0.102 times IBIAS. Each delay became 0.005 to 0.008 ns slower, because the input current must first overcome the hysteresis current. The last column is from `signoff run signoff/comparator.toml` on that sizing.
 
 The remaining 0.6 to 1 ns needs a layout plan that keeps FP1 and FP2 within two rows and a change of topology, for example an O2 stage that is not ratioed, no OA mirror, or short-channel inverters with a layout writer that draws them.
