@@ -667,12 +667,18 @@ def centred_ratio(ratio, least, greatest, window):
 
 
 def hysteresis_values(spec, circuits):
+    """{(corner, vcm): (V_H, terms)} over the corners at nominal supply and the common modes of the centring."""
     values = {}
     for corner in spec.corners:
         circuit = circuits(corner_condition(spec, corner.name))
         for vcm in HYSTERESIS_COMMON_MODES_V:
-            values[corner.name, vcm] = circuit.hysteresis(vcm)[0]
+            values[corner.name, vcm] = circuit.hysteresis(vcm)
     return values
+
+
+def hysteresis_span(spec, circuits):
+    """The least and the greatest predicted hysteresis, each as ((corner, vcm), V_H)."""
+    return hysteresis_range({key: value[0] for key, value in hysteresis_values(spec, circuits).items()})
 
 
 def hysteresis_budget(sized, tables, spec, circuits):
@@ -682,7 +688,7 @@ def hysteresis_budget(sized, tables, spec, circuits):
     if (HYSTERESIS_COMMON_MODES_V[0], HYSTERESIS_COMMON_MODES_V[-1]) != (low_vcm, high_vcm):
         raise SegoraError(f"{spec.path}: the common-mode range {low_vcm:g} to {high_vcm:g} V is not the one the "
                           f"hysteresis current is centred over")
-    (least_at, least), (greatest_at, greatest) = hysteresis_range(hysteresis_values(spec, circuits))
+    (least_at, least), (greatest_at, greatest) = hysteresis_span(spec, circuits)
     knob = sized[HYSTERESIS_GROUP].knob
     record = {"window_mv": [low * 1e3, high * 1e3], "centre_mv": math.sqrt(low * high) * 1e3,
               "current": {"ratio": knob.current[0], "of": knob.current[1]},
@@ -778,8 +784,7 @@ def size(spec, tables, path=SIZING, rows=None):
     where = "segora/blocks/comparator.py: KNOBS"
     sized = size_all(table, tables, models(spec), sizing_condition(spec), pairs, where)
     # the hysteresis current of the table is a first guess; one step centres the predicted range in the window
-    (_, least), (_, greatest) = hysteresis_range(hysteresis_values(spec, lambda condition: Circuit(
-        sized, tables, condition)))
+    (_, least), (_, greatest) = hysteresis_span(spec, lambda condition: Circuit(sized, tables, condition))
     ratio = centred_ratio(sized[HYSTERESIS_GROUP].knob.current[0], least, greatest, hysteresis_window(spec))
     table = knob_table(with_hysteresis_ratio(rows, ratio))
     sized = size_all(table, tables, models(spec), sizing_condition(spec), pairs, where)
@@ -934,8 +939,7 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
 
     worst = binding(values, margin, largest=False)
     # and the least and the greatest over the corners and common modes that the hysteresis current is centred on
-    grid = {(corner, common): circuits[corner].hysteresis(common) for corner in circuits
-            for common in HYSTERESIS_COMMON_MODES_V}
+    grid = hysteresis_values(spec, lambda condition: circuits[condition.name])
     (least, _), (greatest, _) = hysteresis_range({key: value[0] for key, value in grid.items()})
     for corner, common in dict.fromkeys((("tt", vcm), (worst, vcm), least, greatest)):
         value, terms = grid[corner, common] if (corner, common) in grid else circuits[corner].hysteresis(common)

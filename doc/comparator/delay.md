@@ -44,6 +44,6 @@ F2 does not pass the current budget of `segora size comparator`, which holds the
 | supply current, highest | 126.8 uA (ff_hot) | 125.2 uA (ff_hot) | 125.2 uA (ff_hot) |
 | offset_agreement | 11.3 % | 18.3 % | 18.5 % |
 
-The committed sizing differs from the one beside it only in the hysteresis current. `segora size comparator` now sets it so that the least and the greatest predicted hysteresis over the corners and the common modes from 0.05 to 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. That raised it from 0.1 to 0.102 times IBIAS. Each delay became 0.005 to 0.008 ns slower, because the input current must first overcome the hysteresis current. The last column is from `signoff run signoff/comparator.toml` on that sizing.
+The committed sizing differs from the one beside it only in the hysteresis current. `segora size comparator` now sets it so that the least and the greatest predicted hysteresis over the corners and the common modes from 0.05 to 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. That raised it from 0.1 to 0.102 times IBIAS. Each delay became 0.005 to 0.008 ns slower, because the input current must first overcome the hysteresis current. The last column is from `signoff run signoff/comparator.toml` on the sizing of commit ac7b68d.
 
 The remaining 0.6 to 1 ns needs a layout plan that keeps FP1 and FP2 within two rows and a change of topology, for example an O2 stage that is not ratioed, no OA mirror, or short-channel inverters with a layout writer that draws them.
