@@ -130,5 +130,5 @@ Cases of the second review
      - tests/test_coverage.py: the comparison with a copy that has no cascodes (at least twice the gain), and the gain floor of the sweep, which holds at all four conditions.
    * - 3
      - The start-up bench of the rectifier scores a power-good that rises with VOUT before VOUT is ready, and gives no threshold for ready.
-     - Not built yet. The start-up bench, when written, must state the rising and falling power-good thresholds of VOUT, score a sample only if PG stays low until VOUT reaches the rising threshold and then goes high within 5 us and stays high, and add a run with VOUT falling. The case is listed in signoff/pending.
+     - Not built yet. The start-up bench, when written, must state the rising and falling power-good thresholds of VOUT, score a sample only if PG stays low until VOUT reaches the rising threshold and then goes high within 5 us and stays high, and add a run with VOUT falling. This rule is written in doc/rectifier/design.md, and the case is listed in signoff/pending.
      - Not covered yet. Listed under rectifier:spec in signoff/pending.
