@@ -84,14 +84,14 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 The runs add up to about 15 minutes of one core. The project's row hysteresis_sweep came later and adds 32 hyst runs, at vcm 0.2, 0.4, 0.8 and 1.0 V at every corner; its ends at 0.05 and 1.15 V are the runs of the row hysteresis_cm. At the times above that is about 3.5 minutes more of one core; these runs were not timed on their own. Every bench run measured here is under the 10 s that the plan allows; the slowest took 9.4 s. No test holds that bound: a test would have to time a run in seconds.
 
-`bash .ci/run` prints the time at which each step starts. Commit 538cfaf was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 35 minutes (66 minutes of CPU). Commit 96fab98, with the same benches, design and table decks, took 30 minutes run the same way. Commit 789a072 took 24.5 minutes in a clone under /tmp, where the lock check reported N/A because /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. These runs show that the time varies by about a third from run to run. The tables, sign-off and report steps took longer in the run of 538cfaf than in that of 96fab98, and the tests shorter; the cause was not looked into.
+`bash .ci/run` prints the time at which each step starts. Commit 538cfaf was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 35 minutes (66 minutes of CPU). Commit 96fab98, with the same benches, design and table decks, took 30 minutes run the same way. Commit 789a072 took 24.5 minutes in a clone under /tmp, where the lock check reported N/A because /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. Commit efa158d, run the same way as 538cfaf, passed in 23.4 minutes, although its sign-off has 32 more hyst runs and its tests size the comparator more often. No other work ran on the machine's other cores during that run. These runs show that the time varies by about a third or more from run to run. The tables, sign-off and report steps took longer in the run of 538cfaf than in that of 96fab98, and the tests shorter; the cause was not looked into.
 
-| step | time on two cores, commit 538cfaf | commit 96fab98 |
-|---|---|---|
-| install | 20 s | 21 s |
-| tables and mismatch coefficients | 485 s | 376 s |
-| tests | 208 s | 266 s |
-| build | 10 s | 9 s |
-| sign-off | 601 s | 521 s |
-| report, 86 runs of its own | 800 s | 627 s |
-| total | 2124 s | 1820 s |
+| step | time on two cores, commit efa158d | commit 538cfaf | commit 96fab98 |
+|---|---|---|---|
+| install | 19 s | 20 s | 21 s |
+| tables and mismatch coefficients | 267 s | 485 s | 376 s |
+| tests | 236 s | 208 s | 266 s |
+| build | 5 s | 10 s | 9 s |
+| sign-off | 415 s | 601 s | 521 s |
+| report | 460 s (88 runs of its own) | 800 s (86 runs) | 627 s |
+| total | 1402 s | 2124 s | 1820 s |
