@@ -18,7 +18,15 @@ def listed_misses():
 
 def pytest_collection_modifyitems(config, items):
     # a listed miss still runs; strict, so that a miss which starts to pass fails until its row is removed
+    # only its assertion may fail it, so that a crash, a pytest.fail or a fixture error is never taken for the miss
     misses = listed_misses()
     for item in items:
         if item.nodeid in misses:
-            item.add_marker(pytest.mark.xfail(strict=True, reason=f"listed in signoff/pending: {misses[item.nodeid]}"))
+            item.add_marker(pytest.mark.xfail(strict=True, raises=AssertionError,
+                                              reason=f"listed in signoff/pending: {misses[item.nodeid]}"))
+
+
+@pytest.fixture
+def listed_miss(request):
+    """Reason of the row in signoff/pending that lists this test, or None."""
+    return listed_misses().get(request.node.nodeid)

@@ -243,16 +243,17 @@ def test_comparison_fails_when_the_cascoded_comparator_does_not_switch(tmp_path)
         coverage.read_case(folder, 1.15, 1.2)
 
 
-@pytest.mark.parametrize("damage, message", [
-    (lambda text: text.replace("v(out_bare)", "v(out_other)"), r"vector v\(out_bare\) is missing"),
-    (lambda text: text.replace("2.100000000e-08", "2.1e-08x"), "line 5 cannot be read"),
-    (lambda text: text.replace("v(tinp)", "v(tinp)", 1).replace(" 1.200000000e+00 2.000000000e-01", " nan 2.000000000e-01"), "line 5 cannot be read"),
+@pytest.mark.parametrize("old, new, message", [
+    ("v(out_bare)", "v(out_other)", r"vector v\(out_bare\) is missing"),
+    ("2.100000000e-08", "2.1e-08x", "line 5 cannot be read"),
+    (" 1.200000000e+00 2.000000000e-01", " nan 2.000000000e-01", "line 5 cannot be read"),
 ])
-def test_garbled_waveform_fails(tmp_path, damage, message):
+def test_garbled_waveform_fails(tmp_path, old, new, message):
     folder = tmp_path / "case"
     shutil.copytree(CASES / "case", folder)
     path = folder / "case_tran.dat"
-    path.write_text(damage(path.read_text()))
+    assert path.read_text().count(old) == 1, old
+    edit_file(path, old, new)
     with pytest.raises(SegoraError, match=message):
         coverage.read_case(folder, 1.15, 1.2)
 
@@ -356,6 +357,82 @@ def test_command_line(tmp_path, monkeypatch, capsys):
     assert not (tmp_path / "coverage.md").exists()
 
 
+# failures of one check at one condition
+
+def check(condition, failure):
+    """Check of segora.coverage.judge that wrote a failure, or None for a failure of no known check."""
+    text = failure.removeprefix(f"{condition}: ")
+    if text == failure:
+        return None
+    if any(text.startswith(f"the {pair.name} pair carries the signal with VDS below ") for pair in coverage.PAIRS):
+        return "vds"
+    if text.startswith(f"gain to {coverage.LOADS[1]}-{coverage.LOADS[0]} below its floor at "):
+        return "gain"
+    if text.startswith(f"no differential gain to {coverage.LOADS[0]}/{coverage.LOADS[1]} at the reference "):
+        return "reference"
+    return None
+
+
+def condition_failures(report, condition):
+    sweeps = [found for found in report.coverages if found.condition == condition]
+    if len(sweeps) != 1:
+        pytest.fail(f"{len(sweeps)} sweeps at {condition}, expected one")
+    if unknown := [failure for failure in sweeps[0].failures if check(condition, failure) is None]:
+        pytest.fail(f"{condition}: failure of no known check: {unknown}")
+    return sweeps[0].failures
+
+
+def hold(failures, listed):
+    # pytest.fail raises no AssertionError, so a listed miss that shows any other failure fails outright
+    if listed is not None and failures and failures != [listed]:
+        pytest.fail(f"listed miss {listed!r}, but the check gives {failures}")
+    assert failures == []
+
+
+def written_failures(tmp_path):
+    folder = copy_case(tmp_path)
+    set_value(folder, "minus", 1.15, "vds_xa2", 0.099)
+    set_value(folder, "plus", 0.6, "vds_xp1", 0.099)
+    set_gain(folder, 1.15, 1.199)
+    return judged(folder).failures
+
+
+def test_failures_by_check(tmp_path):
+    failures = written_failures(tmp_path)
+    assert [check("written", failure) for failure in failures] == ["vds", "vds", "gain"]
+    assert check("other", failures[0]) is None
+    assert check("written", "written: a check that the tests do not know") is None
+
+    folder = copy_case(tmp_path / "reference")
+    set_gain(folder, 0.6, -4.0)
+    assert [check("written", failure) for failure in judged(folder).failures] == ["reference"]
+
+
+def test_hold(tmp_path):
+    pmos, native, gain = written_failures(tmp_path)
+    hold([], None)
+    hold([], native)
+    with pytest.raises(AssertionError):
+        hold([native], None)
+    with pytest.raises(AssertionError):
+        hold([native], native)
+    for failures in ([pmos], [native, pmos], [pmos, native], [native, gain], [native, native]):
+        with pytest.raises(pytest.fail.Exception):
+            hold(failures, native)
+
+
+def test_unknown_failure_fails_outright(tmp_path):
+    result = judged(copy_case(tmp_path))
+    result.failures.append("written: a check that the tests do not know")
+    report = coverage.Report("comparator", [result], None, None, list(result.failures))
+    with pytest.raises(pytest.fail.Exception, match="failure of no known check"):
+        condition_failures(report, "written")
+    with pytest.raises(pytest.fail.Exception, match="2 sweeps at written"):
+        condition_failures(coverage.Report("comparator", [result, result], None, None, []), "written")
+    with pytest.raises(pytest.fail.Exception, match="0 sweeps at other"):
+        condition_failures(report, "other")
+
+
 # sweeps of the rendered netlist
 
 @pytest.fixture(scope="module")
@@ -366,15 +443,29 @@ def report(netlist, tmp_path_factory):
         return coverage.measure("comparator", netlist, runs)
 
 
-@pytest.mark.parametrize("condition", CONDITIONS, ids=lambda label: label.replace(", ", "_").replace(" V", "V"))
-def test_condition_holds(report, condition):
-    assert condition in [coverage.condition for coverage in report.coverages]
-    assert [failure for failure in report.failures if failure.startswith(condition + ":")] == []
+def condition_id(label):
+    return label.replace(", ", "_").replace(" V", "V")
+
+
+@pytest.mark.parametrize("condition", CONDITIONS, ids=condition_id)
+def test_condition_vds(report, condition, listed_miss):
+    failures = condition_failures(report, condition)
+    if any(check(condition, failure) == "reference" for failure in failures):
+        pytest.fail(f"{condition}: the VDS check did not run, there is no gain at the reference common mode")
+    hold([failure for failure in failures if check(condition, failure) == "vds"], listed_miss)
+
+
+@pytest.mark.parametrize("condition", CONDITIONS, ids=condition_id)
+def test_condition_gain(report, condition, listed_miss):
+    failures = condition_failures(report, condition)
+    hold([failure for failure in failures if check(condition, failure) in ("gain", "reference")], listed_miss)
 
 
 def test_native_cascodes_keep_the_gain(report):
     case = report.case
     assert case.condition == "ff_hot, 1.20 V" and case.vcm == 1.15
+    swept = [failure for found in report.coverages for failure in found.failures]
+    assert [failure for failure in report.failures if failure not in swept] == []
     assert case.gains["cascoded"] >= coverage.CASCODE_GAIN_MIN * case.gains["bare"]
 
 
