@@ -26,9 +26,9 @@ class Device(NamedTuple):
 
 
 # lengths, finger widths and the modelled length range in um, check bias VGS in V, lengths at which the model
-# bins do not join (the native device's current halves from L = 0.599 to 0.6 um at W = 5 um), across which no
-# length is interpolated, and the modelled finger-width range in um; the ranges are the outer lmin, lmax, wmin
-# and wmax of the model bins in libs.tech/combined/continuous/models_fet.spice of the kit
+# bins do not join, across which no length is interpolated, and the modelled finger-width range in um; the ranges
+# are the outer lmin, lmax, wmin and wmax of the model bins in libs.tech/combined/continuous/models_fet.spice of
+# the kit
 DEVICES = {
     "sky130_fd_pr__nfet_01v8_lvt": Device("n", (0.35, 0.5, 0.7, 1, 2, 4), (5, 1, 0.5), (0.15, 20.2), "the lvt NMOS",
                                           0.6, (), (0.42, 1010)),
@@ -57,8 +57,9 @@ SWEEP = "sweep.dat"
 CHECK_VDS_V = 0.6
 CHECK_STEP_V = 0.005
 CHECK_LIMIT = 0.02
-# below these the optional quantities are not compared, in S, F and V
+# below these the optional quantities are not compared, and the summary names them
 NEAR_ZERO = {"gmb": 1e-9, "cgg": 1e-16, "cgd": 1e-16, "vth": 0.05, "vdsat": 0.05}
+UNITS = {"gmb": "S", "cgg": "F", "cgd": "F", "vth": "V", "vdsat": "V"}
 
 PLOT_CORNER = "tt"
 PLOT_TEMPERATURE = 27
@@ -321,30 +322,58 @@ COMPARED = {**{quantity: quantity for quantity in QUANTITIES}, "id_source": "id"
             "gds_step": "gds"}
 
 
+def near_zero(operating):
+    """Names whose operating-point value is under the cut-off of its quantity, each with a note for the summary."""
+    notes = {}
+    for name, quantity in COMPARED.items():
+        reference = operating.get(name, math.nan)
+        if quantity in NEAR_ZERO and abs(reference) < NEAR_ZERO[quantity]:
+            unit = UNITS[quantity]
+            magnitude = " in magnitude" if reference < 0 else ""
+            notes[name] = (f"{name} (operating point {reference:.3g} {unit}, under {NEAR_ZERO[quantity]:g} {unit}"
+                           f"{magnitude})")
+    return notes
+
+
 def differences(table, operating):
     """Relative difference of the table from the operating point, for each compared name."""
+    skipped = near_zero(operating)
     found = {}
     for name, quantity in COMPARED.items():
-        reference = operating[name]
-        if quantity in NEAR_ZERO and abs(reference) < NEAR_ZERO[quantity]:
+        if name in skipped:
             continue
+        # a missing value is taken as nan, so that it fails the comparison
+        reference = operating.get(name, math.nan)
         found[name] = (table[quantity] - reference) / abs(reference) if reference else math.inf
     return found
 
 
 def check_failures(table, operating, where, limit=CHECK_LIMIT):
-    return [f"{where}: {name} table {table[COMPARED[name]]:.6g}, operating point {operating[name]:.6g} "
-            f"({difference:+.2%})" for name, difference in differences(table, operating).items()
-            if not abs(difference) <= limit]
+    failures = []
+    for name, difference in differences(table, operating).items():
+        if abs(difference) <= limit:
+            continue
+        value = table[COMPARED[name]]
+        if name not in operating:
+            failures.append(f"{where}: {name} table {value:.6g}, no operating-point value to compare it with")
+        elif not math.isfinite(operating[name]):
+            failures.append(f"{where}: {name} table {value:.6g}, operating point {operating[name]}, which cannot "
+                            "be compared")
+        else:
+            failures.append(f"{where}: {name} table {value:.6g}, operating point {operating[name]:.6g} "
+                            f"({difference:+.2%})")
+    return failures
 
 
 def report(path, device, point, operating):
     found = differences(point, operating)
-    worst = max(found, key=lambda name: abs(found[name]))
+    worst = max(found, key=lambda name: math.inf if math.isnan(found[name]) else abs(found[name]))
     width, length, vgs, vds = check_bias(device)
     summary = (f"{path.name}: {path.stat().st_size / 1e6:.1f} MB, at W {width:g} um, L {length:g} um, "
                f"VGS {vgs:g} V, VDS {vds:g} V: gm/ID {point['gm'] / point['id']:.1f} S/A, "
                f"worst {worst} {found[worst]:+.3%} of {len(found)} compared")
+    if skipped := near_zero(operating):
+        summary += f", not compared: {', '.join(skipped.values())}"
     where = f"{path.name} at W {width:g} um, L {length:g} um, VGS {vgs:g} V, VDS {vds:g} V"
     return Built(path, summary, check_failures(point, operating, where))
 

@@ -204,6 +204,79 @@ def test_summary_names_the_worst_difference(tmp_path, larger):
     assert f"worst {larger} +1.000%" in built.summary and not built.failures
 
 
+def report_of(tmp_path, table, operating):
+    path = tmp_path / "table.npz"
+    path.write_bytes(b"x")
+    return gmid.report(path, LVT, table, operating)
+
+
+# each small quantity at 0.9 and 1.1 times its cut-off, with cgd moved well above its own cut-off first
+@pytest.mark.parametrize("quantity, under, note", [
+    ("gmb", 9e-10, "gmb (operating point 9e-10 S, under 1e-09 S)"),
+    ("cgg", 9e-17, "cgg (operating point 9e-17 F, under 1e-16 F)"),
+    ("cgd", -9e-17, "cgd (operating point -9e-17 F, under 1e-16 F in magnitude)"),
+    ("vth", 0.045, "vth (operating point 0.045 V, under 0.05 V)"),
+    ("vdsat", 0.045, "vdsat (operating point 0.045 V, under 0.05 V)"),
+])
+def test_small_quantity_under_its_cut_off_is_named_and_not_compared(tmp_path, quantity, under, note):
+    table, operating = operating_point()
+    operating["cgd"] = table["cgd"] = -2e-15
+    assert under == pytest.approx(0.9 * math.copysign(gmid.NEAR_ZERO[quantity], under))
+    operating[quantity] = under
+    table[quantity] = 1.03 * under
+    assert quantity not in gmid.differences(table, operating)
+    assert gmid.check_failures(table, operating, "case") == []
+    built = report_of(tmp_path, table, operating)
+    assert built.summary.endswith(f"of 10 compared, not compared: {note}") and built.failures == []
+
+
+@pytest.mark.parametrize("quantity, over", [("gmb", 1.1e-9), ("cgg", 1.1e-16), ("cgd", -1.1e-16), ("vth", 0.055),
+                                            ("vdsat", 0.055)])
+def test_small_quantity_over_its_cut_off_is_compared(tmp_path, quantity, over):
+    table, operating = operating_point()
+    operating["cgd"] = table["cgd"] = -2e-15
+    assert over == pytest.approx(1.1 * math.copysign(gmid.NEAR_ZERO[quantity], over))
+    operating[quantity] = over
+    table[quantity] = 1.03 * over
+    sign = "+" if over > 0 else "-"
+    assert gmid.differences(table, operating)[quantity] == pytest.approx(math.copysign(0.03, over))
+    assert gmid.check_failures(table, operating, "case") == [
+        f"case: {quantity} table {1.03 * over:.6g}, operating point {over:.6g} ({sign}3.00%)"]
+    built = report_of(tmp_path, table, operating)
+    assert "not compared" not in built.summary and len(built.failures) == 1
+    assert built.summary.endswith(f"worst {quantity} {sign}3.000% of 11 compared")
+
+
+def test_summary_names_every_quantity_not_compared(tmp_path):
+    table, operating = operating_point()
+    operating["vth"] = table["vth"] = 0.031
+    built = report_of(tmp_path, table, operating)
+    assert built.summary.endswith("of 9 compared, not compared: cgd (operating point -2e-17 F, under 1e-16 F in "
+                                  "magnitude), vth (operating point 0.031 V, under 0.05 V)")
+
+
+@pytest.mark.parametrize("quantity", [*gmid.NEAR_ZERO, "id_source"])
+def test_check_fails_on_a_nan_reference(tmp_path, quantity):
+    table, operating = operating_point()
+    operating[quantity] = math.nan
+    value = table[gmid.COMPARED[quantity]]
+    assert gmid.check_failures(table, operating, "case") == [
+        f"case: {quantity} table {value:.6g}, operating point nan, which cannot be compared"]
+    built = report_of(tmp_path, table, operating)
+    assert f"{quantity} (operating point" not in built.summary and f"worst {quantity} " in built.summary
+    assert len(built.failures) == 1
+
+
+@pytest.mark.parametrize("quantity", [*gmid.NEAR_ZERO, "gm_step"])
+def test_check_fails_on_a_missing_reference(tmp_path, quantity):
+    table, operating = operating_point()
+    del operating[quantity]
+    value = table[gmid.COMPARED[quantity]]
+    assert gmid.check_failures(table, operating, "case") == [
+        f"case: {quantity} table {value:.6g}, no operating-point value to compare it with"]
+    assert len(report_of(tmp_path, table, operating).failures) == 1
+
+
 def check_case(tmp_path, old=None, new=None):
     folder = tmp_path / "check"
     shutil.copytree(CASES / "check", folder)

@@ -359,6 +359,128 @@ def test_pair_that_does_not_conduct_has_no_conductance():
     assert on.gm == pytest.approx(60e-6) and on.gds == pytest.approx(3e-6)
 
 
+# the VDS budget and the conducting share
+
+class Pairs:
+    """Pair states given as {(pair, vcm): (VDS, conducting)}; every other pair conducts with 0.3 V of VDS."""
+
+    def __init__(self, states):
+        self.states = states
+
+    def pair(self, name, vcm):
+        vds, conducting = self.states.get((name, vcm), (0.3, True))
+        return SimpleNamespace(vds=vds, conducting=conducting)
+
+
+def at_low_supply(states):
+    """Circuits that take the given pair states at ss_cold and 1.08 V only."""
+    def circuits(condition):
+        return Pairs(states if (condition.name, condition.vdd) == ("ss_cold", 1.08) else {})
+    return circuits
+
+
+def missed(check, *args):
+    """The problems of a budget check, with a refusal counted as one."""
+    try:
+        return check(*args)[1]
+    except SegoraError as error:
+        return [str(error)]
+
+
+LOW_SUPPLY = "VDS budget at ss_cold, 1.08 V, IBIAS 5 uA, vcm 0.05 V: "
+
+
+@pytest.mark.parametrize("states, problems", [
+    ({("pair_n", 0.05): (0.101, True)}, []),
+    ({("pair_n", 0.05): (0.1, True)}, []),
+    ({("pair_n", 0.05): (0.099, True)}, [LOW_SUPPLY + "pair_n conducts with VDS 0.099 V, under 0.1 V"]),
+    # an off pair carries no signal, so its VDS is not held to the budget
+    ({("pair_n", 0.05): (0.099, False)}, []),
+    ({("pair_native", 0.05): (0.05, True), ("pair_p", 0.05): (0.099, True)},
+     [LOW_SUPPLY + "pair_p conducts with VDS 0.099 V, under 0.1 V",
+      LOW_SUPPLY + "pair_native conducts with VDS 0.050 V, under 0.1 V"]),
+    ({(name, 0.05): (0.3, False) for name in comparator.PAIRS}, [LOW_SUPPLY + "no input pair conducts"]),
+])
+def test_vds_budget_just_inside_and_just_past(spec, states, problems):
+    record, found = comparator.vds_budget(None, None, spec, at_low_supply(states))
+    assert found == problems
+    entry = record["ss_cold_1.08v"]["vcm_0.05"]
+    for (name, _), (vds, conducting) in states.items():
+        assert entry[name] == (vds if conducting else "off")
+    assert record["ss_cold_1.2v"]["vcm_0.05"] == dict.fromkeys(comparator.PAIRS, 0.3)
+
+
+def test_vds_budget_fails_on_a_conducting_pair_without_a_vds(spec):
+    found = missed(comparator.vds_budget, None, None, spec, at_low_supply({("pair_n", 0.05): (math.nan, True)}))
+    assert [problem.split(": ", 1)[1] for problem in found] == ["pair_n conducts with no VDS solved"], found
+
+
+SATURATED = 20e-6
+
+
+class Shared(Made):
+    """Pairs whose solve is given. Each tail is in triode below 50 mV, and the pair's source pulls the tail's VDS
+    down as the pair's current rises, so that the tail current solves to the given share of SATURATED."""
+
+    def __init__(self, shares, vds=0.3):
+        super().__init__({tail: item(SATURATED) for tail, *_ in comparator.PAIRS.values()})
+        self.shares, self.vds = shares, vds
+
+    def _pair_point(self, name, vcm, current):
+        tail_vds = (1.5 * self.shares[name] * SATURATED - current) * 0.05 / SATURATED
+        return 0.5, self.vds, 0.0, tail_vds, {"gm_id": 15.0, "gds_gm": 0.05}
+
+    def tail_current(self, name, vds):
+        return SATURATED * min(max(vds, 0.0) / 0.05, 1.0)
+
+
+@pytest.mark.parametrize("share, conducting", [(0.099, False), (0.101, True), (0.0, False)])
+def test_conducting_share_just_inside_and_just_past(share, conducting):
+    circuit = Shared(dict.fromkeys(comparator.PAIRS, share))
+    for name in comparator.PAIRS:
+        state = circuit.pair(name, 0.6)
+        assert state.tail_current == pytest.approx(share * SATURATED, rel=1e-4)
+        assert state.saturated == SATURATED
+        assert bool(state.conducting) is conducting
+        if conducting:
+            assert state.current == pytest.approx(share * SATURATED / 2, rel=1e-4) and state.gm > 0
+        else:
+            assert state.current == 0.0 and state.gm == 0.0
+
+
+@pytest.mark.parametrize("on", list(comparator.PAIRS))
+def test_one_pair_over_the_conducting_share_carries_the_budget(spec, on):
+    shares = {name: 0.101 if name == on else 0.099 for name in comparator.PAIRS}
+    record, problems = comparator.vds_budget(None, None, spec, lambda condition: Shared(shares))
+    assert problems == []
+    assert record["tt_1.2v"]["vcm_0.05"] == {name: 0.3 if name == on else "off" for name in comparator.PAIRS}
+
+
+def test_no_pair_over_the_conducting_share_misses_the_budget(spec):
+    shares = dict.fromkeys(comparator.PAIRS, 0.099)
+    record, problems = comparator.vds_budget(None, None, spec, lambda condition: Shared(shares, vds=0.099))
+    # eight corners at 1.2 V and the two budget corners at 1.08 V, each at its two common modes
+    assert len(problems) == 20 and all(problem.endswith(": no input pair conducts") for problem in problems)
+    assert problems[0] == "VDS budget at tt, 1.2 V, IBIAS 5 uA, vcm 0.05 V: no input pair conducts"
+    assert problems[-1] == "VDS budget at ff_hot, 1.08 V, IBIAS 5 uA, vcm 1.03 V: no input pair conducts"
+    assert record["ff_hot_1.08v"]["vcm_1.03"] == dict.fromkeys(comparator.PAIRS, "off")
+
+
+def test_conducting_pair_under_the_vds_budget(spec):
+    shares = {name: 0.101 if name == "pair_n" else 0.099 for name in comparator.PAIRS}
+    _, problems = comparator.vds_budget(None, None, spec, lambda condition: Shared(shares, vds=0.099))
+    assert len(problems) == 20
+    assert problems[0] == ("VDS budget at tt, 1.2 V, IBIAS 5 uA, vcm 0.05 V: pair_n conducts with VDS 0.099 V, "
+                           "under 0.1 V")
+
+
+def test_pair_with_a_garbled_solve_fails():
+    # the pair carries 10.1 % of its tail current, but its VDS did not solve
+    circuit = Shared(dict.fromkeys(comparator.PAIRS, 0.101), vds=math.nan)
+    with pytest.raises(SegoraError, match="pair_n at vcm 0.6 V carries .* uA, but its VDS did not solve"):
+        circuit.pair("pair_n", 0.6)
+
+
 def test_hysteresis_by_hand():
     groups = {
         "cascode_p": item(10e-6, 10, 0.2, 0.1), "cascode_n": item(5e-6, 20, 0.2, 0.1),

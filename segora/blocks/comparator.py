@@ -279,6 +279,9 @@ class Circuit:
         else:
             total = high if gap(high) < 0 else brentq(gap, low, high, xtol=saturated * 1e-6)
             vgs, vds, vsb, tail_vds, point = self._pair_point(name, vcm, total / 2)
+            if not math.isfinite(vds):
+                raise SegoraError(f"{self.condition}: {name} at vcm {vcm:g} V carries {total * 1e6:.3g} uA, but its "
+                                  f"VDS did not solve")
             conducting = total >= CONDUCTING_SHARE * saturated and vds > 0
             state = PairState(name, total / 2 if conducting else 0.0, total, saturated, vgs, vds, vsb, tail_vds,
                               point, conducting)
@@ -594,7 +597,9 @@ def vds_budget(sized, tables, spec, circuits):
             for name in PAIRS:
                 state = circuit.pair(name, vcm)
                 found[name] = state.vds if state.conducting else "off"
-                if state.conducting and state.vds < LEAST_VDS_V:
+                if state.conducting and not math.isfinite(state.vds):
+                    problems.append(f"VDS budget at {condition}, vcm {vcm:g} V: {name} conducts with no VDS solved")
+                elif state.conducting and state.vds < LEAST_VDS_V:
                     problems.append(f"VDS budget at {condition}, vcm {vcm:g} V: {name} conducts with VDS "
                                     f"{state.vds:.3f} V, under {LEAST_VDS_V:g} V")
             if all(value == "off" for value in found.values()):
