@@ -1,38 +1,33 @@
-"""The comparator's benches (blocks/comparator/benches), run with ngspice on a behavioural comparator.
+"""The comparator's benches (blocks/comparator/benches), run with ngspice on behavioural comparators.
 
 The fixture (cases/benches/behavioural.spice) has the cell's ports and known figures: offset,
 hysteresis, rise and fall delays, supply currents. Each test renders the benches, puts in front of a
 deck what signoff would (the cell's netlist and the conditions as .param lines, again after the deck
-as signoff writes them), runs ngspice and reads the figures that the deck prints as "name = number".
-A run that prints an error, exits non-zero or lacks a figure fails the harness (BenchError).
+as signoff writes them), and runs it with the project's runner (segora.ngspice.run), so a run fails
+on every log line that the runner's check rejects. The figures are read by the runner's reader.
 """
 
 import contextlib
 import dataclasses
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from segora import render, spec as specification
+from segora import ngspice, render, spec as specification
+from segora.errors import SegoraError
 
 ROOT = Path(__file__).resolve().parent.parent
-FIXTURE = Path(__file__).parent / "cases" / "benches" / "behavioural.spice"
+CASES = Path(__file__).parent / "cases" / "benches"
+FIXTURE = CASES / "behavioural.spice"
+# the fixture with a threshold that a pulse moves and an output swing that can be set
+MOVING = CASES / "moving_threshold.spice"
 
 # the fixture's own defaults, as its .param line sets them
 VOS, HYST, WIDTH = 3e-3, 5e-3, 1e-6
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-# lines that void a run, as ngspice and the decks write them
-FAILURE = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|warning from checkvalid|"
-                     r"simulation interrupted", re.I)
-
-
-class BenchError(Exception):
-    pass
+EXIT = "ngspice exit status 1, see "
 
 
 @pytest.fixture(scope="session")
@@ -44,35 +39,40 @@ def benches(tmp_path_factory):
     return {path.name.removesuffix(".sp"): path.read_text() for path in written if path.suffix == ".sp"}
 
 
+def marked(deck):
+    """DECK with the runner's end marker echoed last in its control block, as segora.report.compose does."""
+    lines = deck.rstrip().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    assert len(ends) == 1, "a bench has one control block"
+    lines.insert(ends[0], f"echo {ngspice.DONE}")
+    return "\n".join(lines) + "\n"
+
+
 def run_bench(folder, deck, cell=FIXTURE, vdd=1.2, vcm=0.6, need=(), **fixture):
-    """Runs DECK on the cell in file CELL, with fixture parameters (fx_NAME=value); returns the figures."""
+    """Runs DECK on the cell in file CELL, with fixture parameters (fx_NAME=value); returns the figures NEED."""
     conditions = f".param vdd={vdd}\n.param vcm={vcm}\n"
     settings = "".join(f".param fx_{name}={value!r}\n" for name, value in fixture.items())
-    body = deck.rstrip()
+    body = marked(deck).rstrip()
     assert body.lower().endswith(".end"), "a deck ends with .end"
     body = body[:-len(".end")]
     text = (f"* {folder.name}: bench on {cell.name}\n.include {cell}\n{settings}{conditions}"
             f"{body}{conditions}.end\n")
-    (folder / "run.sp").write_text(text)
-    # signoff runs ngspice in this compatibility mode, on one thread
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    done = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "run.sp"], cwd=folder,
-                          capture_output=True, text=True, timeout=60)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    failures = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
-    if done.returncode or failures:
-        raise BenchError(f"ngspice exit {done.returncode}: " + "; ".join(failures[:4]))
-    figures = {}
-    for line in log.splitlines():
-        if match := FIGURE.match(line):
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                pass
-    if missing := [name for name in need if name not in figures]:
-        raise BenchError(f"no figure {', '.join(missing)}")
-    return figures
+    ngspice.run(ngspice.Run(folder.name, text), root=folder.parent)
+    return ngspice.read_figures(folder, need)
+
+
+def reported(line):
+    """Pattern of the runner's message for a log line that its check rejects."""
+    return re.escape(f"ngspice reported '{line}', see ")
+
+
+def logged(folder):
+    """The lines of the run's log, stripped."""
+    return [line.strip() for line in (folder / ngspice.LOG).read_text().splitlines()]
+
+
+def printed(folder, name):
+    return any(re.match(rf"{name}\s*=", line) for line in logged(folder))
 
 
 def fixture_trips(vos=VOS, hyst=HYST, width=WIDTH):
@@ -124,9 +124,10 @@ def test_small_offset_still_agrees(tmp_path, benches, vos):
 
 
 def test_zero_offset_voids_the_run(tmp_path, benches):
-    with pytest.raises(BenchError, match="offset is zero"):
+    message = "Error: the offset is zero within the search's resolution of 1 uV: not a measurement"
+    with pytest.raises(SegoraError, match=reported(message)):
         run_bench(tmp_path, benches["offset"], vos=0.0)
-    assert "vos_within_limit" not in (tmp_path / "run.log").read_text()
+    assert not printed(tmp_path, "vos_within_limit")
 
 
 @pytest.mark.parametrize("vos, within", [(14.9e-3, 1), (15.1e-3, 0), (-14.9e-3, 1), (-15.1e-3, 0)])
@@ -147,8 +148,100 @@ def test_delay(tmp_path, benches, trise, tfall):
 
 def test_delay_without_a_switch_voids_the_run(tmp_path, benches):
     # an offset past the overdrive: OUT never rises, and the delay must not be read
-    with pytest.raises(BenchError, match="t_out_rise"):
+    with pytest.raises(SegoraError, match=reported("Error: OUT is not high just before the falling step")):
         run_bench(tmp_path, benches["delay"], vos=30e-3)
+    assert "Error: measure  t_out_rise  when(WHEN) : out of interval" in logged(tmp_path)
+    assert not printed(tmp_path, "tpd_rise_ns")
+
+
+def test_delay_with_the_output_high_from_the_start_voids_the_run(tmp_path, benches):
+    # an offset past the overdrive the other way: OUT is high at the operating point
+    with pytest.raises(SegoraError, match=reported("Error: OUT is not low at the start of the run")):
+        run_bench(tmp_path, benches["delay"], vos=-30e-3)
+    assert not printed(tmp_path, "tpd_rise_ns")
+
+
+def steps(deck):
+    """The times (s) of the delay bench's input: the rising step from T1 to T2, the falling one from T3 to T4."""
+    match = re.search(r"^vp inp ncm pwl\((.*)\)$", deck, re.M)
+    words = match[1].split()
+    times = [float(word.removesuffix("n")) * 1e-9 for word in words[2::2]]
+    assert len(times) == 4 and times == sorted(times)
+    return times
+
+
+SHIFT = 30e-3
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("early_rise", "Error: OUT is not low just before the rising step"),
+    ("glitch_high", "Error: the rising delay is not positive"),
+    ("early_fall", "Error: OUT is not high just before the falling step"),
+    ("glitch_low", "Error: the falling delay is not positive"),
+])
+def test_delay_with_an_early_switch_or_a_glitch_voids_the_run(tmp_path, benches, fault, message):
+    # the threshold moves past the overdrive while the input is held, 10 ns before a step; a glitch
+    # moves it back 5 ns later, so that OUT is in its starting state again at the step
+    rise, _, fall, _ = steps(benches["delay"])
+    shift, start = {"early_rise": (-SHIFT, rise), "glitch_high": (-SHIFT, rise),
+                    "early_fall": (SHIFT, fall), "glitch_low": (SHIFT, fall)}[fault]
+    end = start - 5e-9 if fault.startswith("glitch") else 1.0
+    with pytest.raises(SegoraError, match=reported(message)):
+        run_bench(tmp_path, benches["delay"], cell=MOVING, shift=shift, shift_on=start - 10e-9, shift_off=end)
+    assert not printed(tmp_path, "tpd_rise_ns") and not printed(tmp_path, "tpd_fall_ns")
+
+
+def test_delay_of_the_moving_cell_at_rest(tmp_path, benches):
+    # the pulse after the end of the run: the cell is the fixture
+    figures = run_bench(tmp_path, benches["delay"], cell=MOVING, shift=SHIFT,
+                        need=("tpd_rise_ns", "tpd_fall_ns"))
+    assert figures["tpd_rise_ns"] == pytest.approx(1, rel=0.1)
+    assert figures["tpd_fall_ns"] == pytest.approx(1, rel=0.1)
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (0.09, 1, None),
+    (0.11, 1, "Error: OUT is not low just before the rising step"),
+    (0, 0.91, None),
+    (0, 0.89, "Error: OUT is not high just before the falling step"),
+])
+def test_delay_wants_the_output_at_its_rail(tmp_path, benches, low, high, message):
+    # OUT settled at a tenth of the supply from the rail, or short of it
+    if message is None:
+        figures = run_bench(tmp_path, benches["delay"], cell=MOVING, low=low, high=high,
+                            need=("tpd_rise_ns", "tpd_fall_ns"))
+        assert figures["tpd_rise_ns"] > 0 and figures["tpd_fall_ns"] > 0
+    else:
+        with pytest.raises(SegoraError, match=reported(message)):
+            run_bench(tmp_path, benches["delay"], cell=MOVING, low=low, high=high)
+
+
+FAST = 2e-12
+
+
+def offset_for_delay(deck, edge, delay):
+    """The fixture's offset that gives DELAY (s) on the rising (EDGE 1) or falling (EDGE -1) step of the
+    delay bench, with both delays of the fixture at FAST: the drive trips when the input passes its
+    threshold, and OUT crosses vdd/2 the fixture's delay later."""
+    t1, t2, t3, t4 = steps(deck)
+    overdrive = float(re.search(r"^vp inp ncm pwl\(0 (\S+) ", deck, re.M)[1]) * -2
+    span = t2 - t1 if edge > 0 else t4 - t3
+    threshold = edge * (delay - FAST) * 2 * overdrive / span
+    return threshold - edge * HYST / 2
+
+
+@pytest.mark.parametrize("edge, name, figure", [(1, "rising", "tpd_rise_ns"), (-1, "falling", "tpd_fall_ns")])
+@pytest.mark.parametrize("delay", [4e-12, -4e-12])
+def test_delay_just_past_zero(tmp_path, benches, edge, name, figure, delay):
+    # a fast cell whose offset moves its trip just ahead of the input crossing, or just after it; the
+    # bench's time points resolve the delay to about 2 ps, so the cases lie 4 ps either side of zero
+    vos = offset_for_delay(benches["delay"], edge, delay)
+    if delay > 0:
+        figures = run_bench(tmp_path, benches["delay"], vos=vos, trise=FAST, tfall=FAST, need=(figure,))
+        assert figures[figure] == pytest.approx(delay * 1e9, abs=2e-3)
+    else:
+        with pytest.raises(SegoraError, match=reported(f"Error: the {name} delay is not positive")):
+            run_bench(tmp_path, benches["delay"], vos=vos, trise=FAST, tfall=FAST)
 
 
 def test_supply(tmp_path, benches):
@@ -164,7 +257,9 @@ def test_supply(tmp_path, benches):
 
 
 def test_supply_with_the_output_stuck_voids_the_run(tmp_path, benches):
-    with pytest.raises(BenchError, match="OUT is not high"):
+    with contextlib.chdir(ROOT):
+        overdrive = specification.read("comparator").stimulus.overdrive_mv
+    with pytest.raises(SegoraError, match=reported(f"Error: OUT is not high with the input at +{overdrive} mV")):
         run_bench(tmp_path, benches["supply"], vos=30e-3)
 
 
@@ -172,38 +267,43 @@ def test_supply_with_the_output_stuck_voids_the_run(tmp_path, benches):
 def test_missing_cell_fails(tmp_path, benches, bench):
     other = tmp_path / "other.spice"
     other.write_text(FIXTURE.read_text().replace(".subckt comparator ", ".subckt comparator2 "))
-    with pytest.raises(BenchError, match="unknown subckt"):
+    with pytest.raises(SegoraError, match=EXIT):
         run_bench(tmp_path, benches[bench], cell=other)
+    assert "Error: unknown subckt: xdut vdd 0 inp inn ibias out comparator" in logged(tmp_path)
 
 
-@pytest.mark.parametrize("old, new", [("\n.ends comparator", "\n"), ("tanh(", "tahn(")])
-def test_garbled_cell_fails(tmp_path, benches, old, new):
+@pytest.mark.parametrize("old, new, message", [
+    ("\n.ends comparator", "\n", "Error: Mismatch of .subckt ... .ends statements!"),
+    ("tanh(", "tahn(", "Error: no such function 'tahn' at line {line}"),
+])
+def test_garbled_cell_fails(tmp_path, benches, old, new, message):
     garbled = tmp_path / "garbled.spice"
-    assert old in FIXTURE.read_text()
-    garbled.write_text(FIXTURE.read_text().replace(old, new))
-    with pytest.raises(BenchError):
+    text = FIXTURE.read_text()
+    assert text.count(old) == 1
+    garbled.write_text(text.replace(old, new))
+    with pytest.raises(SegoraError, match=EXIT):
         run_bench(tmp_path, benches["offset"], cell=garbled)
+    line = text[:text.index(old)].count("\n") + 1
+    assert message.format(line=line) in logged(tmp_path)
 
 
 @pytest.mark.parametrize("bench", ["delay", "supply", "hyst", "offset"])
 def test_deck_without_conditions_fails(tmp_path, benches, bench):
-    folder = tmp_path / bench
-    folder.mkdir()
-    text = f"* {bench} without conditions\n.include {FIXTURE}\n{benches[bench]}"
-    (folder / "run.sp").write_text(text)
-    done = subprocess.run([shutil.which("ngspice") or "ngspice", "-b", "run.sp"], cwd=folder,
-                          capture_output=True, text=True, timeout=60)
-    log = done.stdout + done.stderr
-    assert done.returncode or re.search(r"error", log, re.I), log[-400:]
+    text = f"* {bench} without conditions\n.include {FIXTURE}\n{marked(benches[bench])}"
+    with pytest.raises(SegoraError, match=EXIT):
+        ngspice.run(ngspice.Run(bench, text), root=tmp_path)
+    lines = logged(tmp_path / bench)
+    assert "Undefined parameter [vdd]" in lines and "Undefined parameter [vcm]" in lines
 
 
 def test_missing_cell_file_fails(tmp_path, benches):
-    with pytest.raises(BenchError):
+    with pytest.raises(SegoraError, match=EXIT):
         run_bench(tmp_path, benches["supply"], cell=tmp_path / "nowhere.spice")
+    assert f"Error: Could not find include file {tmp_path / 'nowhere.spice'}" in logged(tmp_path)
 
 
 def test_harness_wants_every_figure(tmp_path, benches):
-    with pytest.raises(BenchError, match="no figure hyst_mv"):
+    with pytest.raises(SegoraError, match="figure hyst_mv is missing from ngspice.out"):
         run_bench(tmp_path, benches["supply"], need=("idd_high_ua", "hyst_mv"))
 
 

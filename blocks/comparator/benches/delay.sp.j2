@@ -1,15 +1,8 @@
 * {{ block }}: propagation delay for a differential step of twice the overdrive
-{#
-  The differential input vd = INP - INN steps from -overdrive to +overdrive and back, about the
-  common mode vcm (INP = vcm + vd/2, INN = vcm - vd/2), with the load on OUT. The circuit settles
-  for SETTLE_NS before the first step and HOLD_NS after each one (the delay is a few ns; the
-  hysteresis current and the bias nets settle within some tens of ns after OUT switches: a hold of
-  200 ns gives the same delays to 0.1 ps). Each delay runs from the input crossing (INP = INN) to OUT
-  at vdd/2, both interpolated. The time step is bounded to 100 ps: a bound of 10 ps moves the delays
-  by under 0.5 %. (Beware: a bound of 20 ps with edges of 50 ps made ngspice stop with "timestep too
-  small" at the end of the run, so try any change of these times at every corner.)
-#}
 {% set OVERDRIVE = spec.stimulus.overdrive_mv / 1000 %}
+{# the bias nets and the hysteresis current settle after OUT switches. On the extracted layout of
+   commit 0787e34 at ss_hot (ss, 1.2 V, 85 C, res and cap high), vcm 0.6 V, a hold of 200 ns moved
+   the delays by 0.01 ps at most. #}
 {% set SETTLE_NS = 30 %}
 {% set HOLD_NS = 60 %}
 {% set EDGE_NS = 0.02 %}
@@ -28,21 +21,53 @@ vcmref ncm 0 {vcm}
 vp inp ncm {{ wave(1) }}
 vn inn ncm {{ wave(-1) }}
 .control
+{# a bound of 10 ps moved the delays by 0.12 % at most (extracted layout of commit 0787e34, ss_hot,
+   vcm 0.6 V) #}
 tran 10p {{ "%g" | format(T_STOP) }}n 0 100p
-let vhalf = v(vdd)[0] / 2
+let vdd_run = v(vdd)[0]
+let vhalf = vdd_run / 2
 let vd = v(inp) - v(inn)
+let valid = 1
+
+* settled state ahead of each step
+meas tran out_before_rise find v(out) at={{ "%g" | format(T_RISE) }}n
+meas tran out_before_fall find v(out) at={{ "%g" | format(T_FALL) }}n
 if v(out)[0] > vhalf
-  echo "Error: OUT is not low before the rising step"
+  echo "Error: OUT is not low at the start of the run"
+  let valid = 0
 end
+if out_before_rise > 0.1 * vdd_run
+  echo "Error: OUT is not low just before the rising step"
+  let valid = 0
+end
+if out_before_fall < 0.9 * vdd_run
+  echo "Error: OUT is not high just before the falling step"
+  let valid = 0
+end
+
+* delays
+* OUT is searched from the start of the run, so an early switch or a glitch gives a delay that is
+* not positive instead of being skipped
 meas tran t_in_rise when vd=0 rise=1
 meas tran t_out_rise when v(out)=$&vhalf rise=1
 meas tran t_in_fall when vd=0 fall=1
 meas tran t_out_fall when v(out)=$&vhalf fall=1
 let tpd_rise_ns = (t_out_rise - t_in_rise) * 1e9
 let tpd_fall_ns = (t_out_fall - t_in_fall) * 1e9
-let vdd = v(vdd)[0]
+if tpd_rise_ns <= 0
+  echo "Error: the rising delay is not positive"
+  let valid = 0
+end
+if tpd_fall_ns <= 0
+  echo "Error: the falling delay is not positive"
+  let valid = 0
+end
+
+let vdd = vdd_run
 let vcm = v(ncm)[0]
 print vdd vcm
-print tpd_rise_ns tpd_fall_ns
+if valid
+  print tpd_rise_ns tpd_fall_ns
+end
 .endc
 .end

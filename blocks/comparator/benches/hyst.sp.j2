@@ -1,50 +1,23 @@
 * {{ block }}: hysteresis, the rising and falling trip points of the differential input
-{#
-  The trip search lives in the macros below; offset.sp.j2 imports them and runs the same search on
-  each mismatch sample.
-
-  The comparator is bistable between its trip points, and in this circuit neither ngspice's DC
-  sweep nor its operating point keeps the state: a DC sweep upward and downward gives the same trip
-  point, and .nodeset does not force the state. So the sweep is quasi-static, in the time domain,
-  where the circuit itself carries the state:
-  1. coarse: one slow transient ramp of the differential input from -SWEEP to +SWEEP and back, at
-     one STEP per COARSE_NS, the time step bounded to COARSE_NS (so the input moves at most one STEP
-     per time step); each coarse trip is the input where OUT crosses vdd/2, rounded outward to the
-     STEP grid;
-  2. fine: bisection of each trip on that grid cell down to RESOLUTION. Each bisection step is a
-     short transient from a prepared state to the test value: the prepared input lies an overdrive
-     beyond both coarse trips on the side that the search starts from (the comparator is not
-     bistable there, so the operating point is the state), held PREP_NS; then an edge of EDGE_NS to
-     APPROACH short of the test value, a pause of SETTLE_NS, a slow approach of APPROACH_NS to the
-     test value, and a hold of HOLD_NS there. The step counts as a flip if OUT is past vdd/2 at the
-     end. The bracket is checked first (its top must flip and its bottom must not) and moved by a
-     STEP at a time if not, at most WIDEN times.
-  The approach matters: a fast edge of 20 mV or more straight to the test value can overshoot inside
-  the cell and flip it short of its trip point, where it then stays latched (seen on mismatch samples
-  at ss, 1.08 V, while this bench was written; the distance was not recorded); so the large edge
-  stops APPROACH short and the rest is slow.
-  Near a trip point the flip slows down (critical slowing), so the bisection finds the input at which
-  the flip takes HOLD_NS (200 ns), not the static trip point: each trip is biased outward by a small
-  amount. On the extracted layout of the gm/ID sizing (this bench at tt, vcm 0.6 V, and the offset
-  bench on one mismatch sample at ss, 1.08 V, vcm 0.54 V) a hold of 1 us instead of 200 ns moved
-  neither trip by one step of the 1 uV resolution. The bias is much the same on both sides, so it
-  cancels in the offset and adds about twice itself to the hysteresis.
-
-  The input is driven differentially about the common mode: INP = vcm + vd/2, INN = vcm - vd/2, and
-  every trip point is a value of vd = INP - INN. The falling trip is searched in the mirrored
-  variable u = -vd by the same code as the rising one (u = s * vd, s = 1 rising, -1 falling), so a
-  symmetric circuit gives mirrored numbers.
-
-  Settings: SWEEP, STEP, RESOLUTION in V; times in ns.
-#}
+{# offset.sp.j2 imports these macros and runs the same search on each mismatch sample #}
+{# the cell is bistable between its trips, and neither the DC sweep nor the operating point of
+   ngspice keeps its state (.nodeset does not force it), so the trips are searched in transients #}
+{# inputs in V of INP - INN #}
 {% set SWEEP = 0.150 %}
 {% set STEP = 0.001 %}
+{# also the coarse ramp's time step bound, so that the input moves at most one STEP a time step #}
 {% set COARSE_NS = 100 %}
 {% set RESOLUTION = 1e-6 %}
+{# the flip slows down near a trip point, so the bisection finds the input at which it takes
+   HOLD_NS, a little outside the static trip. On the extracted layout of commit 0787e34 at tt (1.2 V,
+   27 C), vcm 0.6 V, a hold of 1 us moved the rising trip in by 7.8 uV and the falling one by less
+   than the resolution. #}
 {% set HOLD_NS = 200 %}
 {% set PREP_NS = 5 %}
 {% set EDGE_NS = 20 %}
 {% set SETTLE_NS = 30 %}
+{# a fast edge straight to the test value can overshoot inside the cell and latch it short of its
+   trip point, so the edge stops APPROACH short and the rest of the way is slow #}
 {% set APPROACH = 0.001 %}
 {% set APPROACH_NS = 100 %}
 {% set WIDEN = 10 %}

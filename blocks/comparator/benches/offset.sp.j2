@@ -1,30 +1,15 @@
 {% import "benches/hyst.sp.j2" as trips with context %}
 * {{ block }}: input offset of one mismatch sample, from the trip search and from slow ramps
-{#
-  The trip points come from the search of hyst.sp.j2 (read its comment: a quasi-static coarse ramp,
-  then bisection from prepared states). vos_mv is their midpoint, as INP - INN, and hyst_mv their
-  difference, for this sample.
-
-  Then two short slow ramps at RATE (1 mV/us) check the offset in the time domain: from the state
-  prepared as for the bisection, the input moves as for a bisection step (edge, pause, slow
-  approach) to RAMP_BEFORE short of a trip point, then rises (or falls) through it at RATE to
-  RAMP_AFTER past it, with the time step bounded by RAMP_TMAX_NS (2 uV of input at RATE) over the
-  whole ramp; each trip is the input at which OUT crosses vdd/2, interpolated between time points.
-  vos_tran_mv is the midpoint of the two. The ramps lag the trip points by the flip time at 1 mV/us.
-  In a sign-off run of the 40 samples at ss, 1.08 V, vcm 0.54 V on the extracted layout of the gm/ID
-  sizing, with this bench, the rising ramp lagged by 48 to 65 uV and the falling one by 23 to 29 uV,
-  so half the difference stays in vos_tran: the two offsets differed by 21 uV at most. A ramp whose
-  OUT does not cross by its end fails its measure, and the run is void.
-
-  vos_agreement_pct = 100 |vos_tran - vos| / |vos|. An offset of zero within the search's resolution
-  is a failed measurement (and the agreement is not defined there): the run prints an Error line and
-  none of the offset figures.
-
-  Settings: RATE in V/s, RAMP_BEFORE and RAMP_AFTER in V, times in ns.
-#}
+{# the ramps lag the trip points by the flip time at RATE, the rising one more than the falling one,
+   so half the difference stays in vos_tran_mv. In the logs of the sign-off of commit 0787e34 (40
+   samples at ss, 1.08 V, vcm 0.54 V, on the extracted layout) the rising ramp lagged by 48 to 65 uV
+   and the falling one by 22 to 29 uV, and vos_tran_mv differed from vos_mv by 21 uV at most. #}
+{# ramp rate, V/s #}
 {% set RATE = 1e-3 / 1e-6 %}
+{# each ramp runs from RAMP_BEFORE short of the trip found by the search to RAMP_AFTER past it, in V #}
 {% set RAMP_BEFORE = 0.5e-3 %}
 {% set RAMP_AFTER = 0.5e-3 %}
+{# time step bound over the whole ramp, 2 uV of input at RATE #}
 {% set RAMP_TMAX_NS = 2 %}
 {% set RAMP_NS = (RAMP_BEFORE + RAMP_AFTER) / RATE * 1e9 %}
 {% set RAMP_END_NS = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + trips.APPROACH_NS + RAMP_NS %}
@@ -35,6 +20,7 @@
 {{ trips.path(s, "prep", s ~ " * " ~ trip ~ " - " ~ (RAMP_BEFORE + trips.APPROACH), s ~ " * " ~ trip ~ " - " ~ RAMP_BEFORE, s ~ " * " ~ trip ~ " + " ~ RAMP_AFTER, RAMP_NS) }}
 tran 0.1n {{ "%g" | format(RAMP_END_NS) }}n 0 {{ RAMP_TMAX_NS }}n
 let vd = v(inp) - v(inn)
+{# OUT that has not crossed by the end of the ramp fails the measure, which voids the run #}
 meas tran {{ result }}_v find vd when v(out)=$&vhalf {{ "rise" if s > 0 else "fall" }}=1
 let {{ result }} = {{ result }}_v
 destroy all

@@ -1,10 +1,5 @@
 * {{ block }}: supply current with the output settled high and settled low
-{#
-  Operating points with the differential input held at +overdrive and at -overdrive about the
-  common mode (the comparator is bistable only near zero input, so each point has one state).
-  The supply source also feeds the reference current, so both figures include it. OUT must be
-  within a tenth of the supply of the rail that the input asks for, or the run fails.
-#}
+{# the cell is bistable only near zero input, so each operating point at an overdrive has one state #}
 {% set OVERDRIVE = spec.stimulus.overdrive_mv / 1000 %}
 vsup vdd 0 {vdd}
 * the reference current, from the supply so that it counts in the supply current
