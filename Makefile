@@ -47,7 +47,7 @@ signoff: all
 
 # reads the results of the last sign-off, so it runs after it
 report: build/.installed $(tables)
-	$(SEGORA) report $(BLOCK) --jobs $(JOBS)
+	$(SEGORA) report $(BLOCK)
 
 clean:
 	rm -rf build

@@ -2,6 +2,14 @@ from dataclasses import dataclass, field
 
 
 @dataclass(frozen=True)
+class Term:
+    """One quantity of a prediction's equation, in its unit ("" for a ratio or a count)."""
+    name: str
+    value: float
+    unit: str = ""
+
+
+@dataclass(frozen=True)
 class Prediction:
     """A hand prediction of one bench figure at one condition, with the equation that gave it."""
     name: str
@@ -11,7 +19,7 @@ class Prediction:
     corner: str
     at: dict = field(default_factory=dict)
     equation: str = ""
-    terms: dict = field(default_factory=dict)
+    terms: tuple = ()
 
     @property
     def condition(self):

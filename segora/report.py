@@ -1,3 +1,4 @@
+import csv
 import hashlib
 import importlib
 import json
@@ -7,60 +8,59 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
-from . import ngspice
 from .errors import SegoraError
-from .ngspice import DONE, Run
-from .prediction import Prediction
+from .prediction import Prediction, Term
 
 FACTOR = 1.5
 
-OWN_BENCHES = ("delay", "supply", "hyst")
-SEEDS = tuple(range(1, 41))
-
 # a prediction of the offset is of its spread over mismatch samples, never of one sample's draw
 SIGMA_FIGURES = ("offset.vos_mv",)
-SIGMA_BENCH = "offset"
-
-# every bench prints the condition it ran at, which catches a .param of the bench that overrides ours
-PRINTED_CONDITION = ("vdd", "vcm")
-CONDITION_TOLERANCE = 1e-6
+SIGMA_STATISTIC = "sigma"
+SIGMA_SAMPLES = 40
 
 # the item text carries about seven significant digits of the figure
 TEXT_TOLERANCE = 1e-3
 
+# report.json and values.csv of one run hold the same figure to the last digit; two rows that give one figure at
+# one condition come from the same run of the bench
+SAME_RUN = 1e-9
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLIST = "layout"
+
 ITEM = re.compile(r"^(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^()]*)\) at (?P<where>[^;]+?)(?:; .*)?$")
+STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?:met|missed): (?P<text>.*)$")
 SETTING = re.compile(r"^(?P<key>[a-z]\w*)=(?P<value>\S+)$")
+STATISTIC = re.compile(r"^(?P<statistic>\S+) of (?P<count>\d+) samples$")
 MENTION = re.compile(r"\b(\w+\.\w+) ratio (\d+\.\d+)")
 
 
 def add_arguments(parser):
-    parser.description = ("Set every hand prediction of a block beside the simulated figure, from the sign-off "
-                          "results and from own ngspice runs on the extracted netlist, and write doc/BLOCK/report.md.")
+    parser.description = ("Set every hand prediction of a block beside the figure that sign-off measured on the "
+                          "extracted layout at the same condition, and write doc/BLOCK/report.md.")
     parser.add_argument("block", help="block name, as in segora/blocks/BLOCK.py")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
     parser.add_argument("--sizing", type=Path, help="sizing file (default blocks/BLOCK/sizing.yaml)")
     parser.add_argument("--doc", type=Path, help="page to write (default doc/BLOCK/report.md)")
     parser.add_argument("--pending", type=Path, default=Path("signoff/pending"),
                         help="list of open items (default signoff/pending)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: all cores)")
     parser.set_defaults(run=run)
 
 
 def run(args):
-    if args.jobs is not None and args.jobs < 1:
-        raise SegoraError(f"--jobs {args.jobs}: needs at least one ngspice run at once")
     block = args.block
-    limits = read_limits(Path("signoff") / f"{block}.limits.toml")
+    limits = read_limits(Path("signoff") / f"{block}.toml")
     signoff = args.build / "signoff" / block
-    result = read_result(signoff / "report.json")
+    result = read_result(signoff / "report.json", limits)
+    values = read_values(signoff / "spec" / "values.csv", limits)
+    check_worst(limits, result, values)
+    check_netlist(args.build / "netlist" / f"{block}.spice", result)
     predictions = check_predictions(block_predictions(block, args.sizing, args.build), limits, block)
 
-    rows = compare(block, predictions, limits, result, signoff, args.build, args.jobs)
+    rows = compare(block, predictions, limits, result, values)
     doc = args.doc or Path("doc") / block / "report.md"
     doc.parent.mkdir(parents=True, exist_ok=True)
-    doc.write_text(page(block, rows, result, signoff, args.build, limits))
+    doc.write_text(page(block, rows, result, values, limits))
     for row in rows:
         print(f"{row.prediction.figure:22} {condition_text(row.prediction, limits, block):26} "
               f"ratio {row.ratio:.3f}  {'within' if row.within else 'MISSED'}")
@@ -73,39 +73,76 @@ def run(args):
     check_pending(args.pending, block, misses)
 
 
-# inputs
+# rows and corners of the sign-off configuration
 
 @dataclass(frozen=True)
 class Limits:
     path: Path
+    files: tuple
     rows: dict
     corners: dict
+    benches: frozenset
+    cells: frozenset
 
     def units(self, figure):
         return {row.get("unit") for row in self.rows.values() if row.get("figure") == figure}
 
+    def is_cell_row(self, name):
+        return self.rows[name]["figure"].split(".")[0] in self.cells
+
 
 def read_limits(path):
+    """Rows, corners, benches and cells of a sign-off configuration and of the files it includes."""
     path = Path(path)
-    if not path.is_file():
-        raise SegoraError(f"{path}: no such limits file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SegoraError(f"{path}: not valid TOML ({error})") from None
-    rows = {row.get("name"): row for row in data.get("spec", []) if isinstance(row, dict)}
-    corners = {corner.get("name"): corner for corner in data.get("corner", []) if isinstance(corner, dict)}
-    if not rows or not corners or None in rows or None in corners:
-        raise SegoraError(f"{path}: needs named [[spec]] rows and [[corner]] tables")
-    return Limits(path, rows, corners)
+    files, rows, corners, benches, cells = [], {}, {}, set(), set()
+    pending = [path]
+    while pending:
+        file = pending.pop(0)
+        if file in files:
+            raise SegoraError(f"{file}: included twice")
+        if not file.is_file():
+            raise SegoraError(f"{file}: no such sign-off configuration")
+        try:
+            data = tomllib.loads(file.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise SegoraError(f"{file}: not valid TOML ({error})") from None
+        files.append(file)
+        include = data.get("include", [])
+        include = [include] if isinstance(include, str) else include
+        if not isinstance(include, list) or not all(isinstance(name, str) for name in include):
+            raise SegoraError(f"{file}: include must name a file or a list of files")
+        pending += [Path(name) for name in include]
+        for row in data.get("spec", []):
+            name = row.get("name") if isinstance(row, dict) else None
+            if not isinstance(name, str) or not isinstance(row.get("figure"), str) or "." not in row["figure"]:
+                raise SegoraError(f"{file}: every [[spec]] row needs a name and a figure BENCH.NAME")
+            if name in rows:
+                raise SegoraError(f"{file}: row {name} is written twice")
+            rows[name] = row
+        for corner in data.get("corner", []):
+            name = corner.get("name") if isinstance(corner, dict) else None
+            if not isinstance(name, str) or name in corners:
+                raise SegoraError(f"{file}: every [[corner]] needs a name of its own")
+            corners[name] = corner
+        benches |= {bench.get("name") for bench in data.get("bench", []) if isinstance(bench, dict)}
+        cells |= {cell.get("name") for cell in data.get("cell", []) if isinstance(cell, dict)}
+    where = " and ".join(map(str, files))
+    if not rows or not corners:
+        raise SegoraError(f"{where}: needs named [[spec]] rows and [[corner]] tables")
+    for name, row in rows.items():
+        if row["figure"].split(".")[0] not in benches | cells:
+            raise SegoraError(f"{where}: row {name}: figure {row['figure']} names no [[bench]] or [[cell]]")
+    return Limits(path, tuple(files), rows, corners, frozenset(benches), frozenset(cells))
 
+
+# report.json
 
 @dataclass(frozen=True)
 class Result:
     path: Path
     data: dict
     figures: dict
-    items: dict
+    texts: dict
 
     def figure(self, key):
         if key not in self.figures:
@@ -113,7 +150,7 @@ class Result:
         return self.figures[key]
 
 
-def read_result(path):
+def read_result(path, limits):
     path = Path(path)
     if not path.is_file():
         raise SegoraError(f"{path}: no sign-off results; run `signoff run` first")
@@ -127,15 +164,188 @@ def read_result(path):
     if not isinstance(figures, dict) or not figures:
         raise SegoraError(f"{path}: no figures")
     for key, value in figures.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        if not is_number(value):
             raise SegoraError(f"{path}: figure {key} = {value!r} is not a number")
     try:
-        listed = data["checks"]["spec"]["items"]
-        items = {item["name"]: item for item in listed}
-    except (KeyError, TypeError):
+        items = {item["name"]: item.get("text") for item in data["checks"]["spec"]["items"]}
+    except (KeyError, TypeError, AttributeError):
         raise SegoraError(f"{path}: no list of checks.spec.items with a name for each") from None
-    return Result(path, data, figures, items)
+    notes = data["checks"]["spec"].get("notes", [])
+    if not isinstance(notes, list):
+        raise SegoraError(f"{path}: checks.spec.notes is not a list")
+    stretch = {match["name"]: match["text"] for match in (STRETCH.match(note) for note in notes
+                                                          if isinstance(note, str)) if match}
 
+    # sign-off lists every row that the configuration has, a stretch row among its notes
+    texts = {}
+    for name, row in limits.rows.items():
+        listed = stretch if row.get("stretch") else items
+        if name not in listed:
+            kind = "stretch row" if row.get("stretch") else "row"
+            raise SegoraError(f"{path}: no result of {kind} {name}, which {limits.path} has")
+        texts[name] = listed[name]
+        if f"spec.{name}" not in figures:
+            raise SegoraError(f"{path}: no figure spec.{name}")
+    return Result(path, data, figures, texts)
+
+
+# places: a corner and settings, a mismatch sample or a statistic over the samples
+
+@dataclass(frozen=True)
+class Place:
+    corner: str
+    at: dict
+    sample: int | None = None
+    statistic: str | None = None
+    samples: int | None = None
+
+    def text(self):
+        words = [self.corner, *(f"{key}={value:g}" for key, value in sorted(self.at.items()))]
+        if self.sample is not None:
+            words += ["sample", str(self.sample)]
+        tail = f", {self.statistic} of {self.samples} samples" if self.statistic else ""
+        return " ".join(words) + tail
+
+    def same(self, other):
+        return (self.corner, self.sample, self.statistic, self.samples) == \
+            (other.corner, other.sample, other.statistic, other.samples) and same_settings(self.at, other.at)
+
+
+def parse_where(text, corners, where):
+    """Place of a sign-off location such as 'ss vcm=0.54 vdd=1.08 sample 2' or 'tt vcm=0.6, sigma of 40 samples'."""
+    head, _, tail = text.strip().partition(", ")
+    statistic = samples = sample = None
+    if tail:
+        found = STATISTIC.match(tail)
+        if not found:
+            raise SegoraError(f"{where}: cannot read the statistic of {text!r}")
+        statistic, samples = found["statistic"], int(found["count"])
+    words = head.split()
+    if len(words) >= 2 and words[-2] == "sample":
+        if not words[-1].isdigit():
+            raise SegoraError(f"{where}: cannot read the sample of {text!r}")
+        sample = int(words[-1])
+        words = words[:-2]
+    if not words or words[0] not in corners:
+        raise SegoraError(f"{where}: no corner of the limits in {text!r}")
+    at = {}
+    for word in words[1:]:
+        setting = SETTING.match(word)
+        number = _number(setting["value"]) if setting else None
+        if number is None or setting["key"] in at:
+            raise SegoraError(f"{where}: cannot read the setting {word!r} of {text!r}")
+        at[setting["key"]] = number
+    return Place(words[0], at, sample, statistic, samples)
+
+
+@dataclass(frozen=True)
+class Item:
+    value: float
+    unit: str
+    place: Place
+
+
+def parse_item(text, corners, where="report.json"):
+    """Value, unit and place of an item text such as '3.74567 ns (at most 3) at ss_hot vcm=0.6; ...'."""
+    match = ITEM.match(text.strip()) if isinstance(text, str) else None
+    value = _number(match["value"]) if match else None
+    if value is None:
+        raise SegoraError(f"{where}: cannot read the item text {text!r}")
+    return Item(value, match["unit"], parse_where(match["where"], corners, where))
+
+
+# values.csv
+
+@dataclass(frozen=True)
+class Line:
+    place: Place | None
+    value: float
+
+
+@dataclass(frozen=True)
+class Values:
+    path: Path
+    lines: dict
+
+
+def read_values(path, limits):
+    """Every value of every row of the sign-off, at each corner, condition, sample and statistic."""
+    path = Path(path)
+    if not path.is_file():
+        raise SegoraError(f"{path}: no values of the sign-off; run `signoff run` first")
+    try:
+        with path.open(newline="") as file:
+            table = list(csv.reader(file, strict=True))
+    except (UnicodeDecodeError, csv.Error) as error:
+        raise SegoraError(f"{path}: not a table of values ({error})") from None
+    if not table or table[0] != VALUES_HEADER:
+        raise SegoraError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    lines = {name: [] for name in limits.rows}
+    for index, fields in enumerate(table[1:], start=2):
+        where = f"{path}:{index}"
+        if len(fields) != len(VALUES_HEADER):
+            raise SegoraError(f"{where}: needs {len(VALUES_HEADER)} fields, has {len(fields)}")
+        name, text, value, unit, netlist = fields
+        if name not in limits.rows:
+            raise SegoraError(f"{where}: no row {name} in {limits.path}")
+        row = limits.rows[name]
+        figure = _number(value)
+        if figure is None:
+            raise SegoraError(f"{where}: value {value!r} of row {name} is not a number")
+        if unit != row.get("unit"):
+            raise SegoraError(f"{where}: row {name} is in {row.get('unit')}, not {unit}")
+        if netlist != NETLIST:
+            raise SegoraError(f"{where}: row {name} was measured on the {netlist} netlist, not the extracted layout")
+        if limits.is_cell_row(name):
+            cell = row["figure"].split(".")[0]
+            if text != f"the bounding box of {cell}":
+                raise SegoraError(f"{where}: cannot read the place {text!r} of row {name}")
+            place = None
+        else:
+            place = parse_where(text, limits.corners, where)
+        lines[name].append(Line(place, figure))
+    missing = [name for name, found in lines.items() if not found]
+    if missing:
+        raise SegoraError(f"{path}: no values of row(s) {', '.join(missing)}, which {limits.path} has")
+    return Values(path, lines)
+
+
+def check_worst(limits, result, values):
+    """Hold the worst value of each row in report.json to its item text and to values.csv, which must come from
+    the same run."""
+    for name in limits.rows:
+        value = result.figure(f"spec.{name}")
+        text = result.texts[name]
+        where = f"{result.path}: item {name}"
+        if limits.is_cell_row(name):
+            lines, place = values.lines[name], "the bounding box"
+        else:
+            item = parse_item(text, limits.corners, where)
+            if item.unit != limits.rows[name].get("unit") or not math.isclose(item.value, value,
+                                                                              rel_tol=TEXT_TOLERANCE, abs_tol=1e-12):
+                raise SegoraError(f"{where}: text {text!r} does not agree with figure spec.{name} = {value}")
+            lines = [line for line in values.lines[name] if line.place.same(item.place)]
+            place = item.place.text()
+        if not any(math.isclose(line.value, value, rel_tol=SAME_RUN, abs_tol=1e-12) for line in lines):
+            raise SegoraError(f"{values.path}: row {name} has no value {value:g} at {place}, which "
+                              f"{result.path} gives as its worst; the two files are not of one sign-off run")
+
+
+def check_netlist(path, result):
+    """The predictions are made from the sizing that rendered PATH, so sign-off must have run on that netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise SegoraError(f"{path}: no rendered netlist; run `make` first")
+    recorded = (result.data.get("inputs") or {}).get(path.as_posix())
+    if not recorded:
+        raise SegoraError(f"{result.path}: does not record the hash of {path.as_posix()}, so the netlist it ran "
+                          f"on is unknown")
+    if hashlib.sha256(path.read_bytes()).hexdigest() != recorded:
+        raise SegoraError(f"{path}: differs from the netlist that sign-off ran ({result.path}); run the sign-off "
+                          f"again")
+
+
+# predictions
 
 def block_predictions(block, sizing=None, build=Path("build")):
     name = f"segora.blocks.{block}"
@@ -159,8 +369,12 @@ def check_predictions(predictions, limits, block):
         if not isinstance(prediction, Prediction):
             raise SegoraError(f"{where}: {prediction!r} is not a Prediction")
         value = prediction.value
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        if not is_number(value) or value <= 0:
             raise SegoraError(f"{where}: prediction {prediction.name} = {value!r} is not a positive number")
+        for term in prediction.terms:
+            if not isinstance(term, Term) or not is_number(term.value) or not isinstance(term.unit, str):
+                raise SegoraError(f"{where}: prediction {prediction.name}: term {term!r} is not a Term with a "
+                                  f"number and a unit")
         units = limits.units(prediction.figure)
         if not units:
             raise SegoraError(f"{where}: prediction {prediction.name}: no row of {limits.path} has the figure "
@@ -175,6 +389,10 @@ def check_predictions(predictions, limits, block):
             raise SegoraError(f"{where}: two predictions of {prediction.figure} at one condition")
         seen.add(key)
     return predictions
+
+
+def is_number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
 # conditions
@@ -211,49 +429,12 @@ def condition_text(prediction, limits, block=None):
     return ", ".join(words)
 
 
-# item text of the sign-off results
-
-@dataclass(frozen=True)
-class Item:
-    value: float
-    unit: str
-    corner: str
-    at: dict
-    sample: int | None = None
-
-
-def parse_item(text, corners, where="report.json"):
-    """Value, unit, corner and settings of an item text such as '3.74567 ns (at most 3) at ss_hot vcm=0.6; ...'."""
-    match = ITEM.match(text.strip()) if isinstance(text, str) else None
-    value = _number(match["value"]) if match else None
-    if value is None:
-        raise SegoraError(f"{where}: cannot read the item text {text!r}")
-    place = match["where"].split(",")[0].split()
-    sample = None
-    if len(place) >= 2 and place[-2] == "sample":
-        if not place[-1].isdigit():
-            raise SegoraError(f"{where}: cannot read the sample of {text!r}")
-        sample = int(place[-1])
-        place = place[:-2]
-    if not place or place[0] not in corners:
-        raise SegoraError(f"{where}: no corner of the limits in {text!r}")
-    at = {}
-    for word in place[1:]:
-        setting = SETTING.match(word)
-        number = _number(setting["value"]) if setting else None
-        if number is None:
-            raise SegoraError(f"{where}: cannot read the setting {word!r} of {text!r}")
-        at[setting["key"]] = number
-    return Item(value, match["unit"], place[0], at, sample)
-
-
 # simulated figures
 
 @dataclass(frozen=True)
 class Simulated:
     value: float
     run: str
-    runs: int = 0
 
 
 @dataclass(frozen=True)
@@ -270,26 +451,8 @@ class Row:
         return 1 / FACTOR <= self.ratio <= FACTOR
 
 
-def compare(block, predictions, limits, result, signoff, build, jobs=None):
-    found = {}
-    own = []
-    for index, prediction in enumerate(predictions):
-        value = signoff_value(prediction, limits, result, block)
-        if value is None:
-            own.append(index)
-        else:
-            found[index] = value
-
-    unplaced = [predictions[index] for index in own if not own_run_can_give(predictions[index], limits)]
-    if unplaced:
-        names = "; ".join(f"{item.figure} at {condition_text(item, limits)}" for item in unplaced)
-        raise SegoraError(f"{result.path}: no simulated figure for {names} (the report runs its own benches "
-                          f"only for {', '.join(OWN_BENCHES)} and the offset sigma, at a corner of the limits)")
-    if own:
-        found.update(simulate(block, [predictions[index] for index in own], own, limits, result, signoff, build,
-                              jobs))
-
-    return [Row(prediction, found[index]) for index, prediction in enumerate(predictions)]
+def compare(block, predictions, limits, result, values):
+    return [Row(prediction, simulated(prediction, limits, result, values, block)) for prediction in predictions]
 
 
 def positive(value, where, figure):
@@ -298,37 +461,52 @@ def positive(value, where, figure):
     return value
 
 
-def signoff_value(prediction, limits, result, block):
-    """The sign-off figure of a row that binds at the prediction's condition, or None if no row does."""
+def simulated(prediction, limits, result, values, block):
+    """The sign-off figure at the prediction's corner and condition, from every row that gives it."""
     if is_cell_figure(prediction, block):
         value = positive(result.figure(prediction.figure), result.path, prediction.figure)
         return Simulated(value, f"sign-off, {prediction.figure} ({cell_check(result, prediction.figure)})")
+    sigma = prediction.figure in SIGMA_FIGURES
     wanted = settings(prediction.corner, prediction.at, limits)
-    matches = []
+    found = []
     for name, row in limits.rows.items():
-        # a sampled row binds at one sample's draw or at a statistic, which no nominal prediction describes
-        if row.get("figure") != prediction.figure or "samples" in row:
+        if row["figure"] != prediction.figure or (row.get("statistic") == SIGMA_STATISTIC) != sigma:
             continue
-        item = result.items.get(name)
-        if item is None:
-            if row.get("stretch"):
+        for line in values.lines[name]:
+            place = line.place
+            # a line of one sample or of another statistic describes no nominal figure and no sigma
+            if place.sample is not None or place.statistic != (SIGMA_STATISTIC if sigma else None):
                 continue
-            raise SegoraError(f"{result.path}: no result of row {name}")
-        where = f"{result.path}: item {name}"
-        parsed = parse_item(item.get("text"), limits.corners, where)
-        value = result.figure(f"spec.{name}")
-        if parsed.unit != row.get("unit") or not math.isclose(parsed.value, value, rel_tol=TEXT_TOLERANCE,
-                                                              abs_tol=1e-12):
-            raise SegoraError(f"{where}: text {item.get('text')!r} does not agree with figure spec.{name} = {value}")
-        if parsed.corner == prediction.corner and same_settings(settings(parsed.corner, parsed.at, limits), wanted):
-            matches.append((name, value))
-    if not matches:
-        return None
-    if len({value for _, value in matches}) > 1:
-        raise SegoraError(f"{result.path}: rows {', '.join(name for name, _ in matches)} disagree on "
-                          f"{prediction.figure} at {condition_text(prediction, limits)}")
-    name, value = matches[0]
-    return Simulated(positive(value, f"{result.path}: row {name}", prediction.figure), f"sign-off, row {name}")
+            if place.corner == prediction.corner and same_settings(settings(place.corner, place.at, limits), wanted):
+                found.append((name, line))
+    condition = condition_text(prediction, limits, block)
+    if not found:
+        raise SegoraError(f"{values.path}: no sign-off figure for prediction {prediction.name} "
+                          f"({prediction.figure}{' sigma' if sigma else ''} at {condition}); a row of {limits.path} "
+                          f"such as {{{suggested_row(prediction, limits)}}} would give it")
+    first = found[0][1].value
+    if any(not math.isclose(line.value, first, rel_tol=SAME_RUN, abs_tol=1e-12) for _, line in found):
+        detail = ", ".join(f"{name} {line.value:g}" for name, line in found)
+        raise SegoraError(f"{values.path}: rows disagree on {prediction.figure} at {condition} ({detail})")
+    names = list(dict.fromkeys(name for name, _ in found))
+    value = positive(first, f"{values.path}: row {names[0]}", prediction.figure)
+    run = f"sign-off, row{'s' if len(names) > 1 else ''} {', '.join(names)}"
+    if sigma:
+        run += f" ({found[0][1].place.statistic} of {found[0][1].place.samples} samples)"
+    return Simulated(value, run)
+
+
+def suggested_row(prediction, limits):
+    corner = prediction.corner
+    at = {key: value for key, value in sorted(prediction.at.items())
+          if not (key == "vdd" and math.isclose(value, limits.corners[corner].get("vdd", math.nan)))}
+    words = [f'figure = "{prediction.figure}"', "stretch = true"]
+    if prediction.figure in SIGMA_FIGURES:
+        words += [f"samples = {SIGMA_SAMPLES}", f'statistic = "{SIGMA_STATISTIC}"']
+    words.append(f'corners = ["{corner}"]')
+    if at:
+        words.append("at = {" + ", ".join(f"{key} = {value:g}" for key, value in at.items()) + "}")
+    return ", ".join(words)
 
 
 def cell_check(result, figure):
@@ -336,120 +514,6 @@ def cell_check(result, figure):
         if isinstance(check, dict) and figure in (check.get("figures") or {}):
             return name
     return "figures"
-
-
-def own_run_can_give(prediction, limits):
-    bench = prediction.figure.split(".")[0]
-    return prediction.corner in limits.corners and (bench in OWN_BENCHES or prediction.figure in SIGMA_FIGURES)
-
-
-def simulate(block, predictions, indices, limits, result, signoff, build, jobs=None):
-    netlist = signoff / "netlists" / f"{block}.spice"
-    if not netlist.is_file():
-        raise SegoraError(f"{netlist}: no extracted netlist of the sign-off")
-    cells = netlist.read_text()
-    models = ngspice.models_path()
-
-    # one run of each bench at each condition that a prediction names, and the samples of the sigma
-    wanted = {}
-    for prediction in predictions:
-        bench, name = prediction.figure.split(".", 1)
-        condition = settings(prediction.corner, prediction.at, limits)
-        label = condition_label(prediction.corner, condition)
-        entry = wanted.setdefault((bench, label), {"corner": prediction.corner, "condition": condition,
-                                                   "names": set()})
-        entry["names"].add(name)
-
-    batch = []
-    for (bench, label), entry in sorted(wanted.items()):
-        text = bench_text(block, bench, build, result)
-        corner = limits.corners[entry["corner"]]
-        if bench == SIGMA_BENCH:
-            for seed in SEEDS:
-                deck = compose(block, bench, text, models, corner, entry["condition"], seed)
-                batch.append(Run(f"{bench}/{label}_seed_{seed}", deck, {"cells.spice": cells}))
-        else:
-            deck = compose(block, bench, text, models, corner, entry["condition"])
-            batch.append(Run(f"{bench}/{label}", deck, {"cells.spice": cells}))
-    root = build / "run" / "report"
-    folders = dict(zip((job.name for job in batch), ngspice.run_all(batch, root, jobs)))
-
-    figures = {}
-    for (bench, label), entry in wanted.items():
-        names, condition = entry["names"], entry["condition"]
-        if bench == SIGMA_BENCH:
-            runs = [folders[f"{bench}/{label}_seed_{seed}"] for seed in SEEDS]
-            samples = {name: [read_run(folder, names, condition)[name] for folder in runs] for name in names}
-            where = f"{runs[0]} to {runs[-1].name}"
-            for name, values in samples.items():
-                sigma = positive(float(np.std(values, ddof=1)), where, f"sigma of {bench}.{name}")
-                figures[bench, name, label] = Simulated(sigma, where, len(runs))
-        else:
-            folder = folders[f"{bench}/{label}"]
-            for name, value in read_run(folder, names, condition).items():
-                figures[bench, name, label] = Simulated(positive(value, folder, f"{bench}.{name}"), str(folder), 1)
-    found = {}
-    for index, prediction in zip(indices, predictions):
-        bench, name = prediction.figure.split(".", 1)
-        label = condition_label(prediction.corner, settings(prediction.corner, prediction.at, limits))
-        found[index] = figures[bench, name, label]
-    return found
-
-
-def condition_label(corner, condition):
-    return "_".join([corner, *(f"{key}_{value:g}" for key, value in sorted(condition.items()))])
-
-
-def bench_text(block, bench, build, result):
-    path = build / "benches" / block / f"{bench}.sp"
-    if not path.is_file():
-        raise SegoraError(f"{path}: no rendered bench")
-    key = f"build/benches/{block}/{bench}.sp"
-    recorded = (result.data.get("inputs") or {}).get(key)
-    if not recorded:
-        raise SegoraError(f"{result.path}: does not record the hash of {key}, so the bench it ran is unknown")
-    data = path.read_bytes()
-    if hashlib.sha256(data).hexdigest() != recorded:
-        raise SegoraError(f"{path}: differs from the bench that sign-off ran ({result.path}); run the sign-off again")
-    return data.decode()
-
-
-def compose(block, bench, text, models, corner, condition, seed=None):
-    """Deck of one bench at one condition: models, temperature, the condition, the cells, then the bench."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
-    finish = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
-    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0] or finish and finish[-1] < ends[0]:
-        raise SegoraError(f"bench {bench} of {block}: needs exactly one .control block, ahead of .end")
-    if finish:
-        lines = lines[:finish[-1]]
-    parameters = [f".param {key}={value:g}" for key, value in sorted(condition.items())]
-
-    # ngspice takes the last definition of a parameter, so the condition is written again after the bench, as
-    # sign-off writes it, and no .param of a bench can override it
-    lines[ends[0]:ends[0]] = [f"echo {DONE}"]
-    lines[starts[0] + 1:starts[0] + 1] = ["set num_threads=1"]
-    lines += parameters + [".end"]
-
-    section = corner["process"] + ("_mm" if seed is not None else "")
-    header = [f"* {block} {bench} at {condition_label(corner['name'], condition)}"
-              + (f", mismatch sample {seed}" if seed is not None else ""),
-              f".lib {models} {section}"]
-    if seed is not None:
-        header.append(f".option seed={seed}")
-    header.append(f".temp {corner['temp']:g}")
-    header += parameters
-    header.append(".include cells.spice")
-    return "\n".join(header + lines) + "\n"
-
-
-def read_run(folder, names, condition):
-    figures = ngspice.read_figures(folder, sorted(names) + list(PRINTED_CONDITION))
-    for key in PRINTED_CONDITION:
-        if not math.isclose(figures[key], condition[key], rel_tol=0, abs_tol=CONDITION_TOLERANCE):
-            raise SegoraError(f"{folder}: ran at {key} {figures[key]:g}, not {condition[key]:g}")
-    return {name: figures[name] for name in names}
 
 
 # open items
@@ -490,32 +554,26 @@ def check_pending(path, block, misses):
 
 # page
 
-def page(block, rows, result, signoff, build, limits):
-    own = {row.simulated.run: row.simulated.runs for row in rows if row.simulated.runs}
-    samples = any(row.prediction.figure in SIGMA_FIGURES for row in rows if row.simulated.runs)
+def page(block, rows, result, values, limits):
     version = result.data.get("version")
     verdict = result.data.get("verdict")
     about = ", ".join(part for part in (f"signoff {version}" if version else "",
                                         f"verdict {verdict}" if verdict else "") if part)
-    sources = f"the sign-off results in {result.path}" + (f" ({about})" if about else "")
-    if own:
-        sources += (f" and {sum(own.values())} ngspice runs of its own under {build / 'run' / 'report'} on the "
-                    f"extracted netlist of that sign-off, {signoff / 'netlists' / f'{block}.spice'}")
-
+    configuration = " and ".join(map(str, limits.files))
     lines = [f"# {block.capitalize()} predictions against simulation", "",
              f"This page sets each hand prediction of the {block} beside the figure that ngspice gave for the same "
              f"bench and condition, and checks that the two lie within a factor of {FACTOR:g}. "
-             f"It is generated by `segora report {block}` from {sources}.", "",
-             "A figure from sign-off is the worst value of its row, at the corner and condition where that row "
-             "binds. The runs of the report itself are made at the condition of their prediction, with the models of "
-             "that corner's section, one bench at one condition a run."]
-    if samples:
-        lines[-1] += (f" An offset prediction is compared with the standard deviation of vos_mv over "
-                      f"{len(SEEDS)} mismatch samples of the mismatch section of its corner, with the seeds {SEEDS[0]} to "
-                      f"{SEEDS[-1]}, one run a sample.")
-    lines += ["", "The ratio is the prediction divided by the simulated figure.", "",
-              f"| figure | condition | prediction | simulation | ratio | within {FACTOR:g} | run |",
-              "|---|---|---|---|---|---|---|"]
+             f"It is generated by `segora report {block}` from the sign-off results in {result.path}"
+             + (f" ({about})" if about else "") + f" and {values.path}, which hold every value of the rows of "
+             f"{configuration} on the extracted layout.", "",
+             "Each simulated figure is the value of a row at the corner and condition of its prediction, which "
+             "need not be where that row binds. Where several rows give the same figure at one condition, all of "
+             "them are named, and they must agree. An offset prediction is compared with the standard deviation "
+             "of vos_mv over the mismatch samples of a row with the statistic sigma. The area is the figure of the "
+             "layout check named beside it.", "",
+             "The ratio is the prediction divided by the simulated figure.", "",
+             f"| figure | condition | prediction | simulation | ratio | within {FACTOR:g} | source |",
+             "|---|---|---|---|---|---|---|"]
     for row in rows:
         prediction = row.prediction
         unit = prediction.unit
@@ -537,25 +595,13 @@ def page(block, rows, result, signoff, build, limits):
             lines += ["```", prediction.equation, "```", ""]
         if prediction.terms:
             lines += ["| term | value |", "|---|---|"]
-            lines += [f"| {name} | {term_text(value)} |" for name, value in prediction.terms.items()]
+            lines += [term_row(term) for term in prediction.terms]
             lines.append("")
     return "\n".join(lines).rstrip() + "\n"
 
 
-def term_text(value):
-    if isinstance(value, bool):
-        return str(value)
-    if isinstance(value, (int, float)):
-        return f"{value:.4g}"
-    if isinstance(value, (tuple, list)) and len(value) == 2 and isinstance(value[0], (int, float)):
-        return f"{value[0]:.4g} {value[1]}"
-    if isinstance(value, dict) and "value" in value:
-        return f"{term_text(value['value'])} {value.get('unit', '')}".strip()
-    if isinstance(value, dict):
-        if any(isinstance(part, dict) for part in value.values()):
-            return "; ".join(f"{key}: {term_text(part)}" for key, part in value.items())
-        return ", ".join(f"{key} {term_text(part)}" for key, part in value.items())
-    return str(value)
+def term_row(term):
+    return f"| {term.name} | {f'{term.value:.4g} {term.unit}'.strip()} |"
 
 
 def _number(word):

@@ -5,90 +5,55 @@ import re
 import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from segora import ngspice, report
+from segora import report
 from segora.errors import SegoraError
-from segora.prediction import Prediction
+from segora.prediction import Prediction, Term
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "report"
-BENCHES = ("delay", "supply", "hyst", "offset")
 RESULT = Path("build/signoff/comparator/report.json")
+VALUES = Path("build/signoff/comparator/spec/values.csv")
 PENDING = Path("signoff/pending")
+NETLIST = Path("build/netlist/comparator.spice")
+NETLIST_TEXT = ".subckt comparator VDD VSS INP INN IBIAS OUT\n.ends comparator\n"
 OTHER_ROW = "segora:refine                        the refinement over the templated benches is not built yet\n"
 NOMINAL = {"vdd": 1.2, "vcm": 0.6}
-
-OWN = {
-    "delay": {"tpd_rise_ns": 3.2067, "tpd_fall_ns": 2.99488},
-    "supply": {"idd_high_ua": 117.31, "idd_low_ua": 109.67},
-    "hyst": {"hyst_mv": 3.1},
-}
-
-
-def offset_of(seed):
-    return 3.0 * np.sin(seed * 1.7) + 0.2
+LOW_SUPPLY = {"vdd": 1.08, "vcm": 0.54}
 
 
 def predicted(name, figure, value, unit, corner="tt", at=NOMINAL):
-    return Prediction(name, figure, value, unit, corner, dict(at), f"{name} = stand-in", {"x": (value, unit)})
+    return Prediction(name, figure, value, unit, corner, dict(at), f"{name} = stand-in", (Term("x", value, unit),))
 
 
 def standard():
     return [
         predicted("delay_rise", "delay.tpd_rise_ns", 3.0, "ns"),
-        predicted("delay_rise_bind", "delay.tpd_rise_ns", 3.5, "ns", "ss_hot", {"vcm": 0.6}),
-        predicted("supply_high", "supply.idd_high_ua", 120, "uA", "ff_hot", {"vcm": 0.6}),
+        predicted("delay_rise_bind", "delay.tpd_rise_ns", 3.5, "ns", "ss_hot"),
+        predicted("supply_high", "supply.idd_high_ua", 120, "uA", "ff_hot"),
         predicted("hysteresis", "hyst.hyst_mv", 3.5, "mV"),
-        predicted("offset_sigma", "offset.vos_mv", 2.5, "mV"),
+        predicted("hysteresis_greatest", "hyst.hyst_mv", 7.0, "mV", "ff_hot", {"vdd": 1.2, "vcm": 1.0}),
+        predicted("offset_sigma", "offset.vos_mv", 4.564, "mV", "ss", LOW_SUPPLY),
         predicted("area", "comparator.area_um2", 2100, "um2", "tt", {}),
     ]
 
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    """A working folder with the limits, an empty list of open items, a sign-off result and a fake runner."""
+    """A working folder with the sign-off configuration, an empty list of open items and a sign-off result."""
     monkeypatch.chdir(tmp_path)
     (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff" / "comparator.limits.toml", tmp_path / "signoff")
+    shutil.copy(CASES / "comparator.toml", tmp_path / "signoff")
+    shutil.copy(CASES / "comparator.limits.toml", tmp_path / "signoff")
     PENDING.write_text(OTHER_ROW)
-    signoff = tmp_path / "build" / "signoff" / "comparator"
-    (signoff / "netlists").mkdir(parents=True)
-    shutil.copy(CASES / "comparator.spice", signoff / "netlists")
-    benches = tmp_path / "build" / "benches" / "comparator"
-    benches.mkdir(parents=True)
+    VALUES.parent.mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", VALUES)
+    NETLIST.parent.mkdir(parents=True)
+    NETLIST.write_text(NETLIST_TEXT)
     data = json.loads((CASES / "report.json").read_text())
-    for bench in BENCHES:
-        shutil.copy(CASES / "bench.sp", benches / f"{bench}.sp")
-        digest = hashlib.sha256((benches / f"{bench}.sp").read_bytes()).hexdigest()
-        data["inputs"][f"build/benches/comparator/{bench}.sp"] = digest
-    RESULT.write_text(json.dumps(data))
-
-    monkeypatch.setattr(ngspice, "models_path", lambda kit="sky130": Path("/kit/models.lib"))
-    state = {"own": {bench: dict(values) for bench, values in OWN.items()}, "printed": dict(NOMINAL),
-             "offset": offset_of, "jobs": []}
-
-    def run_all(jobs, root, workers=None):
-        folders = []
-        for job in jobs:
-            state["jobs"].append(job)
-            folder = Path(root) / job.name
-            folder.mkdir(parents=True, exist_ok=True)
-            (folder / ngspice.DECK).write_text(job.deck)
-            bench = job.name.split("/")[0]
-            if bench == "offset":
-                seed = int(job.name.rsplit("_", 1)[1])
-                figures = {"vos_mv": state["offset"](seed), "hyst_mv": 3.0}
-            else:
-                figures = state["own"][bench]
-            lines = [f"{key} = {value:.10e}" for key, value in {**state["printed"], **figures}.items()]
-            (folder / ngspice.LOG).write_text("\n".join(lines + [ngspice.DONE]) + "\n")
-            folders.append(folder)
-        return folders
-
-    monkeypatch.setattr(ngspice, "run_all", run_all)
-    return state
+    data["inputs"][NETLIST.as_posix()] = hashlib.sha256(NETLIST_TEXT.encode()).hexdigest()
+    write_result(data)
 
 
 def result_data():
@@ -99,10 +64,16 @@ def write_result(data):
     RESULT.write_text(json.dumps(data))
 
 
-def make(predictions, monkeypatch, jobs=None):
+def replace_value(old, new):
+    text = VALUES.read_text()
+    assert text.count(old) == 1
+    VALUES.write_text(text.replace(old, new))
+
+
+def make(predictions, monkeypatch):
     monkeypatch.setattr(report, "block_predictions", lambda block, sizing=None, build=None: predictions)
     args = argparse.Namespace(block="comparator", build=Path("build"), sizing=None, doc=Path("doc/report.md"),
-                              pending=PENDING, jobs=jobs)
+                              pending=PENDING)
     report.run(args)
     return Path("doc/report.md").read_text()
 
@@ -115,32 +86,23 @@ def table_row(text, figure, condition):
     raise AssertionError(f"no row of {figure} at {condition}")
 
 
-# item text
+# places and item text
 
-@pytest.mark.parametrize("text, value, unit, corner, at, sample", [
+@pytest.mark.parametrize("text, value, unit, place", [
     ("3.74567 ns (at most 3) at ss_hot vcm=0.6; 8 values from 2.7303 to 3.7457, 7 outside",
-     3.74567, "ns", "ss_hot", {"vcm": 0.6}, None),
+     3.74567, "ns", report.Place("ss_hot", {"vcm": 0.6})),
     ("2.910461 mV (at least 2, at most 10) at ff_cold vcm=0.6; 8 values from 2.9105 to 3.946",
-     2.910461, "mV", "ff_cold", {"vcm": 0.6}, None),
-    ("1 1 (at least 0.95) at ss vcm=0.54 vdd=1.08, mean of 40 samples", 1, "1", "ss", {"vcm": 0.54, "vdd": 1.08},
-     None),
+     2.910461, "mV", report.Place("ff_cold", {"vcm": 0.6})),
+    ("1 1 (at least 0.95) at ss vcm=0.54 vdd=1.08, mean of 40 samples", 1, "1",
+     report.Place("ss", {"vcm": 0.54, "vdd": 1.08}, statistic="mean", samples=40)),
     ("2.108734 % (at most 20) at ss vcm=0.54 vdd=1.08 sample 2; 40 values from 0.012455 to 2.1087",
-     2.108734, "%", "ss", {"vcm": 0.54, "vdd": 1.08}, 2),
+     2.108734, "%", report.Place("ss", {"vcm": 0.54, "vdd": 1.08}, sample=2)),
+    ("4.714811 mV (at most 5) at ss vcm=0.54 vdd=1.08, sigma of 40 samples", 4.714811, "mV",
+     report.Place("ss", {"vcm": 0.54, "vdd": 1.08}, statistic="sigma", samples=40)),
 ])
-def test_item_text(text, value, unit, corner, at, sample):
+def test_item_text(text, value, unit, place):
     item = report.parse_item(text, {"tt", "ss", "ss_hot", "ff_cold"})
-    assert (item.value, item.unit, item.corner, item.at, item.sample) == (value, unit, corner, at, sample)
-
-
-@pytest.mark.parametrize("value, text", [
-    (68.153519, "68.15"),
-    ({"c_ff": 13.5708799, "t_ns": 0.342388}, "c_ff 13.57, t_ns 0.3424"),
-    ({"pair_p": {"share": 0.96855, "area_um2": 9.394}, "load": {"share": 1.0}},
-     "pair_p: share 0.9686, area_um2 9.394; load: share 1"),
-    ({"value": 2.5, "unit": "uA"}, "2.5 uA"),
-])
-def test_term_text(value, text):
-    assert report.term_text(value) == text
+    assert (item.value, item.unit, item.place) == (value, unit, place)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -149,12 +111,52 @@ def test_term_text(value, text):
     ("3.74567 ns (at most 3) at warm vcm=0.6", "no corner of the limits"),
     ("3.74567 ns (at most 3) at ss_hot vcm0.6", "cannot read the setting"),
     ("3.74567 ns (at most 3) at ss_hot vcm=fast", "cannot read the setting"),
+    ("3.74567 ns (at most 3) at ss_hot vcm=0.6 vcm=0.7", "cannot read the setting"),
+    ("3.74567 ns (at most 3) at ss_hot vcm=0.6 sample two", "cannot read the sample"),
+    ("3.1 mV (at most 4) at ss_hot vcm=0.6, sigma over 40", "cannot read the statistic"),
     ("1998.717 um2 (at most 4000) at the bounding box of comparator", "no corner of the limits"),
     (None, "cannot read the item text"),
 ])
 def test_item_text_garbled(text, message):
     with pytest.raises(SegoraError, match=message):
         report.parse_item(text, {"ss_hot"}, "report.json: item delay_rise")
+
+
+def test_term_rows():
+    assert report.term_row(Term("gm, pair_p", 68.153519, "uS")) == "| gm, pair_p | 68.15 uS |"
+    assert report.term_row(Term("f, pair_p", 0.96855)) == "| f, pair_p | 0.9686 |"
+
+
+# the configuration and its limits
+
+def test_project_rows_count_with_the_limits(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    limits = report.read_limits(Path("signoff/comparator.toml"))
+    project = {"offset_sigma", "offset_sigma_typical", "hysteresis_sweep"}
+    assert project | {"delay_rise", "offset_paper"} <= set(limits.rows)
+    assert limits.files == (Path("signoff/comparator.toml"), Path("signoff/comparator.limits.toml"))
+    assert "ss_hot" in limits.corners and "offset" in limits.benches and "comparator" in limits.cells
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("comparator.toml", lambda text: text.replace("comparator.limits", "absent.limits"),
+     "absent.limits.toml: no such sign-off"),
+    ("comparator.toml", lambda text: text.replace('include = "signoff/comparator.limits.toml"', "include = 3"),
+     "include must name a file"),
+    ("comparator.limits.toml", lambda text: 'include = "signoff/comparator.toml"\n' + text, "included twice"),
+    ("comparator.toml", lambda text: text.replace('name = "offset_sigma"', 'name = "delay_rise"'),
+     "row delay_rise is written twice"),
+    ("comparator.toml", lambda text: text + '[[corner]]\nname = "tt"\n', "needs a name of its own"),
+    ("comparator.toml", lambda text: text.replace('"offset.hyst_mv"', '"noise.hyst_mv"'),
+     "figure noise.hyst_mv names no"),
+    ("comparator.toml", lambda text: text + "[[spec]]\nmax = 3\n", "needs a name and a figure"),
+    ("comparator.toml", lambda text: text.replace("[[bench]]", "[bench", 1), "not valid TOML"),
+])
+def test_garbled_configuration_fails(project, monkeypatch, name, change, message):
+    path = Path("signoff") / name
+    path.write_text(change(path.read_text()))
+    with pytest.raises(SegoraError, match=message):
+        make(standard(), monkeypatch)
 
 
 # the factor
@@ -170,7 +172,7 @@ def test_factor_limits(value, simulation, within):
 @pytest.mark.parametrize("factor, within", [(1.49, True), (1.51, False), (1 / 1.49, True), (1 / 1.51, False)])
 def test_factor_end_to_end(project, monkeypatch, factor, within):
     simulated = result_data()["figures"]["spec.supply_current_high"]
-    prediction = predicted("supply_high", "supply.idd_high_ua", factor * simulated, "uA", "ff_hot", {"vcm": 0.6})
+    prediction = predicted("supply_high", "supply.idd_high_ua", factor * simulated, "uA", "ff_hot")
     if within:
         text = make([prediction], monkeypatch)
     else:
@@ -183,99 +185,163 @@ def test_factor_end_to_end(project, monkeypatch, factor, within):
     assert cells[6] == "sign-off, row supply_current_high"
 
 
-# simulated figures
+# figures at one condition
 
 def test_page_sets_every_prediction_beside_its_source(project, monkeypatch):
-    text = make(standard(), monkeypatch, jobs=4)
-    runs = "build/run/report"
-    assert table_row(text, "delay.tpd_rise_ns", "tt, 1.2 V, vcm 0.6 V")[3] == "3.207 ns"
-    assert table_row(text, "delay.tpd_rise_ns", "tt, 1.2 V, vcm 0.6 V")[6] == f"{runs}/delay/tt_vcm_0.6_vdd_1.2"
-    assert table_row(text, "delay.tpd_rise_ns", "ss_hot, 1.2 V, vcm 0.6 V")[6] == "sign-off, row delay_rise"
+    text = make(standard(), monkeypatch)
+    cells = table_row(text, "delay.tpd_rise_ns", "tt, 1.2 V, vcm 0.6 V")
+    assert cells[3] == "3.207 ns" and cells[6] == "sign-off, rows delay_rise, delay_rise_paper"
     assert table_row(text, "delay.tpd_rise_ns", "ss_hot, 1.2 V, vcm 0.6 V")[3] == "3.746 ns"
+    assert table_row(text, "hyst.hyst_mv", "tt, 1.2 V, vcm 0.6 V")[3] == "3.101 mV"
+    assert table_row(text, "hyst.hyst_mv", "ff_hot, 1.2 V, vcm 1 V")[6] == "sign-off, row hysteresis_sweep"
     assert table_row(text, "comparator.area_um2", "layout")[3] == "1999 um2"
     assert table_row(text, "comparator.area_um2", "layout")[6] == "sign-off, comparator.area_um2 (lvs)"
-    sigma = np.std([offset_of(seed) for seed in range(1, 41)], ddof=1)
-    cells = table_row(text, "offset.vos_mv (sigma)", "tt, 1.2 V, vcm 0.6 V")
-    assert cells[3] == f"{sigma:.4g} mV"
-    assert cells[6] == f"{runs}/offset/tt_vcm_0.6_vdd_1.2_seed_1 to tt_vcm_0.6_vdd_1.2_seed_40"
     assert "generated by `segora report comparator`" in text
     assert "build/signoff/comparator/report.json (signoff 1.6c, verdict OPEN)" in text
-    assert "42 ngspice runs" in text
+    assert "signoff/comparator.toml and signoff/comparator.limits.toml" in text
+    assert "| x | 3 ns |" in text
     assert "delay_rise = stand-in" in text
     assert not re.search(r"\b20\d\d\b", text)
 
 
-def test_own_runs_one_bench_one_condition(project, monkeypatch):
-    make(standard(), monkeypatch)
-    names = [job.name for job in project["jobs"]]
-    assert names[:2] == ["delay/tt_vcm_0.6_vdd_1.2", "hyst/tt_vcm_0.6_vdd_1.2"]
-    assert names[2:] == [f"offset/tt_vcm_0.6_vdd_1.2_seed_{seed}" for seed in range(1, 41)]
-    delay = project["jobs"][0].deck.splitlines()
-    assert delay[1:6] == [".lib /kit/models.lib tt", ".temp 27", ".param vcm=0.6", ".param vdd=1.2",
-                          ".include cells.spice"]
-    assert delay[delay.index(".control") + 1] == "set num_threads=1"
-    assert delay[delay.index(".endc") - 1] == f"echo {ngspice.DONE}"
-    assert delay[delay.index(".endc") + 1:] == [".param vcm=0.6", ".param vdd=1.2", ".end"]
-    sample = project["jobs"][9].deck.splitlines()
-    assert sample[1:4] == [".lib /kit/models.lib tt_mm", ".option seed=8", ".temp 27"]
-    assert project["jobs"][0].files["cells.spice"] == (CASES / "comparator.spice").read_text()
+@pytest.mark.parametrize("corner, at, figure, value", [
+    ("ss", NOMINAL, "delay.tpd_rise_ns", "3.3 ns"),
+    ("ff_hot", NOMINAL, "delay.tpd_rise_ns", "2.73 ns"),
+    ("ss", {"vdd": 1.2, "vcm": 0.2}, "hyst.hyst_mv", "4.2 mV"),
+    ("ss_hot", {"vdd": 1.2, "vcm": 1.0}, "hyst.hyst_mv", "7.302 mV"),
+])
+def test_figure_at_one_condition(project, monkeypatch, corner, at, figure, value):
+    # none of these is where its row binds
+    number, unit = value.split()
+    prediction = predicted("stand_in", figure, float(number), unit, corner, at)
+    condition = report.condition_text(prediction, report.read_limits(Path("signoff/comparator.toml")))
+    assert table_row(make([prediction], monkeypatch), figure, condition)[3] == value
 
 
-@pytest.mark.parametrize("text", ["* no control block\n.end\n", ".control\n.endc\n.control\n.endc\n.end\n",
-                                  ".end\n.control\nop\n.endc\n"])
-def test_bench_without_one_control_block_fails(text):
-    with pytest.raises(SegoraError, match="needs exactly one .control block"):
-        report.compose("comparator", "delay", text, "/kit/models.lib", {"name": "tt", "process": "tt", "temp": 27},
-                       NOMINAL)
+def test_sigma_at_one_point(project, monkeypatch):
+    # 4.564 mV predicted against the sigma row's 4.714811 mV: ratio 0.96801
+    text = make([predicted("offset_sigma", "offset.vos_mv", 4.564, "mV", "ss", LOW_SUPPLY)], monkeypatch)
+    cells = table_row(text, "offset.vos_mv (sigma)", "ss, 1.08 V, vcm 0.54 V")
+    assert cells[3:6] == ["4.715 mV", "0.968", "yes"]
+    assert cells[6] == "sign-off, row offset_sigma (sigma of 40 samples)"
 
 
-def test_no_own_run_when_sign_off_has_every_figure(project, monkeypatch):
-    make([predicted("area", "comparator.area_um2", 2000, "um2", "tt", {})], monkeypatch)
-    assert project["jobs"] == []
-
-
-def test_run_at_another_condition_fails(project, monkeypatch):
-    project["printed"]["vcm"] = 1.15
-    with pytest.raises(SegoraError, match=r"delay/tt_vcm_0.6_vdd_1.2: ran at vcm 1.15, not 0.6"):
-        make(standard()[:1], monkeypatch)
-
-
-@pytest.mark.parametrize("value", [0.0, -3.1])
-def test_own_figure_not_positive_fails(project, monkeypatch, value):
-    project["own"]["hyst"]["hyst_mv"] = value
-    with pytest.raises(SegoraError, match=rf"hyst/tt_vcm_0.6_vdd_1.2: simulated hyst.hyst_mv is {value:g}"):
-        make(standard(), monkeypatch)
-
-
-@pytest.mark.parametrize("value", [0.0, -2.910461])
-def test_sign_off_figure_not_positive_fails(project, monkeypatch, value):
-    data = result_data()
-    data["figures"]["spec.hysteresis"] = value
-    item = next(item for item in data["checks"]["spec"]["items"] if item["name"] == "hysteresis")
-    item["text"] = item["text"].replace("2.910461", f"{value:g}")
-    write_result(data)
-    prediction = predicted("hysteresis", "hyst.hyst_mv", 3.0, "mV", "ff_cold", {"vcm": 0.6})
-    with pytest.raises(SegoraError, match=rf"report.json: row hysteresis: simulated hyst.hyst_mv is {value:g}"):
+def test_sigma_without_sigma_row_fails(project, monkeypatch):
+    # offset_paper holds a 3sigma at tt, which is no sigma figure
+    prediction = predicted("offset_sigma", "offset.vos_mv", 3.4, "mV")
+    message = (r"no sign-off figure for prediction offset_sigma \(offset.vos_mv sigma at tt, 1.2 V, vcm 0.6 V\); "
+               r'a row of signoff/comparator.toml such as \{figure = "offset.vos_mv", stretch = true, samples = 40, '
+               r'statistic = "sigma", corners = \["tt"\], at = \{vcm = 0.6\}\} would give it')
+    with pytest.raises(SegoraError, match=message):
         make([prediction], monkeypatch)
 
 
-def test_equal_offsets_fail(project, monkeypatch):
-    project["offset"] = lambda seed: 2.0
-    with pytest.raises(SegoraError, match=r"simulated sigma of offset.vos_mv is 0"):
+def test_sample_lines_give_no_nominal_figure(project, monkeypatch):
+    prediction = predicted("hysteresis_sample", "offset.hyst_mv", 4.0, "mV", "ss", LOW_SUPPLY)
+    message = (r"no sign-off figure for prediction hysteresis_sample \(offset.hyst_mv at ss, 1.08 V, vcm 0.54 V\); "
+               r'.* such as \{figure = "offset.hyst_mv", stretch = true, corners = \["ss"\], '
+               r"at = \{vcm = 0.54, vdd = 1.08\}\}")
+    with pytest.raises(SegoraError, match=message):
+        make([prediction], monkeypatch)
+
+
+def test_figure_at_no_condition_of_a_row_fails(project, monkeypatch):
+    prediction = predicted("delay_cm", "delay.tpd_rise_ns", 3.0, "ns", "ss_hot", {"vdd": 1.2, "vcm": 1.15})
+    with pytest.raises(SegoraError, match=r"prediction delay_cm \(delay.tpd_rise_ns at ss_hot, 1.2 V, vcm 1.15 V\)"
+                                          r'.*corners = \["ss_hot"\], at = \{vcm = 1.15\}\} would give it'):
+        make([prediction], monkeypatch)
+
+
+@pytest.mark.parametrize("value", ["3.1", "3.3"])
+def test_rows_that_disagree_fail(project, monkeypatch, value):
+    replace_value("delay_rise,tt vcm=0.6,3.2067", f"delay_rise,tt vcm=0.6,{value}")
+    with pytest.raises(SegoraError, match=rf"rows disagree on delay.tpd_rise_ns at tt, 1.2 V, vcm 0.6 V "
+                                          rf"\(delay_rise {value}, delay_rise_paper 3.2067\)"):
+        make(standard()[:1], monkeypatch)
+
+
+def test_rows_that_agree_pass(project, monkeypatch):
+    replace_value("delay_rise,tt vcm=0.6,3.2067", "delay_rise,tt vcm=0.6,3.20670")
+    cells = table_row(make(standard()[:1], monkeypatch), "delay.tpd_rise_ns", "tt, 1.2 V, vcm 0.6 V")
+    assert cells[6] == "sign-off, rows delay_rise, delay_rise_paper"
+
+
+@pytest.mark.parametrize("value", ["0", "-3.1005859375"])
+def test_sign_off_figure_not_positive_fails(project, monkeypatch, value):
+    replace_value("hysteresis,tt vcm=0.6,3.1005859375", f"hysteresis,tt vcm=0.6,{value}")
+    with pytest.raises(SegoraError, match=rf"values.csv: row hysteresis: simulated hyst.hyst_mv is {float(value):g}"):
+        make([predicted("hysteresis", "hyst.hyst_mv", 3.0, "mV")], monkeypatch)
+
+
+# values.csv
+
+@pytest.mark.parametrize("old, new, message", [
+    ("row,where,value,unit,netlist", "row,where,value,unit", "the header is not row,where,value,unit,netlist"),
+    ("ss vcm=0.6,3.30021,ns", "ss vcm=0.6,fast,ns", r"values.csv:3: value 'fast' of row delay_rise is not a number"),
+    ("ss vcm=0.6,3.30021,ns", "ss vcm=0.6,nan,ns", r"values.csv:3: value 'nan' of row delay_rise is not a number"),
+    ("delay_rise,ss vcm=0.6", "delay_rise,ss vcm0.6", r"values.csv:3: cannot read the setting 'vcm0.6'"),
+    ("delay_rise,ss vcm=0.6", "delay_rise,warm vcm=0.6", r"values.csv:3: no corner of the limits in 'warm vcm=0.6'"),
+    ("delay_rise,ss vcm=0.6", "delay_slow,ss vcm=0.6", r"values.csv:3: no row delay_slow in signoff/comparator.toml"),
+    ("3.30021,ns,layout", "3.30021,ns", "values.csv:3: needs 5 fields, has 4"),
+    ("3.30021,ns,layout", "3.30021,ps,layout", "values.csv:3: row delay_rise is in ns, not ps"),
+    ("3.30021,ns,layout", "3.30021,ns,schematic", "measured on the schematic netlist, not the extracted layout"),
+    ("the bounding box of comparator", "the die of comparator", "cannot read the place 'the die of comparator'"),
+])
+def test_garbled_values_fail(project, monkeypatch, old, new, message):
+    replace_value(old, new)
+    with pytest.raises(SegoraError, match=message):
+        make(standard(), monkeypatch)
+    assert not Path("doc/report.md").exists()
+
+
+@pytest.mark.parametrize("row", ["hysteresis_sweep", "offset_sigma", "delay_rise_paper"])
+def test_row_missing_from_values_fails(project, monkeypatch, row):
+    VALUES.write_text("".join(line for line in VALUES.read_text().splitlines(keepends=True)
+                              if not line.startswith(f"{row},")))
+    with pytest.raises(SegoraError, match=rf"values.csv: no values of row\(s\) {row}, which signoff/comparator.toml"):
         make(standard(), monkeypatch)
 
 
-def test_own_figure_missing_fails(project, monkeypatch):
-    del project["own"]["delay"]["tpd_rise_ns"]
-    with pytest.raises(SegoraError, match=r"delay/tt_vcm_0.6_vdd_1.2: figure tpd_rise_ns is missing"):
+@pytest.mark.parametrize("data", [b"row,where,value,unit,netlist\n\xff\xfe\n", b'row,where\n"tt vcm=0.6"x,1\n'])
+def test_values_that_are_no_table_fail(project, monkeypatch, data):
+    VALUES.write_bytes(data)
+    with pytest.raises(SegoraError, match=r"values.csv: not a table of values"):
+        make(standard(), monkeypatch)
+
+
+def test_missing_values_fail(project, monkeypatch):
+    VALUES.unlink()
+    with pytest.raises(SegoraError, match=r"values.csv: no values of the sign-off; run `signoff run` first"):
+        make(standard(), monkeypatch)
+
+
+def test_values_of_another_run_fail(project, monkeypatch):
+    replace_value("delay_rise,ss_hot vcm=0.6,3.74567", "delay_rise,ss_hot vcm=0.6,3.5")
+    with pytest.raises(SegoraError, match=r"row delay_rise has no value 3.74567 at ss_hot vcm=0.6, which .*report.json "
+                                          r"gives as its worst; the two files are not of one sign-off run"):
+        make(standard(), monkeypatch)
+
+
+# report.json
+
+@pytest.mark.parametrize("row, kind", [("offset_sigma", "stretch row"), ("delay_rise_paper", "stretch row"),
+                                       ("hysteresis", "row"), ("hysteresis_sweep", "row")])
+def test_row_missing_from_result_fails(project, monkeypatch, row, kind):
+    data = result_data()
+    spec = data["checks"]["spec"]
+    spec["items"] = [item for item in spec["items"] if item["name"] != row]
+    spec["notes"] = [note for note in spec["notes"] if not note.startswith(f"stretch row {row},")]
+    write_result(data)
+    with pytest.raises(SegoraError, match=rf"report.json: no result of {kind} {row}, which signoff/comparator.toml "
+                                          "has"):
         make(standard(), monkeypatch)
 
 
 def test_sign_off_figure_missing_fails(project, monkeypatch):
     data = result_data()
-    del data["figures"]["spec.delay_rise"]
+    del data["figures"]["spec.offset_sigma"]
     write_result(data)
-    with pytest.raises(SegoraError, match=r"report.json: no figure spec.delay_rise"):
+    with pytest.raises(SegoraError, match=r"report.json: no figure spec.offset_sigma"):
         make(standard(), monkeypatch)
 
 
@@ -287,38 +353,11 @@ def test_area_missing_fails(project, monkeypatch):
         make(standard(), monkeypatch)
 
 
-def test_figure_nowhere_fails(project, monkeypatch):
-    # a sampled figure that is not a sigma: sign-off gives a statistic of it and the report runs no such bench
-    prediction = predicted("agreement", "offset.vos_agreement_pct", 2.0, "%", "tt", {"vcm": 0.6})
-    with pytest.raises(SegoraError, match=r"no simulated figure for offset.vos_agreement_pct at tt"):
-        make([prediction], monkeypatch)
-
-
-def test_figure_at_another_corner_is_simulated(project, monkeypatch, capsys):
-    prediction = predicted("delay_cold", "delay.tpd_rise_ns", 2.0, "ns", "ss_cold", {"vcm": 0.6})
-    with pytest.raises(SegoraError, match="segora:report:comparator"):
-        make([prediction], monkeypatch)
-    assert "delay.tpd_rise_ns ratio 0.624 (ss_cold, 1.2 V, vcm 0.6 V)" in capsys.readouterr().out
-
-
 def test_item_text_against_figure_fails(project, monkeypatch):
     data = result_data()
     data["figures"]["spec.delay_rise"] = 2.5
     write_result(data)
     with pytest.raises(SegoraError, match=r"item delay_rise: text .* does not agree with figure spec.delay_rise"):
-        make(standard(), monkeypatch)
-
-
-def test_changed_bench_fails(project, monkeypatch):
-    path = Path("build/benches/comparator/hyst.sp")
-    path.write_text(path.read_text().replace("op", "op\nprint vdd"))
-    with pytest.raises(SegoraError, match=r"hyst.sp: differs from the bench that sign-off ran"):
-        make(standard(), monkeypatch)
-
-
-def test_missing_netlist_fails(project, monkeypatch):
-    Path("build/signoff/comparator/netlists/comparator.spice").unlink()
-    with pytest.raises(SegoraError, match=r"netlists/comparator.spice: no extracted netlist"):
         make(standard(), monkeypatch)
 
 
@@ -331,6 +370,8 @@ def test_missing_netlist_fails(project, monkeypatch):
     (lambda value: json.dumps({**value, "figures": {**value["figures"], "spec.hysteresis": None}}),
      "is not a number"),
     (lambda value: json.dumps({**value, "checks": {}}), "no list of checks.spec.items"),
+    (lambda value: json.dumps({**value, "checks": {"spec": {**value["checks"]["spec"], "notes": "none"}}}),
+     "checks.spec.notes is not a list"),
     (lambda value: "[1, 2]", "not a sign-off result"),
 ])
 def test_garbled_result_fails(project, monkeypatch, change, message):
@@ -347,11 +388,17 @@ def test_missing_result_fails(project, monkeypatch):
     assert not Path("doc/report.md").exists()
 
 
+# predictions
+
 @pytest.mark.parametrize("prediction, message", [
     (predicted("delay_rise", "delay.tpd_rise_ns", 0.0, "ns"), "is not a positive number"),
     (predicted("delay_rise", "delay.tpd_rise_ns", 3000, "ps"), "is in ps, delay.tpd_rise_ns is in ns"),
-    (predicted("delay_rise", "delay.tpd_slow_ns", 3.0, "ns"), "no row of signoff/comparator.limits.toml"),
+    (predicted("delay_rise", "delay.tpd_slow_ns", 3.0, "ns"), "no row of signoff/comparator.toml"),
     (predicted("delay_rise", "delay.tpd_rise_ns", 3.0, "ns", "warm"), "no corner warm"),
+    (Prediction("delay_rise", "delay.tpd_rise_ns", 3.0, "ns", "tt", NOMINAL, "t", ({"t_ns": 3.0},)),
+     "term {'t_ns': 3.0} is not a Term"),
+    (Prediction("delay_rise", "delay.tpd_rise_ns", 3.0, "ns", "tt", NOMINAL, "t", (Term("t", "3 ns"),)),
+     "is not a Term with a number"),
 ])
 def test_bad_prediction_fails(project, monkeypatch, prediction, message):
     with pytest.raises(SegoraError, match=message):
@@ -422,7 +469,26 @@ def test_arguments():
     parser = argparse.ArgumentParser()
     report.add_arguments(parser)
     args = parser.parse_args(["comparator"])
-    assert (args.build, args.pending, args.doc, args.jobs) == (Path("build"), PENDING, None, None)
-    args = parser.parse_args(["comparator", "--jobs", "0"])
-    with pytest.raises(SegoraError, match="--jobs 0"):
-        args.run(args)
+    assert (args.build, args.pending, args.doc, args.sizing) == (Path("build"), PENDING, None, None)
+
+
+# the netlist that sign-off ran
+
+def test_netlist_changed_since_sign_off_fails(project, monkeypatch):
+    NETLIST.write_text(NETLIST_TEXT.replace("OUT", "OUT IBIAS2"))
+    with pytest.raises(SegoraError, match="comparator.spice: differs from the netlist that sign-off ran"):
+        make(standard(), monkeypatch)
+
+
+def test_netlist_missing_fails(project, monkeypatch):
+    NETLIST.unlink()
+    with pytest.raises(SegoraError, match="comparator.spice: no rendered netlist"):
+        make(standard(), monkeypatch)
+
+
+def test_netlist_hash_not_recorded_fails(project, monkeypatch):
+    data = result_data()
+    del data["inputs"][NETLIST.as_posix()]
+    write_result(data)
+    with pytest.raises(SegoraError, match="does not record the hash of build/netlist/comparator.spice"):
+        make(standard(), monkeypatch)

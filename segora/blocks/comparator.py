@@ -8,7 +8,7 @@ from .. import mismatch as pelgrom
 from ..errors import SegoraError
 from ..layout.devices import CONTACT_TO_EDGE, FAMILIES, GATE_TO_CONTACT, POLY_BELOW
 from ..layout.placement import TAP_HALF
-from ..prediction import Prediction
+from ..prediction import Prediction, Term
 from ..render import read_sizing
 from ..size import (DIODE, IBIAS, Condition, Sized, Tables, at_condition, device_point, knobs, layout_text,
                     size_all, table_for, write_sizing)
@@ -931,8 +931,7 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
                                if output == "high" else "")
         for corner in dict.fromkeys(("tt", worst)):
             total, terms = values[corner]
-            add(name, figure, total * 1e6, "uA", circuits[corner].condition, text,
-                {key: value * 1e6 for key, value in terms.items()})
+            add(name, figure, total * 1e6, "uA", circuits[corner].condition, text, _supply_terms(terms))
 
     # hysteresis
     values = each(lambda circuit: circuit.hysteresis(vcm))
@@ -954,7 +953,7 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
             "and for the native pair also its own cascode); the conductance G_Z at the load nodes divides I_H "
             "and the signal current alike, so it cancels. The sizer sets I_H so that the least and the greatest "
             "V_H over the corners and common modes lie evenly, by ratio, about the centre of the window",
-            _terms(terms), _at(circuits[corner].condition, common))
+            _hysteresis_terms(terms), _at(circuits[corner].condition, common))
 
     # delay
     for edge, name, figure in (("rise", "delay_rise", "delay.tpd_rise_ns"),
@@ -969,7 +968,7 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
                 "tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted; "
                 "every stage slews, and none regenerates, because no stage of this decision path has positive "
                 "feedback",
-                _terms(terms))
+                _delay_terms(terms))
 
     # offset
     offset_limit = next((limit for limit in spec.limits if limit.figure == "offset.vos_within_limit"), None)
@@ -982,21 +981,55 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
         add("offset_sigma", "offset.vos_mv", value * 1e3, "mV", circuit.condition,
             "sigma_VOS = sqrt(sum of (f sigma_dI)^2) / gm_eff, sigma_dI = sqrt((gm AVT / sqrt(WL))^2 + "
             "(I Abeta / sqrt(WL))^2) for the input pairs, the folding sources and the loads, with AVT and Abeta "
-            "at tt, 27 C", _terms(terms), _at(circuit.condition, common))
+            "at tt, 27 C", _offset_terms(terms), _at(circuit.condition, common))
 
     # area
     value, terms = area(sized, layout)
     add("area", f"{BLOCK}.area_um2", value, "um2", circuits["tt"].condition,
         f"A = {PLACEMENT_FACTOR:g} x the device boxes (diffusion, contacts and gaps as drawn) + the guard rings "
-        "of the pairs", terms, {})
+        "of the pairs", _area_terms(terms), {})
     return found
 
 
-def _terms(terms):
-    plain = {}
-    for key, value in terms.items():
-        if isinstance(value, dict):
-            plain[key] = _terms(value)
-        else:
-            plain[key] = float(value)
-    return plain
+# terms of the report, each in its unit
+
+def _term(name, value, unit=""):
+    return Term(name, float(value), unit)
+
+
+def _supply_terms(terms):
+    return tuple(_term("IBIAS" if name == "ibias" else name, value * 1e6, "uA") for name, value in terms.items())
+
+
+def _hysteresis_terms(terms):
+    found = [_term("I_H", terms["i_h_ua"], "uA")]
+    found += [_term(f"gm, {name}", value, "uS") for name, value in terms["gm_us"].items()]
+    found += [_term(f"f, {name}", value) for name, value in terms["shares"].items()]
+    found += [_term("gm_eff", terms["gm_eff_us"], "uS"), _term("g_fold, FP", terms["g_fp_us"], "uS"),
+              _term("g_fold, FN", terms["g_fn_us"], "uS"), _term("G_Z", terms["g_z_us"], "uS")]
+    return tuple(found)
+
+
+def _delay_terms(terms):
+    found = []
+    for node, step in terms.items():
+        if isinstance(step, dict):
+            found += [_term(f"C, {node}", step["c_ff"], "fF"), _term(f"dV, {node}", step["dv_v"], "V"),
+                      _term(f"I, {node}", step["i_ua"], "uA"), _term(f"t, {node}", step["t_ns"], "ns")]
+    found += [_term("gm_eff", terms["gm_eff_us"], "uS"), _term("G_Z", terms["g_z_us"], "uS"),
+              _term("I_H", terms["i_h_ua"], "uA")]
+    return tuple(found)
+
+
+def _offset_terms(terms):
+    found = []
+    for name, part in terms.items():
+        found += [_term(f"sigma_dI, {name}", part["sigma_i_na"], "nA"), _term(f"f, {name}", part["share"]),
+                  _term(f"WL, {name}", part["area_um2"], "um2")]
+    return tuple(found)
+
+
+def _area_terms(terms):
+    return (_term("device boxes", terms["device_boxes_um2"], "um2"),
+            _term("placement factor", terms["placement_factor"]),
+            _term("guard rings", terms["guard_rings_um2"], "um2"), _term("rings", terms["rings"]))
