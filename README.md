@@ -38,7 +38,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | pfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1, 0.5 |
 | nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | 5, 0.42 |
 
-The native device is modelled only from 0.5 to 0.9 um, and its two length bins do not join at 0.6 um (at W of 5 um its current halves from 0.599 to 0.6 um), so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. It also refuses a finger width outside the kit's models (0.42 to 1010 um for the lvt devices, 0.42 to 101 um for the native device), and looks a width up only in the table built inside the model bin of that finger width. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%. In the build of 2026-12-23 (`make tables`) the largest difference was 1.2%, in gm of the native device at sf and 85 degrees Celsius against a gm taken from 5 mV steps of its terminal current, which the source resistance of the device lowers.
+The native device is modelled only from 0.5 to 0.9 um, and its two length bins meet at 0.6 um without joining (at W of 5 um and VDS 0.6 V the drain current falls from L of 0.599 to 0.6 um by 1.4% at VGS 0 V and by 0.6% at 0.3 V at tt, and by 0.5 to 0.7% at 0.3 V at ss, ff, sf and fs, in operating-point runs of 2026-12-23 with the kit's combined models), so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. It also refuses a finger width outside the kit's models (0.42 to 1010 um for the lvt devices, 0.42 to 101 um for the native device), and looks a width up only in the table built inside the model bin of that finger width. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%. In the build of 2026-12-23 (`make tables`) the largest difference was 1.2%, in gm of the native device at sf and 85 degrees Celsius against a gm taken from 5 mV steps of its terminal current, which the source resistance of the device lowers.
 
 `segora mismatch` fits the Pelgrom coefficients from 40 fixed-seed samples at tt and 27 degrees Celsius of a pair of each device type at four sizes, with the threshold and beta mismatch solved from the drain currents at two gate voltages. A diode-connected pair at a fifth size, with seeds of its own, is the second simulation. Its offset sigma must equal the prediction from the coefficients within 20%. The build of 2026-12-23 gave:
 
@@ -48,7 +48,7 @@ The native device is modelled only from 0.5 to 0.9 um, and its two length bins d
 | pfet_01v8_lvt | 15.42 | 1.34 | 4 / 0.5 um, 20 uA | 9.63 mV | 11.01 mV |
 | nfet_03v3_nvt | 15.63 | 0.51 | 2.5 / 0.6 um, 50 uA | 10.88 mV | 12.79 mV |
 
-The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair above). The threshold fitted from the printed vth instead of the currents missed the PMOS pair by 25%.
+The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair above).
 
 `segora benchmark` compares the CPU time of one table run with one ngspice process for each point, and requires each point run to give the sweep's drain current within 0.1%. It was run on 2026-12-23 on the working tree of the commit that added its tests, pinned to one core (`taskset -c 2 segora benchmark`) while a table build ran on five others. The table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 254,916 device operating points (36 instances at 7,081 bias points) in 14.9 s of CPU, 58 us a point. One process for each point of a 16-point grid took 129.7 s, 8.1 s a point, a ratio of about 139,000 a point. The same 16 points in one process took 7.2 s, most of it the model load.
 
@@ -56,7 +56,7 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 `segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
 
-`segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout, taken from build/signoff/comparator/report.json, or beside the tool's own runs of the same benches on the same extracted netlist where report.json has no such figure (the figures at tt, the hysteresis at the least and the greatest point of the sizer's range, and the offset sigma from 40 mismatch samples at tt). A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
+`segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout at the same corner and condition, and runs no simulation of its own. The figures come from build/signoff/comparator/spec/values.csv, which holds the value of every row of signoff/comparator.toml and its limits file at every corner, condition and mismatch sample, and from report.json of the same run. The offset sigma comes from the project's stretch rows offset_sigma (ss, 1.08 V, vcm 0.54 V) and offset_sigma_typical (tt, vcm 0.6 V), which take the standard deviation over the 40 samples that offset_yield and offset_paper already run. The command fails when a row of the configuration is missing from the results, when two rows give different figures at one condition, when a prediction finds no figure, and when build/netlist/comparator.spice differs from the netlist that the sign-off ran. A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
 
 ## Layout of the repository
 
