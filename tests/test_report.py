@@ -252,11 +252,20 @@ def test_figure_at_no_condition_of_a_row_fails(project, monkeypatch):
         make([prediction], monkeypatch)
 
 
-@pytest.mark.parametrize("value", ["3.1", "3.3"])
-def test_rows_that_disagree_fail(project, monkeypatch, value):
-    replace_value("delay_rise,tt vcm=0.6,3.2067", f"delay_rise,tt vcm=0.6,{value}")
+@pytest.mark.parametrize("row, value", [("delay_rise", "3.1"), ("delay_rise", "3.3"), ("delay_rise_paper", "3.1"),
+                                        ("delay_rise_paper", "3.3")])
+def test_rows_that_disagree_fail(project, monkeypatch, row, value):
+    replace_value(f"\n{row},tt vcm=0.6,3.2067", f"\n{row},tt vcm=0.6,{value}")
+    if row == "delay_rise_paper":
+        # the stretch row has this one value, which report.json gives as its worst too
+        data = result_data()
+        data["figures"]["spec.delay_rise_paper"] = float(value)
+        notes = data["checks"]["spec"]["notes"]
+        notes[:] = [note.replace("missed: 3.2067 ns", f"missed: {value} ns") for note in notes]
+        write_result(data)
+    first, second = (value, "3.2067") if row == "delay_rise" else ("3.2067", value)
     with pytest.raises(SegoraError, match=rf"rows disagree on delay.tpd_rise_ns at tt, 1.2 V, vcm 0.6 V "
-                                          rf"\(delay_rise {value}, delay_rise_paper 3.2067\)"):
+                                          rf"\(delay_rise {first}, delay_rise_paper {second}\)"):
         make(standard()[:1], monkeypatch)
 
 
