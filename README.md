@@ -72,26 +72,26 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 ## Run times
 
-Each bench run is one ngspice process on one core, models included. The times below were measured on 2026-12-23 on the gm/ID sizing, with the benches of commit 7f8618c, whose trip search refines to 1 uV and whose offset ramps end 0.5 mV past each trip. The decks that a `signoff run signoff/comparator.toml` of that commit left in build/signoff/comparator/spec were run again, two at a time on two cores (`taskset -c 0` and `taskset -c 1`, as on a two-core CI machine), twice each.
+Each bench run is one ngspice process on one core, models included. The times below were measured on 2026-12-23 on the committed sizing. The decks that a `signoff run signoff/comparator.toml` left in build/signoff/comparator/spec, the same byte for byte as those of the CI run of commit 7b2eb0d below, were run again, two at a time on two cores (`taskset -c 2` and `taskset -c 3`), twice each, while a CI run used two other cores.
 
 | bench | condition | runs in a sign-off | time of one run |
 |---|---|---|---|
-| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.8 to 1.9 s |
-| supply | tt and ff_hot, vcm 0.6 V | 8 | 0.8 to 0.9 s |
-| hyst | tt and ss_hot, vcm 0.6 V | 24 in that commit, 56 now | 6.0 to 7.1 s |
-| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.1 to 9.4 s |
-| offset | tt, vcm 0.6 V, two mismatch samples | 40 | 7.0 to 8.2 s |
+| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.6 to 2.2 s |
+| supply | tt and ff_hot, vcm 0.6 V | 8 | 0.7 to 1.1 s |
+| hyst | tt and ss_hot, vcm 0.6 V | 56 | 5.8 to 7.9 s |
+| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 6.3 to 7.1 s |
+| offset | tt, vcm 0.6 V, two mismatch samples | 40 | 6.5 to 7.1 s |
 
-The runs add up to about 15 minutes of one core. The project's row hysteresis_sweep came later and adds 32 hyst runs, at vcm 0.2, 0.4, 0.8 and 1.0 V at every corner; its ends at 0.05 and 1.15 V are the runs of the row hysteresis_cm. At the times above that is about 3.5 minutes more of one core; these runs were not timed on their own. Every bench run measured here is under the 10 s that the plan allows; the slowest took 9.4 s. No test holds that bound: a test would have to time a run in seconds.
+The 208 runs add up to about 17 minutes of one core. The stretch rows offset_sigma and offset_sigma_typical read the samples of offset_yield and offset_paper and add no run: the sign-off with them left the same 80 offset folders, and the same 208 run logs, as the one of commit 0787e34 without them. The plan allows 10 s for one bench run, and the slowest run measured here took 7.9 s. No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
-`bash .ci/run` prints the time at which each step starts. Commit 538cfaf was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files. It ran with an empty HOME and no Python packages beyond the machine's own, pinned to two cores (`taskset -c 0,1`), and passed in 35 minutes (66 minutes of CPU). Commit 96fab98, with the same benches, design and table decks, took 30 minutes run the same way. Commit 789a072 took 24.5 minutes in a clone under /tmp, where the lock check reported N/A because /tmp has no ../shared. The earlier runs of commits 8504f55 and a5d7240 took 41 and 33 minutes with the slower offset bench. Commit efa158d, run the same way as 538cfaf, passed in 23.4 minutes, although its sign-off has 32 more hyst runs and its tests size the comparator more often. No other work ran on the machine's other cores during that run. These runs show that the time varies by about a third or more from run to run. The tables, sign-off and report steps took longer in the run of 538cfaf than in that of 96fab98, and the tests shorter; the cause was not looked into.
+`bash .ci/run` prints the time at which each step starts. Commit 7b2eb0d was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files, and run with an empty HOME, with the package and scipy, matplotlib and pytest uninstalled first, pinned to two cores (`taskset -c 0,1`). It passed in 1146 s (19.1 minutes, 32 minutes of CPU). The earlier landings ran the same way, and their times varied by a third or more from run to run with the same decks.
 
-| step | time on two cores, commit efa158d | commit 538cfaf | commit 96fab98 |
+| step | time on two cores, commit 7b2eb0d | commit efa158d | commit 538cfaf |
 |---|---|---|---|
-| install | 19 s | 20 s | 21 s |
-| tables and mismatch coefficients | 267 s | 485 s | 376 s |
-| tests | 236 s | 208 s | 266 s |
-| build | 5 s | 10 s | 9 s |
-| sign-off | 415 s | 601 s | 521 s |
-| report | 460 s (88 runs of its own) | 800 s (86 runs) | 627 s |
-| total | 1402 s | 2124 s | 1820 s |
+| install | 15 s | 19 s | 20 s |
+| tables and mismatch coefficients | 307 s | 267 s | 485 s |
+| tests | 313 s | 236 s | 208 s |
+| build | 7 s | 5 s | 10 s |
+| sign-off | 480 s | 415 s | 601 s |
+| report | 24 s, no runs of its own | 460 s, 88 runs of its own | 800 s, 86 runs |
+| total | 1146 s | 1402 s | 2124 s |
