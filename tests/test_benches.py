@@ -40,7 +40,7 @@ def benches(tmp_path_factory):
 
 
 def marked(deck):
-    """DECK with the runner's end marker echoed last in its control block, as segora.report.compose does."""
+    """DECK with the runner's end marker echoed last in its control block, as check_log wants."""
     lines = deck.rstrip().splitlines()
     ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
     assert len(ends) == 1, "a bench has one control block"
