@@ -102,9 +102,12 @@ def test_hysteresis_and_offset_of_the_fixture(tmp_path, benches, vos):
 
     (tmp_path / "offset").mkdir()
     offset = run_bench(tmp_path / "offset", benches["offset"], vos=vos, need=OFFSET)
-    assert offset["vos_mv"] == pytest.approx(vos * 1e3, abs=1e-3)
+    # within half the fine search's step of 0.375 uV
+    assert offset["trip_rise_mv"] == pytest.approx(rise * 1e3, abs=0.19e-3)
+    assert offset["trip_fall_mv"] == pytest.approx(fall * 1e3, abs=0.19e-3)
+    assert offset["vos_mv"] == pytest.approx(vos * 1e3, abs=0.19e-3)
     assert offset["hyst_mv"] == pytest.approx(hyst["hyst_mv"], abs=1e-3)
-    assert offset["vos_tran_mv"] == pytest.approx(vos * 1e3, abs=0.02)
+    assert offset["vos_tran_mv"] == pytest.approx(vos * 1e3, abs=1e-3)
     assert offset["vos_agreement_pct"] < 1
     assert offset["vos_within_limit"] == 1
 
@@ -124,10 +127,67 @@ def test_small_offset_still_agrees(tmp_path, benches, vos):
 
 
 def test_zero_offset_voids_the_run(tmp_path, benches):
-    message = "Error: the offset is zero within the search's resolution of 1 uV: not a measurement"
+    message = "Error: the offset is zero within the fine search's step of 0.375 uV: not a measurement"
     with pytest.raises(SegoraError, match=reported(message)):
         run_bench(tmp_path, benches["offset"], vos=0.0)
     assert not printed(tmp_path, "vos_within_limit")
+
+
+@pytest.mark.parametrize("vos", [1e-6, -1e-6])
+def test_offset_just_past_the_fine_step(tmp_path, benches, vos):
+    # less than three fine steps of 0.375 uV from zero: a measurement, with its sign
+    figures = run_bench(tmp_path, benches["offset"], vos=vos, need=OFFSET)
+    assert figures["vos_mv"] == pytest.approx(vos * 1e3, abs=0.19e-3)
+
+
+def test_hysteresis_at_a_low_supply(tmp_path, benches):
+    # at 0.9 V OUT swings 0.45 V either side of vdd/2: a flip is OUT past vdd/2 at the end of a test,
+    # whatever the swing (ngspice takes '>' in a let line for a redirection, so the test is 'gt')
+    rise, fall = fixture_trips()
+    figures = run_bench(tmp_path, benches["hyst"], vdd=0.9, vcm=0.45, need=("trip_rise_mv", "trip_fall_mv"))
+    assert figures["trip_rise_mv"] == pytest.approx(rise * 1e3, abs=1e-3)
+    assert figures["trip_fall_mv"] == pytest.approx(fall * 1e3, abs=1e-3)
+
+
+def test_search_that_finds_no_trip_voids_the_run(tmp_path, benches):
+    # the threshold moves towards the input during the hold of each test of the search (155 to 355 ns),
+    # while the coarse ramp is still at its bottom: every test flips, however far the search widens
+    message = "Error: a flip 10 steps short of the coarse rising trip"
+    with pytest.raises(SegoraError, match=reported(message)):
+        run_bench(tmp_path, benches["hyst"], cell=MOVING, shift=-30e-3, shift_on=160e-9, shift_off=400e-9)
+    assert not printed(tmp_path, "trip_rise_mv") and not printed(tmp_path, "hyst_mv")
+
+
+def fine_ns(deck):
+    """The length (s) of each test of the offset bench's fine search."""
+    block = deck[deck.index("* fine rising trip"):]
+    return float(re.search(r"^tran 0\.1n (\S+)n ", block, re.M)[1]) * 1e-9
+
+
+@pytest.mark.parametrize("shift, start, end, message", [
+    # the threshold moves away for the whole hold of each fine test: no flip, however far the window widens
+    (30e-3, 400e-9, "hold", "Error: no flip in the fine search 4 windows past the rising trip"),
+    # the threshold moves towards the input during each fine test's slow approach: a flip everywhere
+    (-30e-3, 400e-9, 1100e-9, "Error: a flip in the fine search 4 windows short of the rising trip"),
+])
+def test_fine_search_that_finds_no_trip_voids_the_run(tmp_path, benches, shift, start, end, message):
+    # the pulse starts after the 355 ns of each test of the search, whose trips it leaves alone, and
+    # ends while the coarse ramp is still 30 mV and more below the rising trip
+    end = fine_ns(benches["offset"]) + 100e-9 if end == "hold" else end
+    with pytest.raises(SegoraError, match=reported(message)):
+        run_bench(tmp_path, benches["offset"], cell=MOVING, shift=shift, shift_on=start, shift_off=end)
+    assert not printed(tmp_path, "vos_mv")
+
+
+def test_ramp_that_starts_past_the_trip_voids_the_run(tmp_path, benches):
+    # a deliberate test bug, planted in a copy of the rendered deck: the rising ramp starts past the
+    # trip, so OUT rises during the lead to the ramp and the bench must not read a crossing
+    deck, count = re.subn(r"^(let pwf\[11\] = 1 \* \(1 \* trip_rise) - ", r"\1 + ", benches["offset"], flags=re.M)
+    assert count == 1
+    message = "Error: OUT crossed before the slow ramp through the rising trip began"
+    with pytest.raises(SegoraError, match=reported(message)):
+        run_bench(tmp_path, deck)
+    assert not printed(tmp_path, "vos_mv")
 
 
 @pytest.mark.parametrize("vos, within", [(14.9e-3, 1), (15.1e-3, 0), (-14.9e-3, 1), (-15.1e-3, 0)])
@@ -338,3 +398,41 @@ def test_benches_take_their_conditions_from_the_spec(tmp_path, monkeypatch):
     (tmp_path / "run").mkdir()
     figures = run_bench(tmp_path / "run", decks["offset"], vos=13e-3, need=OFFSET)
     assert figures["vos_within_limit"] == 0
+
+
+# the offset bench on the committed schematic at tt, without mismatch: a made-up offset, an ideal
+# source in series with INP in this wrapper (never in the design), moves the measured offset by its
+# value; the cell sees INP less the source, so the offset rises by the source's value
+MADE_UP = """.lib {models} tt
+.include {netlist}
+.subckt comparator_made VDD VSS INP INN IBIAS OUT
+vmade INP INPI {offset!r}
+xcell VDD VSS INPI INN IBIAS OUT comparator
+.ends comparator_made
+"""
+
+
+def made_up_run(name, deck, offset):
+    """The run of the offset bench DECK on the schematic, with a made-up offset OFFSET (V) in series with INP."""
+    instance = "xdut vdd 0 inp inn ibias out comparator\n"
+    assert deck.count(instance) == 1, "the bench has one instance of the cell"
+    deck = deck.replace(instance, "xdut vdd 0 inp inn ibias out comparator_made\n")
+    body = marked(deck).rstrip()
+    assert body.lower().endswith(".end"), "a deck ends with .end"
+    cell = MADE_UP.format(models=ngspice.models_path(), netlist=ROOT / "netlist" / "comparator.spice", offset=offset)
+    conditions = ".param vdd=1.2\n.param vcm=0.6\n"
+    return ngspice.Run(name, f"* {name}: offset bench, schematic at tt, made-up offset {offset!r} V\n{cell}"
+                             f"{conditions}{body[:-len('.end')]}{conditions}.end\n")
+
+
+def test_made_up_offset_on_the_schematic(tmp_path, benches):
+    # both methods within 1 uV of each other in each run, and the two runs 1.95 mV apart within 1 uV,
+    # in the sense of the source
+    small, large = 0.05e-3, 2e-3
+    runs = [made_up_run("small", benches["offset"], small), made_up_run("large", benches["offset"], large)]
+    folders = ngspice.run_all(runs, root=tmp_path, workers=2)
+    figures = [ngspice.read_figures(folder, OFFSET) for folder in folders]
+    for each in figures:
+        assert each["vos_tran_mv"] == pytest.approx(each["vos_mv"], abs=1e-3)
+    assert figures[1]["vos_mv"] - figures[0]["vos_mv"] == pytest.approx((large - small) * 1e3, abs=1e-3)
+    assert figures[1]["vos_tran_mv"] - figures[0]["vos_tran_mv"] == pytest.approx((large - small) * 1e3, abs=1e-3)

@@ -46,6 +46,8 @@ vn inn ncm pwl(0 {{ SWEEP / 2 }} 1n {{ SWEEP / 2 }})
 let vdd_run = 0
 let vcm_run = 0
 let vhalf = 0
+* set by every Error line: the run's figures are then not printed
+let failed = 0
 let pw = vector(12)
 let flipped = 0
 let tries = 0
@@ -81,7 +83,8 @@ let prep = floor(prep / {{ STEP }}) * {{ STEP }} - {{ OVERDRIVE }}
 {% macro flip_test(s, value) %}
 {{ path(s, "prep", value + " - " ~ APPROACH, value, value, HOLD_NS) }}
 tran 0.1n {{ "%g" | format(PREP_NS + EDGE_NS + SETTLE_NS + APPROACH_NS + HOLD_NS) }}n 0 5n
-let flipped = {{ s }} * (v(out)[length(v(out)) - 1] - vhalf) > 0
+{# gt, not >: in a let line ngspice takes > for a redirection to a file #}
+let flipped = {{ s }} * (v(out)[length(v(out)) - 1] - vhalf) gt 0
 destroy all
 {%- endmacro %}
 {#- the input path of side s, in u = s * vd: the prepared state PREP, an edge to START, a pause, a
@@ -120,6 +123,7 @@ let pw[11] = {{ -SWEEP / 2 }}
 tran 1n {{ "%g" | format(2 * COARSE_NS + 2 * RAMP_NS) }}n 0 {{ COARSE_NS }}n
 if v(out)[0] > vhalf
   echo "Error: OUT is not low at the bottom of the sweep"
+  let failed = 1
 end
 let vd = v(inp) - v(inn)
 meas tran coarse_rise_at when v(out)=$&vhalf rise=1
@@ -128,17 +132,19 @@ meas tran coarse_rise_v find vd when v(out)=$&vhalf rise=1
 meas tran coarse_fall_v find vd when v(out)=$&vhalf fall=1
 if coarse_rise_at > {{ "%g" | format((COARSE_NS + RAMP_NS) * 1e-9) }}
   echo "Error: OUT did not rise while the input rose"
+  let failed = 1
 end
 if coarse_fall_at < {{ "%g" | format((COARSE_NS + RAMP_NS) * 1e-9) }}
   echo "Error: OUT did not fall while the input fell"
+  let failed = 1
 end
 let coarse_rise = coarse_rise_v
 let coarse_fall = coarse_fall_v
 destroy all
 {%- endmacro %}
 {#- the bisection of one trip point in u = s * vd, from the coarse trip in u; the trip (as vd) goes to RESULT #}
-{% macro bisect(s, coarse_u, result, name) %}
-* {{ name }} trip: the grid cell of the coarse trip, checked, then halved {{ BISECTIONS }} times
+{% macro bisect(s, coarse_u, result, name, halvings=BISECTIONS) %}
+* {{ name }} trip: the grid cell of the coarse trip, checked, then halved {{ halvings }} times
 {{ prepare(s) }}
 let hi = ceil({{ coarse_u }} / {{ STEP }}) * {{ STEP }}
 let lo = hi - {{ STEP }}
@@ -150,6 +156,7 @@ while flipped < 0.5
   let tries = tries + 1
   if tries > {{ WIDEN }}
     echo "Error: no flip {{ WIDEN }} steps past the coarse {{ name }} trip"
+    let failed = 1
     break
   end
 {{ flip_test(s, "hi") | indent(2, true) }}
@@ -162,11 +169,12 @@ while flipped > 0.5
   let tries = tries + 1
   if tries > {{ WIDEN }}
     echo "Error: a flip {{ WIDEN }} steps short of the coarse {{ name }} trip"
+    let failed = 1
     break
   end
 {{ flip_test(s, "lo") | indent(2, true) }}
 end
-repeat {{ BISECTIONS }}
+repeat {{ halvings }}
   let mid = (lo + hi) / 2
 {{ flip_test(s, "mid") | indent(2, true) }}
   if flipped > 0.5
@@ -177,11 +185,11 @@ repeat {{ BISECTIONS }}
 end
 let {{ result }} = {{ s }} * (lo + hi) / 2
 {%- endmacro %}
-{#- the whole search: sets trip_rise and trip_fall, in V of vd #}
-{% macro search() %}
+{#- the whole search: sets trip_rise and trip_fall, in V of vd, to within STEP / 2 ** HALVINGS #}
+{% macro search(halvings=BISECTIONS) %}
 {{ coarse() }}
-{{ bisect(1, "coarse_rise", "trip_rise", "rising") }}
-{{ bisect(-1, "-coarse_fall", "trip_fall", "falling") }}
+{{ bisect(1, "coarse_rise", "trip_rise", "rising", halvings) }}
+{{ bisect(-1, "-coarse_fall", "trip_fall", "falling", halvings) }}
 {%- endmacro %}
 {{ circuit() }}
 .control
@@ -194,9 +202,11 @@ let trip_fall_coarse_mv = coarse_fall * 1000
 let trip_rise_mv = trip_rise * 1000
 let trip_fall_mv = trip_fall * 1000
 let hyst_mv = trip_rise_mv - trip_fall_mv
-print vdd vcm
-print trip_rise_coarse_mv trip_fall_coarse_mv
-print trip_rise_mv trip_fall_mv
-print hyst_mv
+if failed < 0.5
+  print vdd vcm
+  print trip_rise_coarse_mv trip_fall_coarse_mv
+  print trip_rise_mv trip_fall_mv
+  print hyst_mv
+end
 .endc
 .end
