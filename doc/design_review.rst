@@ -38,8 +38,8 @@ Findings of the first review
    * - R5
      - offset_agreement divides by the DC offset, so a sample near zero offset cannot agree within 20%, and a zero offset divides by zero.
      - high
-     - Trip points are refined by bisection to 1 uV, the ramps are slow with a bounded time step and an interpolated crossing, and an offset of exactly zero voids the run. The two ramps do not lag equally: in the sign-off run of commit 7f8618c at ss, 1.08 V the rising one lagged its trip by 48 to 65 uV and the falling one by 23 to 29 uV, so the two offsets of a sample differed by up to 21 uV, and the largest agreement figure of the 40 samples was 18.3% against the limit of 20%.
-     - tests/test_benches.py (a sample with an offset under 50 uV, and a zero offset that must fail), and the offset_agreement row in every sign-off run.
+     - Trip points are found again by a fine search with a slow last approach and a hold of 1 us, to 0.375 uV; the ramps run at 1 uV/us, led in slowly from just short of the trip, with a bounded time step and an interpolated crossing; an offset within the fine step of zero voids the run. The ramps of 1 mV/us before lagged unequally (rising 48 to 65 uV, falling 22 to 29 uV, sign-off of commit 4e13e49 at ss, 1.08 V), so the two offsets of a sample differed by up to 21 uV and the worst agreement was 18.48%. In the sign-off of the tree of commit 79f2b1c they differed by -0.66 to +0.02 uV, and the worst agreement was 0.55% (doc/comparator/offset.md).
+     - tests/test_benches.py: a sample with an offset under 50 uV, a zero offset that must fail, and the bench on the schematic at tt with a made-up offset of 0.05 and 2 mV, whose two methods must agree within 1 uV in each run and whose two runs must differ by 1.95 mV within 1 uV. The offset_agreement row in every sign-off run.
    * - R6
      - The CI budget counted too few mismatch runs.
      - medium

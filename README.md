@@ -79,10 +79,10 @@ Each bench run is one ngspice process on one core, models included. The times be
 | delay | tt and ss_hot, vcm 0.6 V | 64 | 1.6 to 2.2 s |
 | supply | tt and ff_hot, vcm 0.6 V | 8 | 0.7 to 1.1 s |
 | hyst | tt and ss_hot, vcm 0.6 V | 56 | 5.8 to 7.9 s |
-| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 6.3 to 7.1 s |
-| offset | tt, vcm 0.6 V, two mismatch samples | 40 | 6.5 to 7.1 s |
+| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.5 to 8.0 s |
+| offset | tt, vcm 0.6 V, four mismatch samples | 40 | 8.5 to 9.7 s |
 
-The 208 runs add up to about 17 minutes of one core. The stretch rows offset_sigma and offset_sigma_typical read the samples of offset_yield and offset_paper and add no run: the sign-off with them left the same 80 offset folders, and the same 208 run logs, as the one of commit 0787e34 without them. The plan allows 10 s for one bench run, and the slowest run measured here took 7.9 s. No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
+The offset bench was timed again on 2026-12-24, after commit 79f2b1c gave it a fine search and slower ramps (doc/comparator/offset.md): the decks of samples 22 and 30 at ss and 6, 11, 20 and 33 at tt from the sign-off of that tree, two at a time on two otherwise idle cores. It is still one run a sample, and the sign-off makes the same 80 offset runs; before that commit they took 6.3 to 7.1 s. The 208 runs add up to about 20 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The stretch rows offset_sigma and offset_sigma_typical read the samples of offset_yield and offset_paper and add no run: the sign-off with them left the same 80 offset folders, and the same 208 run logs, as the one of commit 0787e34 without them. The plan allows 10 s for one bench run, and the slowest run measured here took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
 `bash .ci/run` prints the time at which each step starts. Commit 7b2eb0d was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files, and run with an empty HOME, with the package and scipy, matplotlib and pytest uninstalled first, pinned to two cores (`taskset -c 0,1`). It passed in 1146 s (19.1 minutes, 32 minutes of CPU). The earlier landings ran the same way, and their times varied by a third or more from run to run with the same decks.
 
