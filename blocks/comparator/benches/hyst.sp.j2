@@ -1,5 +1,6 @@
 * {{ block }}: hysteresis, the rising and falling trip points of the differential input
-{# offset.sp.j2 imports these macros and runs the same search on each mismatch sample #}
+{# offset.sp.j2 imports these macros, runs the same search on each mismatch sample but stops its
+   bisection sooner, and finds each trip again with a fine search of its own #}
 {# the cell is bistable between its trips, and neither the DC sweep nor the operating point of
    ngspice keeps its state (.nodeset does not force it), so the trips are searched in transients #}
 {# inputs in V of INP - INN #}

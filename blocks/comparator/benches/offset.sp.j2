@@ -127,8 +127,9 @@ destroy all
 {%- endmacro %}
 {{ trips.circuit() }}
 .control
-* each transient starts from an operating point that plain Newton iterations never reached here, so
-* they are skipped for gmin stepping at once (the same figures, about a tenth less time)
+{# each transient starts from an operating point that plain Newton iterations did not reach in the
+   runs of doc/comparator/offset.md before gmin stepping took over, so they are skipped: the same
+   figures on sample 6 at tt, in 9.2 s instead of 10.5 s #}
 option noopiter
 {{ trips.setup() }}
 let pwf = vector(14)
