@@ -143,47 +143,54 @@ let coarse_rise = coarse_rise_v
 let coarse_fall = coarse_fall_v
 destroy all
 {%- endmacro %}
-{#- the bisection of one trip point in u = s * vd, from the coarse trip in u; the trip (as vd) goes to RESULT #}
-{% macro bisect(s, coarse_u, result, name, halvings=BISECTIONS) %}
-* {{ name }} trip: the grid cell of the coarse trip, checked, then halved {{ halvings }} times
-{{ prepare(s) }}
-let hi = ceil({{ coarse_u }} / {{ STEP }}) * {{ STEP }}
-let lo = hi - {{ STEP }}
+{#- the bisection of side s over [lo, hi] in u, which the caller sets: TEST(s, value) must flip at hi
+    and not at lo, the window moving by STEP up to WIDEN times until it does (else the error PAST or
+    SHORT), then it is halved HALVINGS times #}
+{% macro halve(s, test, step, widen, halvings, past, short) %}
 let tries = 0
-{{ flip_test(s, "hi") }}
+{{ test(s, "hi") }}
 while flipped < 0.5
   let lo = hi
-  let hi = hi + {{ STEP }}
+  let hi = hi + {{ step }}
   let tries = tries + 1
-  if tries > {{ WIDEN }}
-    echo "Error: no flip {{ WIDEN }} steps past the coarse {{ name }} trip"
+  if tries > {{ widen }}
+    echo "Error: {{ past }}"
     let failed = 1
     break
   end
-{{ flip_test(s, "hi") | indent(2, true) }}
+{{ test(s, "hi") | indent(2, true) }}
 end
 let tries = 0
-{{ flip_test(s, "lo") }}
+{{ test(s, "lo") }}
 while flipped > 0.5
   let hi = lo
-  let lo = lo - {{ STEP }}
+  let lo = lo - {{ step }}
   let tries = tries + 1
-  if tries > {{ WIDEN }}
-    echo "Error: a flip {{ WIDEN }} steps short of the coarse {{ name }} trip"
+  if tries > {{ widen }}
+    echo "Error: {{ short }}"
     let failed = 1
     break
   end
-{{ flip_test(s, "lo") | indent(2, true) }}
+{{ test(s, "lo") | indent(2, true) }}
 end
 repeat {{ halvings }}
   let mid = (lo + hi) / 2
-{{ flip_test(s, "mid") | indent(2, true) }}
+{{ test(s, "mid") | indent(2, true) }}
   if flipped > 0.5
     let hi = mid
   else
     let lo = mid
   end
 end
+{%- endmacro %}
+{#- the bisection of one trip point in u = s * vd, from the coarse trip in u; the trip (as vd) goes to RESULT #}
+{% macro bisect(s, coarse_u, result, name, halvings=BISECTIONS) %}
+* {{ name }} trip: the grid cell of the coarse trip, checked, then halved {{ halvings }} times
+{{ prepare(s) }}
+let hi = ceil({{ coarse_u }} / {{ STEP }}) * {{ STEP }}
+let lo = hi - {{ STEP }}
+{{ halve(s, flip_test, STEP, WIDEN, halvings, "no flip " ~ WIDEN ~ " steps past the coarse " ~ name ~ " trip",
+         "a flip " ~ WIDEN ~ " steps short of the coarse " ~ name ~ " trip") }}
 let {{ result }} = {{ s }} * (lo + hi) / 2
 {%- endmacro %}
 {#- the whole search: sets trip_rise and trip_fall, in V of vd, to within STEP / 2 ** HALVINGS #}

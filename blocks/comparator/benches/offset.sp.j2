@@ -71,41 +71,9 @@ destroy all
 {{ trips.prepare(s) }}
 let lo = {{ s }} * {{ trip }} - {{ FINE_SPAN }}
 let hi = {{ s }} * {{ trip }} + {{ FINE_SPAN }}
-let tries = 0
-{{ fine_test(s, "hi") }}
-while flipped < 0.5
-  let lo = hi
-  let hi = hi + {{ 2 * FINE_SPAN }}
-  let tries = tries + 1
-  if tries > {{ FINE_WIDEN }}
-    echo "Error: no flip in the fine search {{ FINE_WIDEN }} windows past the {{ name }} trip"
-    let failed = 1
-    break
-  end
-{{ fine_test(s, "hi") | indent(2, true) }}
-end
-let tries = 0
-{{ fine_test(s, "lo") }}
-while flipped > 0.5
-  let hi = lo
-  let lo = lo - {{ 2 * FINE_SPAN }}
-  let tries = tries + 1
-  if tries > {{ FINE_WIDEN }}
-    echo "Error: a flip in the fine search {{ FINE_WIDEN }} windows short of the {{ name }} trip"
-    let failed = 1
-    break
-  end
-{{ fine_test(s, "lo") | indent(2, true) }}
-end
-repeat {{ FINE_HALVINGS }}
-  let mid = (lo + hi) / 2
-{{ fine_test(s, "mid") | indent(2, true) }}
-  if flipped > 0.5
-    let hi = mid
-  else
-    let lo = mid
-  end
-end
+{{ trips.halve(s, fine_test, 2 * FINE_SPAN, FINE_WIDEN, FINE_HALVINGS,
+               "no flip in the fine search " ~ FINE_WIDEN ~ " windows past the " ~ name ~ " trip",
+               "a flip in the fine search " ~ FINE_WIDEN ~ " windows short of the " ~ name ~ " trip") }}
 let {{ trip }} = {{ s }} * (lo + hi) / 2
 {%- endmacro %}
 {#- the slow ramp of side s through the trip TRIP (V of vd); the input at which OUT crosses vdd/2 goes to RESULT #}
