@@ -17,18 +17,18 @@ The ramps ran at 1 mV/us, and the rising one lagged its trip about twice as far 
 
 These runs were made on the extracted netlist, model includes and seed of sample 22 at ss (and of sample 6 at tt where named) from the run folders of that sign-off, with decks written for this study: a path of the input as in the bench, then either a hold (a bisection over the held value, judged by OUT at the end of the hold) or a ramp. The study decks were not committed; the figures below are all that remain of them. Default ngspice tolerances, trapezoidal integration.
 
-Holding the input, the rising trip moves in as the hold grows, because just past the trip the flip is slow (the state creeps for microseconds before OUT moves): 1.9780 mV with a hold of 200 ns, 1.9722 mV with 1 us, 1.9714 mV with 3 us. The falling trip (-2.1597 mV) did not move with the hold, but it moved with the speed of the last approach to the held value: with the last 1 mV in 100 ns the cell flips short of its trip, at -2.1593 mV; in 2 us, -2.1618 mV; in 10 or 30 us, -2.1621 mV (hold 3 us, 2 us pause before the approach). A longer pause before the approach (20 us) and a tighter tolerance (reltol 1e-5) changed neither trip by more than 0.5 uV.
+Holding the input, the rising trip moves in as the hold grows, because just past the trip the flip is slow (the state creeps for microseconds before OUT moves): 1.9780 mV with a hold of 200 ns, 1.9722 mV with 1 us, 1.97143 mV with 3 us. The falling trip (-2.1597 mV) did not move with the hold, but it moved with the speed of the last approach to the held value: with the last 1 mV in 100 ns the cell flips short of its trip, at -2.1592 mV; in 2 us, -2.1618 mV; in 10 or 30 us, -2.16215 mV (hold 3 us, 2 us pause before the approach). A longer pause before the approach (20 us) and a tighter tolerance (reltol 1e-5) changed neither trip by more than 0.5 uV.
 
-A ramp crosses later than the trip. The crossings, with the lag from the trips above (1.9714 and -2.1621 mV), time step at most 2 ns:
+A ramp crosses later than the trip. The crossings, with the lag from the trips above (1.97143 and -2.16215 mV), time step at most 2 ns:
 
 | ramp rate | rising crossing (mV) | lag (uV) | falling crossing (mV) | lag (uV) |
 |---|---|---|---|---|
-| 1 mV/us | 2.0351 | 63.7 | -2.1834 | 21.3 |
-| 100 uV/us | 1.9872 | 15.8 | -2.1686 | 6.5 |
-| 10 uV/us | 1.9753 | 3.9 | -2.1675 | 5.4 |
-| 3 uV/us | 1.9732 | 1.8 | -2.1651 | 3.0 |
+| 1 mV/us | 2.0351 | 63.7 | -2.1834 | 21.2 |
+| 100 uV/us | 1.9872 | 15.8 | -2.1686 | 6.4 |
+| 10 uV/us | 1.9753 | 3.8 | -2.1675 | 5.4 |
+| 3 uV/us | 1.9732 | 1.8 | -2.1651 | 2.9 |
 | 1 uV/us | 1.9723 | 0.9 | -2.1637 | 1.6 |
-| 0.3 uV/us | 1.9718 | 0.4 | -2.1630 | 0.9 |
+| 0.3 uV/us | 1.9718 | 0.4 | -2.1630 | 0.8 |
 
 The rising lag falls as about the 0.6th power of the rate, as a flip through a saddle-node bottleneck does; the falling lag falls more slowly below 100 uV/us. No ramp that fits in one run brings both lags under 0.5 uV.
 
