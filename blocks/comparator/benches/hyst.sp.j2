@@ -84,7 +84,11 @@ let prep = floor(prep / {{ STEP }}) * {{ STEP }} - {{ OVERDRIVE }}
 {% macro flip_test(s, value) %}
 {{ path(s, "prep", value + " - " ~ APPROACH, value, value, HOLD_NS) }}
 tran 0.1n {{ "%g" | format(PREP_NS + EDGE_NS + SETTLE_NS + APPROACH_NS + HOLD_NS) }}n 0 5n
-{# gt, not >: in a let line ngspice takes > for a redirection to a file #}
+{{ judge(s) }}
+{%- endmacro %}
+{#- after a test of side s: flipped is 1 when OUT ended past vdd/2 on the far side; gt, not >, since in
+    a let line ngspice takes > for a redirection to a file #}
+{% macro judge(s) %}
 let flipped = {{ s }} * (v(out)[length(v(out)) - 1] - vhalf) gt 0
 destroy all
 {%- endmacro %}

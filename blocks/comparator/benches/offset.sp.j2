@@ -62,8 +62,7 @@ alter vn pwl = pwf
 {% macro fine_test(s, value) %}
 {{ walk(s, value, SLOW, SLOW_NS, 0, FINE_HOLD_NS, 0) }}
 tran 0.1n {{ "%g" | format(FINE_NS) }}n 0 {{ FINE_TMAX_NS }}n
-let flipped = {{ s }} * (v(out)[length(v(out)) - 1] - vhalf) gt 0
-destroy all
+{{ trips.judge(s) }}
 {%- endmacro %}
 {#- the fine search of side s around the trip TRIP (V of vd), which it replaces #}
 {% macro fine(s, trip, name) %}
