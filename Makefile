@@ -1,18 +1,33 @@
+# PYTHON is the base interpreter of the environment in .venv, where every target runs Python
 PYTHON ?= python3
+VENV = .venv
+VENV_PYTHON = $(VENV)/bin/python
 BLOCK ?= comparator
 JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
-SEGORA = $(PYTHON) -m segora.cli
+SEGORA = $(VENV_PYTHON) -m segora.cli
 
 netlist = build/netlist/$(BLOCK).spice
 tables = build/gmid/.built
 
-.PHONY: all install render layout views tables test coverage signoff report clean
+.DELETE_ON_ERROR:
+.PHONY: all install render layout views tables test coverage signoff report clean FORCE
 
 all: render layout tables
 
-build/.installed: pyproject.toml
-	@$(PYTHON) -c "import segora, jinja2, yaml, numpy, scipy, matplotlib, pytest" 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet -e ".[test]"
+# an environment made from another interpreter than the one named on the command line is made again
+interpreter = import sys; print(sys.base_prefix, *sys.version_info[:3])
+ifeq ($(origin PYTHON),command line)
+ifneq ($(shell $(VENV_PYTHON) -c '$(interpreter)' 2>/dev/null),$(shell $(PYTHON) -c '$(interpreter)'))
+$(VENV)/pyvenv.cfg: FORCE
+endif
+endif
+
+# pyvenv.cfg stands for the environment: bin/python is a link, whose time is the base interpreter's
+$(VENV)/pyvenv.cfg:
+	$(PYTHON) -m venv --clear $(VENV)
+
+build/.installed: pyproject.toml $(VENV)/pyvenv.cfg
+	$(VENV_PYTHON) -m pip install --quiet -e ".[test]"
 	@mkdir -p build && touch $@
 
 install: build/.installed
@@ -37,7 +52,7 @@ $(tables): build/.installed segora/ngspice.py segora/gmid.py segora/mismatch.py
 tables: $(tables)
 
 test: build/.installed $(tables)
-	$(PYTHON) -m pytest -q
+	$(VENV_PYTHON) -m pytest -q
 
 coverage: render
 	$(SEGORA) coverage $(BLOCK)
@@ -51,3 +66,5 @@ report: build/.installed $(tables)
 
 clean:
 	rm -rf build
+
+FORCE:
