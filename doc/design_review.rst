@@ -29,7 +29,7 @@ Findings of the first review
      - gm/ID tables of the native device at L of 1, 2 and 4 um fail, because its model covers 0.5 to 0.9 um only.
      - high
      - Native lengths are held to 0.5 to 0.9 um, and the tables are built for each finger width inside one model bin.
-     - The table build of ``make tables`` in every CI run sweeps the native device at 0.5 to 0.9 um only. tests/test_gmid.py shows that the lookup refuses a native device at L = 1 um, and a length between 0.5 and 0.6 um, where the two model bins do not join. The layout writer refuses a native length outside 0.5 to 0.9 um (tests/test_layout.py).
+     - The table build that ``make`` runs in every CI run sweeps the native device at 0.5 to 0.9 um only. tests/test_gmid.py shows that the lookup refuses a native device at L = 1 um, and a length between 0.5 and 0.6 um, where the two model bins do not join. The layout writer refuses a native length outside 0.5 to 0.9 um (tests/test_layout.py).
    * - R4
      - The hysteresis formula of the plan ignores the conductance at the decision nodes, so the prediction misses and the latch fault was put at tens of mV where 138 mV was simulated.
      - high
