@@ -88,14 +88,12 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 The offset bench was timed again on 2026-12-24, after commit 79f2b1c gave it a fine search and slower ramps (doc/comparator/offset.md): that bench in the run decks of samples 22 and 30 at ss and 6, 11, 20 and 33 at tt (the extracted netlist, models and seed of each sample's sign-off run folder), two at a time on two otherwise idle cores. It is still one run a sample, and the sign-off makes the same 80 offset runs; before that commit they took 6.3 to 7.1 s. The 208 runs add up to about 20 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The stretch rows offset_sigma and offset_sigma_typical read the samples of offset_yield and offset_paper and add no run: the sign-off with them left the same 80 offset folders, and the same 208 run logs, as the one of commit 0787e34 without them. The plan allows 10 s for one bench run, and the slowest run measured here took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
-`bash .ci/run` prints the time at which each step starts. Commit e02bf9c was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files, and run on 2026-12-24 with an empty HOME, with the package and scipy, matplotlib and pytest uninstalled first, pinned to two cores (`taskset -c 0,1`). It passed in 1141 s (19.0 minutes), and left doc/comparator/report.md unchanged. Its sign-off took 94 s longer than that of 7b2eb0d; its 80 offset runs are each 1 to 3 s longer than before, which on two cores comes to 40 to 120 s. The earlier landings ran the same way, and their times varied by a third or more from run to run with the same decks.
+`bash .ci/run` prints the time at which each step starts. Commit da0e411 was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files, and run on 2026-12-24 with an empty HOME, pinned to two cores (`taskset -c 0,1`). It passed in 1068 s (17.8 minutes), and left doc/comparator/report.md unchanged. Since commit 7da65f7 the set-up is one step, `make`, which makes .venv from the distribution's Python. The earlier landings ran `make install`, `make tables` and `make` as three steps, added up below, with the package and scipy, matplotlib and pytest first uninstalled from the Python on PATH. Their times varied by a third or more from run to run with the same decks.
 
-| step | time on two cores, commit e02bf9c | commit 7b2eb0d | commit efa158d | commit 538cfaf |
-|---|---|---|---|---|
-| install | 14 s | 15 s | 19 s | 20 s |
-| tables and mismatch coefficients | 258 s | 307 s | 267 s | 485 s |
-| tests | 265 s | 313 s | 236 s | 208 s |
-| build | 7 s | 7 s | 5 s | 10 s |
-| sign-off | 574 s | 480 s | 415 s | 601 s |
-| report | 23 s, no runs of its own | 24 s, no runs of its own | 460 s, 88 runs of its own | 800 s, 86 runs |
-| total | 1141 s | 1146 s | 1402 s | 2124 s |
+| step | time on two cores, commit da0e411 | commit e02bf9c | commit 7b2eb0d | commit efa158d | commit 538cfaf |
+|---|---|---|---|---|---|
+| set-up: environment and install, netlist, layout, tables and mismatch coefficients | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
+| tests | 255 s | 265 s | 313 s | 236 s | 208 s |
+| sign-off | 499 s | 574 s | 480 s | 415 s | 601 s |
+| report | 24 s, no runs of its own | 23 s, no runs of its own | 24 s, no runs of its own | 460 s, 88 runs of its own | 800 s, 86 runs |
+| total | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
