@@ -11,7 +11,7 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | `make` | makes a virtual environment in .venv from python3 when it is missing, installs the `segora` package and its Python dependencies into it, then checks the specification, renders the netlist and testbenches into build/, draws the layout with Magic into build/gds and builds the gm/ID tables and mismatch coefficients into build/gmid |
 | `make test` | builds the gm/ID tables when they are missing, then runs the test suite (pytest) from .venv |
 
-Every target runs Python from .venv, which git ignores. pip installs only there, so a distribution's Python that is marked externally managed, as Debian's is, serves as the base interpreter, given its venv module (Debian's package python3-venv). `make PYTHON=python3.12` makes the environment from another interpreter, and an environment made from a different one than the interpreter named on the command line is made again. The package is installed in editable mode, and is installed again when pyproject.toml changes. The `segora` command is .venv/bin/segora, or plain `segora` after `. .venv/bin/activate`. The klayout Python package, for the project's KLayout Python, is pinned in pyproject.toml to 0.30.8, the release of the klayout program on PATH, and is installed in the same environment.
+Every target runs Python from .venv, which git ignores. pip installs only there, so a distribution's Python that is marked externally managed, as Debian's is, serves as the base interpreter, given its venv module (Debian's package python3-venv). `make PYTHON=python3.12` makes the environment from another interpreter, and an environment made from a different one than the interpreter named on the command line is made again. The package is installed in editable mode, and is installed again when pyproject.toml changes or the environment is made again. The `segora` command is .venv/bin/segora, or plain `segora` after `. .venv/bin/activate`. The klayout Python package, for the project's KLayout Python, is pinned in pyproject.toml to 0.30.8, the release of the klayout program on PATH, and is installed in the same environment.
 
 The set-up was run on 2026-12-24 on a fresh clone of commit 7da65f7, with `PATH=/usr/local/bin:/usr/bin:/bin`, which leaves Debian's Python 3.13.5 alone on PATH, and an empty HOME, pinned to two cores (`taskset -c 0,1`). `make` passed in 281 s, 24 s of them making the environment and installing into it, and `make test` passed in 247 s (515 passed, and 4 xfailed, which are the listed misses of signoff/pending). On the same clone `make install PYTHON=python3.11` made the environment again from Debian's Python 3.11.2 in 23 s, and a second call did nothing. `bash .ci/run` runs the same two commands with Debian's default PATH for root, and installs python3-venv first where the venv module is missing.
 
