@@ -70,10 +70,10 @@ def replace_value(old, new):
     VALUES.write_text(text.replace(old, new))
 
 
-def make(predictions, monkeypatch):
+def make(predictions, monkeypatch, check=False):
     monkeypatch.setattr(report, "block_predictions", lambda block, sizing=None, build=None: predictions)
     args = argparse.Namespace(block="comparator", build=Path("build"), sizing=None, doc=Path("doc/report.md"),
-                              pending=PENDING)
+                              pending=PENDING, check=check)
     report.run(args)
     return Path("doc/report.md").read_text()
 
@@ -183,6 +183,42 @@ def test_factor_end_to_end(project, monkeypatch, factor, within):
     assert cells[4] == f"{factor:.3f}"
     assert cells[5] == ("yes" if within else "no")
     assert cells[6] == "sign-off, row supply_current_high"
+
+
+# the page against the committed one
+
+def test_unchanged_page_passes_the_check(project, monkeypatch, capsys):
+    text = make(standard(), monkeypatch)
+    assert make(standard(), monkeypatch, check=True) == text
+    assert "doc/report.md: the same as the page built from this sign-off" in capsys.readouterr().out
+
+
+def test_page_changed_by_one_digit_fails_the_check(project, monkeypatch, capsys):
+    text = make(standard(), monkeypatch)
+    line = next(line for line in text.splitlines() if line.startswith("| delay.tpd_rise_ns | tt,"))
+    assert "| 3.207 ns |" in line
+    changed = text.replace(line, line.replace("| 3.207 ns |", "| 3.208 ns |"))
+    Path("doc/report.md").write_text(changed)
+    with pytest.raises(SegoraError, match=r"doc/report.md was not built from this sign-off"):
+        make(standard(), monkeypatch, check=True)
+    printed = capsys.readouterr().out.splitlines()
+    assert "-" + line.replace("| 3.207 ns |", "| 3.208 ns |") in printed
+    assert "+" + line in printed
+    assert sum(entry[:1] in "-+" and not entry.startswith(("---", "+++")) for entry in printed if entry) == 2
+    assert Path("doc/report.md").read_text() == changed
+
+
+def test_missing_page_fails_the_check(project, monkeypatch):
+    with pytest.raises(SegoraError, match=r"doc/report.md: no committed page to compare with"):
+        make(standard(), monkeypatch, check=True)
+    assert not Path("doc/report.md").exists()
+
+
+def test_unreadable_page_fails_the_check(project, monkeypatch):
+    Path("doc").mkdir()
+    Path("doc/report.md").write_bytes(b"# Comparator\n\xff\xfe\n")
+    with pytest.raises(SegoraError, match=r"doc/report.md: unreadable committed page"):
+        make(standard(), monkeypatch, check=True)
 
 
 # figures at one condition
