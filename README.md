@@ -8,12 +8,14 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 
 | command | what it does |
 |---|---|
-| `make` | makes a virtual environment in .venv from python3 when it is missing, installs the `segora` package and its Python dependencies into it, then checks the specification, renders the netlist and testbenches into build/, draws the layout with Magic into build/gds and builds the gm/ID tables and mismatch coefficients into build/gmid |
+| `make` | makes a virtual environment in .venv from python3 when it is missing, installs the `segora` package and its Python dependencies into it at the releases pinned in constraints.txt, then checks the specification, renders the netlist and testbenches into build/, draws the layout with Magic into build/gds and builds the gm/ID tables and mismatch coefficients into build/gmid |
 | `make test` | builds the gm/ID tables when they are missing, then runs the test suite (pytest) from .venv |
 
-Every target runs Python from .venv, which git ignores. pip installs only there, so a distribution's Python that is marked externally managed, as Debian's is, serves as the base interpreter, given its venv module (Debian's package python3-venv). `make PYTHON=python3.12` makes the environment from another interpreter, and an environment made from a different one than the interpreter named on the command line is made again. The package is installed in editable mode, and is installed again when pyproject.toml changes or the environment is made again. The `segora` command is .venv/bin/segora, or plain `segora` after `. .venv/bin/activate`. The klayout Python package, for the project's KLayout Python, is pinned in pyproject.toml to 0.30.8, the release of the klayout program on PATH, and is installed in the same environment.
+Every target runs Python from .venv, which git ignores. pip installs only there, so a distribution's Python that is marked externally managed, as Debian's is, serves as the base interpreter, given its venv module (Debian's package python3-venv). `make PYTHON=python3.12` makes the environment from another interpreter, and an environment made from a different one than the interpreter named on the command line is made again. The package is installed in editable mode, and is installed again when pyproject.toml or constraints.txt changes or the environment is made again. The `segora` command is .venv/bin/segora, or plain `segora` after `. .venv/bin/activate`.
 
-The set-up was run on 2026-12-24 on a fresh clone of commit 7da65f7, with `PATH=/usr/local/bin:/usr/bin:/bin`, which leaves Debian's Python 3.13.5 alone on PATH, and an empty HOME, pinned to two cores (`taskset -c 0,1`). `make` passed in 281 s, 24 s of them making the environment and installing into it, and `make test` passed in 247 s (515 passed, and 4 xfailed, which are the listed misses of signoff/pending). On the same clone `make install PYTHON=python3.11` made the environment again from Debian's Python 3.11.2 in 23 s, and a second call did nothing. `bash .ci/run` runs the same two commands with Debian's default PATH for root, and installs python3-venv first where the venv module is missing.
+pyproject.toml gives the ranges of releases that the package works with, for those who install it into an environment of their own. `make` installs from constraints.txt instead, which pins every direct and indirect dependency, and setuptools, which builds the package, to one release, so that every fresh clone builds the same tables and pages. The klayout package, for the project's KLayout Python, is pinned in pyproject.toml itself to 0.30.8, the release of the klayout program on PATH. `make lock` renews the pins. It resolves the newest releases that pyproject.toml admits for Python 3.11, the oldest interpreter the project supports, in a scratch environment, and writes constraints.txt. A renewal is a change of its own, committed after a full CI run (`bash .ci/run`) on it, because new releases can move the tables and the committed pages.
+
+`bash .ci/run` runs the same two commands with Debian's default PATH for root, and installs python3-venv first where the venv module is missing.
 
 `make views` copies the rendered netlist into netlist/, the committed copy that layout-versus-schematic compares against. `make signoff` runs the sign-off of the comparator on what was just built.
 
@@ -28,7 +30,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | klayout | design rule check |
 | signoff | the project's sign-off |
 
-`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met and every part not yet built. The LEF of the comparator is not built yet. signoff/comparator.toml names it all the same, so the sign-off's lef check fails on the missing file, and that failure is listed in signoff/pending as comparator:lef. Sign-off refuses a pending row under which nothing fails.
+`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met, every part not yet built, and every change of the fault draw at review that no check of the project has failed on yet (rows segora:draw:DEVICE_FACTOR; none at present, Run record, section Fault draw), and the weaknesses of the project's benches found so far (rows segora:bench). The LEF of the comparator is not built yet. signoff/comparator.toml names it all the same, so the sign-off's lef check fails on the missing file, and that failure is listed in signoff/pending as comparator:lef. Sign-off refuses a pending row under which nothing fails.
 
 ## Device tables
 
@@ -42,25 +44,21 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | pfet_01v8_lvt | 0.35, 0.5, 0.7, 1, 2, 4 | 5, 1, 0.5 |
 | nfet_03v3_nvt | 0.5, 0.6, 0.7, 0.8, 0.9 | 5, 0.42 |
 
-The native device is modelled only from 0.5 to 0.9 um, and its two length bins meet at 0.6 um without joining (at W of 5 um and VDS 0.6 V the drain current falls from L of 0.599 to 0.6 um by 1.4% at VGS 0 V and by 0.6% at 0.3 V at tt, and by 0.5 to 0.7% at 0.3 V at ss, ff, sf and fs, in operating-point runs of 2026-12-23 with the kit's combined models), so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. It also refuses a finger width outside the kit's models (0.42 to 1010 um for the lvt devices, 0.42 to 101 um for the native device), and looks a width up only in the table built inside the model bin of that finger width. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%. In the build of 2026-12-23 (`make tables`) the largest difference was 1.2%, in gm of the native device at sf and 85 degrees Celsius against a gm taken from 5 mV steps of its terminal current, which the source resistance of the device lowers.
+The native device is modelled only from 0.5 to 0.9 um, and its two length bins meet at 0.6 um without joining, so the lookup refuses any other length and interpolates no length between 0.5 and 0.6 um. It also refuses a finger width outside the kit's models (0.42 to 1010 um for the lvt devices, 0.42 to 101 um for the native device), and looks a width up only in the table built inside the model bin of that finger width. One point of each table (W 5 um, the middle length, VDS 0.6 V, in moderate inversion) is compared with a separate operating-point run of the same device, and the build fails where any recorded figure differs by more than 2%.
 
-`segora mismatch` fits the Pelgrom coefficients from 40 fixed-seed samples at tt and 27 degrees Celsius of a pair of each device type at four sizes, with the threshold and beta mismatch solved from the drain currents at two gate voltages. A diode-connected pair at a fifth size, with seeds of its own, is the second simulation. Its offset sigma must equal the prediction from the coefficients within 20%. The build of 2026-12-23 gave:
+`segora mismatch` fits the Pelgrom coefficients from 40 fixed-seed samples at tt and 27 degrees Celsius of a pair of each device type at four sizes, with the threshold and beta mismatch solved from the drain currents at two gate voltages. A diode-connected pair at a fifth size, with seeds of its own, is the second simulation. Its offset sigma must equal the prediction from the coefficients within 20%. The coefficients of the build of 2026-12-23 are kept in the Run record, section Mismatch coefficients.
 
-| device | AVT (mV um) | Abeta (% um) | pair | offset sigma, simulated | predicted |
-|---|---|---|---|---|---|
-| nfet_01v8_lvt | 8.43 | 0.20 | 4 / 0.5 um, 40 uA | 6.24 mV | 5.96 mV |
-| pfet_01v8_lvt | 15.42 | 1.34 | 4 / 0.5 um, 20 uA | 9.63 mV | 11.01 mV |
-| nfet_03v3_nvt | 15.63 | 0.51 | 2.5 / 0.6 um, 50 uA | 10.88 mV | 12.79 mV |
+The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair of that build).
 
-The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair above).
-
-`segora benchmark` compares the CPU time of one table run with one ngspice process for each point, and requires each point run to give the sweep's drain current within 0.1%. It was run on 2026-12-23 on the working tree of the commit that added its tests, pinned to one core (`taskset -c 2 segora benchmark`) while a table build ran on five others. The table run of nfet_01v8_lvt at tt and 27 degrees Celsius computed 254,916 device operating points (36 instances at 7,081 bias points) in 14.9 s of CPU, 58 us a point. One process for each point of a 16-point grid took 129.7 s, 8.1 s a point, a ratio of about 139,000 a point. The same 16 points in one process took 7.2 s, most of it the model load.
+`segora benchmark` compares the CPU time of one table run with one ngspice process for each point, and requires each point run to give the sweep's drain current within 0.1%. In the run of the Run record (Table run against one process a point) the table run was about 139,000 times faster a point.
 
 ## Sizing and report
 
 `segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
 
 `segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout at the same corner and condition, and runs no simulation of its own. The figures come from build/signoff/comparator/spec/values.csv, which holds the value of every row of signoff/comparator.toml and its limits file at every corner, condition and mismatch sample, and from report.json of the same run. The offset sigma comes from the project's stretch rows offset_sigma (ss, 1.08 V, vcm 0.54 V) and offset_sigma_typical (tt, vcm 0.6 V), which take the standard deviation over the 40 samples that offset_yield and offset_paper already run. The command fails when a row of the configuration is missing from the results, when two rows give different figures at one condition, when a prediction finds no figure, and when build/netlist/comparator.spice differs from the netlist that the sign-off ran. A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
+
+`make check-pages`, the last step of CI, builds the page again, writes nothing, and fails with the difference printed when the committed page is not the one built from that sign-off, so the figures on a committed page are those of the sign-off of its own commit.
 
 ## Layout of the repository
 
@@ -72,28 +70,21 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 | netlist/ | committed netlists, copies of build/netlist |
 | signoff/ | sign-off configurations, the locked limits, the list of open items |
 | tests/ | pytest suites, with their inputs in tests/cases |
-| doc/ | design review, reports |
+| doc/ | design review, reports, the run record |
+| constraints.txt | the pinned release of every Python package that `make` installs, generated by `make lock` |
 
 ## Run times
 
-Each bench run is one ngspice process on one core, models included. The times below were measured on 2026-12-23 on the committed sizing. The decks that a `signoff run signoff/comparator.toml` left in build/signoff/comparator/spec, the same byte for byte as those of the CI run of commit 7b2eb0d below, were run again, two at a time on two cores (`taskset -c 2` and `taskset -c 3`), twice each, while a CI run used two other cores.
+Each bench run is one ngspice process on one core, models included. The times below are of one run, two at a time on two cores, in the run decks of the sign-off of the commit named (Run record, Bench run times).
 
-| bench | condition | runs in a sign-off | time of one run |
-|---|---|---|---|
-| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.6 to 2.2 s |
-| supply | tt and ff_hot, vcm 0.6 V | 8 | 0.7 to 1.1 s |
-| hyst | tt and ss_hot, vcm 0.6 V | 56 | 5.8 to 7.9 s |
-| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.5 to 8.0 s |
-| offset | tt, vcm 0.6 V, four mismatch samples | 40 | 8.5 to 9.7 s |
+| bench | condition | runs in a sign-off | time of one run | decks of |
+|---|---|---|---|---|
+| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.6 to 2.2 s | 7b2eb0d |
+| supply | tt and ff_hot, vcm 0.6 V | 8 | 0.7 to 1.1 s | 7b2eb0d |
+| hyst | tt and ss_hot, vcm 0.6 V | 56 | 5.8 to 7.9 s | 7b2eb0d |
+| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.5 to 8.0 s | 79f2b1c |
+| offset | tt, vcm 0.6 V, four mismatch samples | 40 | 8.5 to 9.7 s | 79f2b1c |
 
-The offset bench was timed again on 2026-12-24, after commit 79f2b1c gave it a fine search and slower ramps (doc/comparator/offset.md): that bench in the run decks of samples 22 and 30 at ss and 6, 11, 20 and 33 at tt (the extracted netlist, models and seed of each sample's sign-off run folder), two at a time on two otherwise idle cores. It is still one run a sample, and the sign-off makes the same 80 offset runs; before that commit they took 6.3 to 7.1 s. The 208 runs add up to about 20 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The stretch rows offset_sigma and offset_sigma_typical read the samples of offset_yield and offset_paper and add no run: the sign-off with them left the same 80 offset folders, and the same 208 run logs, as the one of commit 0787e34 without them. The plan allows 10 s for one bench run, and the slowest run measured here took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
+The 208 runs add up to about 20 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run, and the slowest run measured took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
-`bash .ci/run` prints the time at which each step starts. Commit da0e411 was cloned fresh beside ../shared, so that the sign-off's lock check compares the locked files, and run on 2026-12-24 with an empty HOME, pinned to two cores (`taskset -c 0,1`). It passed in 1068 s (17.8 minutes), and left doc/comparator/report.md unchanged. Since commit 7da65f7 the set-up is one step, `make`, which makes .venv from the distribution's Python. The earlier landings ran `make install`, `make tables` and `make` as three steps, added up below, with the package and scipy, matplotlib and pytest first uninstalled from the Python on PATH. Their times varied by a third or more from run to run with the same decks.
-
-| step | time on two cores, commit da0e411 | commit e02bf9c | commit 7b2eb0d | commit efa158d | commit 538cfaf |
-|---|---|---|---|---|---|
-| set-up: environment and install, netlist, layout, tables and mismatch coefficients | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
-| tests | 255 s | 265 s | 313 s | 236 s | 208 s |
-| sign-off | 499 s | 574 s | 480 s | 415 s | 601 s |
-| report | 24 s, no runs of its own | 23 s, no runs of its own | 24 s, no runs of its own | 460 s, 88 runs of its own | 800 s, 86 runs |
-| total | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
+`bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 73f4a79 with an empty HOME) took 1083 s: 285 s for the set-up, 234 s for the tests, 540 s for the sign-off and 24 s for the report against the committed page. The earlier CI times are kept in the Run record, section CI times.
