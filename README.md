@@ -30,7 +30,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 | klayout | design rule check |
 | signoff | the project's sign-off |
 
-`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met, every part not yet built, and every change of the fault draw at review that no check of the project has failed on yet (rows segora:draw:DEVICE_FACTOR; none at present, Run record, section Fault draw), and the weaknesses of the project's benches found so far (rows segora:bench). The LEF of the comparator is not built yet. signoff/comparator.toml names it all the same, so the sign-off's lef check fails on the missing file, and that failure is listed in signoff/pending as comparator:lef. Sign-off refuses a pending row under which nothing fails.
+`signoff` is the project's sign-off command, and the project needs it. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in signoff/pending, which holds every figure not yet met, every part not yet built, and every listed miss of the project's own test cases (rows segora:miss). The sign-off's lock check refuses a row whose key is not on the locked list. The LEF of the comparator is not built yet. signoff/comparator.toml names it all the same, so the sign-off's lef check fails on the missing file, and that failure is listed in signoff/pending as comparator:lef. Sign-off refuses a pending row under which nothing fails.
 
 ## Device tables
 

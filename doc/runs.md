@@ -49,7 +49,7 @@ At review the comparator was built again with one device group of blocks/compara
 
 In the first three draws the check of the segora:report:comparator row failed too, because the ratios of the misses moved, and `make check-pages` printed the difference of the page. In all four it ended with status 2, so CI fails on each of the four changes, and their rows have left signoff/pending.
 
-The fourth is caught by a void, not by a figure. The offset bench finds each trip by a search of held steps, then runs a slow ramp that ends 4 uV past the trip found, and voids the sample when OUT has not crossed by then. In 78 of that draw's other 79 offset runs the ramp's rising trip lay between 2.76 uV short of the searched one and 0.98 uV past it, in sample 30 at tt 3.98 uV past it, and in sample 28 at tt, whose searched rising trip was 2.0173 mV, more than 4 uV past it. A design whose figures pass can thus be refused by a margin of the bench; signoff/pending lists this as segora:bench:offset_ramp_end. That the page would also have differed, by the supply current, is read from the sign-off's figures; the report was not run to that point.
+The fourth is caught by a void, not by a figure. The offset bench finds each trip by a search of held steps, then runs a slow ramp that ends 4 uV past the trip found, and voids the sample when OUT has not crossed by then. In 78 of that draw's other 79 offset runs the ramp's rising trip lay between 2.76 uV short of the searched one and 0.98 uV past it, in sample 30 at tt 3.98 uV past it, and in sample 28 at tt, whose searched rising trip was 2.0173 mV, more than 4 uV past it. The trip of that design thus moved by more than 4 uV between the search's hold of 1 us and the ramp of 8 us, and the bench, which reads the slow ramp only to 4 uV past the searched trip, gave no figure. The void may be right, as a slow node that moves the trip is a property of the design and not of the bench; whether the ramp should run further belongs to the work on the benches' hold times. It is written here and in no row, because the locked list of signoff/pending admits no key for it. That the page would also have differed, by the supply current, is read from the sign-off's figures; the report was not run to that point.
 
 The page check catches a change that lands without its page. It does not catch a landing that makes the page and the pending row again from the changed design's own sign-off: such a landing passes every check of the project, and only a reader of the page's difference sees the figures move. At half width XNC lowers all four delays, by 0.03 to 0.06 ns, a direction that the redesign of the decision stage and its floorplan may weigh.
 
