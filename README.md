@@ -87,4 +87,4 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 The 208 runs add up to about 20 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run, and the slowest run measured took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
-`bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 2,3 bash .ci/run` on a fresh clone of commit 278dc90 with an empty HOME, while a run of 11cd397 held cores 0 and 1) took 1610 s: 375 s for the set-up, 390 s for the tests, 804 s for the sign-off and 41 s for the report against the committed page. The earlier CI times are kept in the Run record, section CI times.
+`bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 8347ca8 with an empty HOME) took 1627 s: 408 s for the set-up, 423 s for the tests, 753 s for the sign-off and 42 s for the report against the committed page. The earlier CI times are kept in the Run record, section CI times.

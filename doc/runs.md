@@ -57,12 +57,12 @@ The page check catches a change that lands without its page. It does not catch a
 
 Each run below was of a fresh clone beside ../shared, so that the sign-off's lock check compares the locked files, with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`; for 278dc90 cores 2 and 3). Since commit 7da65f7 the set-up is one step, `make`, which makes .venv from the distribution's Python. The earlier landings ran `make install`, `make tables` and `make` as three steps, added up below, with the package and scipy, matplotlib and pytest first uninstalled from the Python on PATH. Up to commit efa158d the report step ran simulations of its own. The times varied by a third or more from run to run with the same decks.
 
-| step | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
-|---|---|---|---|---|---|---|---|---|
-| set-up: environment and install, netlist, layout, tables and mismatch coefficients | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
-| tests | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
-| sign-off | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
-| report | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
-| total | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
+| step | 8347ca8 | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
+|---|---|---|---|---|---|---|---|---|---|
+| set-up: environment and install, netlist, layout, tables and mismatch coefficients | 408 s | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
+| tests | 423 s | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
+| sign-off | 753 s | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
+| report | 42 s, against the committed page | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
+| total | 1627 s | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
 
-The runs of 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24; those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1, and each step took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 67 %, the report by 71 to 125 %. The runs of 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.
+The runs of 8347ca8, 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24. Those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1; that of 8347ca8 ran after them, alone, on cores 0 and 1. Each step of the three took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 81 %, the report by 71 to 125 %. The lone run was no faster than the two together, and the cause was not found. The runs of 8347ca8, 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.
