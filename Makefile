@@ -14,7 +14,7 @@ netlist = build/netlist/$(BLOCK).spice
 tables = build/gmid/.built
 
 .DELETE_ON_ERROR:
-.PHONY: all install lock render layout views tables test coverage signoff report check-pages clean FORCE
+.PHONY: all install lock render layout views tables test coverage signoff study report check-pages clean FORCE
 
 all: render layout tables
 
@@ -73,6 +73,12 @@ coverage: render
 
 signoff: all
 	signoff run signoff/$(BLOCK).toml -j $(JOBS)
+
+# the decision-path study of doc/comparator/delay.md, on the committed netlist and the study's own arrangements
+study: render
+	$(SEGORA) study $(BLOCK) --prepare
+	sh build/study/commands.sh
+	$(SEGORA) study $(BLOCK) --table
 
 # reads the results of the last sign-off, so it runs after it
 report: build/.installed $(tables)

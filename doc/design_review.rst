@@ -1,7 +1,7 @@
 Design review
 =============
 
-"Design review of the first plan" records thirteen findings on the plan of the first release and five (R14 to R18) on the built comparator, and "Cases from a second review of the plan" adds three cases. This table follows each of them into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
+"Design review of the first plan" records thirteen findings on the plan of the first release and five (R14 to R18) on the built comparator, and "Cases from a second review of the plan" adds three cases. The redesign of the decision stage added two findings of its own (D1, D2). This table follows each of them into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -84,7 +84,7 @@ Findings of the first review
 Findings on the built comparator
 --------------------------------
 
-R14 to R17 are not fixed in the design yet, and R18 is fixed in the README. The table says where each one stands in this repository.
+R14 to R16 are answered by the decision stage of doc/comparator/design.md, whose study is in doc/comparator/delay.md. R17 has its row but not yet its fault, and R18 is fixed in the README. The table says where each one stands in this repository.
 
 .. list-table::
    :header-rows: 1
@@ -95,19 +95,25 @@ R14 to R17 are not fixed in the design yet, and R18 is fixed in the README. The 
      - where it stands
    * - R14
      - The delay depends on how far the input was before the edge: after a step from -100 mV to +20 mV the diode loads at Z1 and Z2 cut off and the common-mode loop of the load currents winds up, 7.87 to 8.08 ns at tt and ss_hot before any wiring, in the review's runs of the committed schematic.
-     - Not covered yet. The project's large-step delay rows (every corner, vcm 0.05, 0.6 and 1.15 V, at most 3 ns) are not written in signoff/comparator.toml. Sign-off refuses a pending row under which nothing fails, so until the rows are written this table is where the finding is listed.
+     - The rows delay_rise_large and delay_fall_large in signoff/comparator.toml hold the large step to 3 ns at every corner and at vcm 0.05, 0.6 and 1.15 V, from the same run of the delay bench. Floors and ceilings of the load nodes shorten the large step, which on the extracted layout of this commit is still over the limit, so both rows stand in signoff/pending with their figures.
    * - R15
      - No cross-coupled positive-feedback gain stage, which the specification names, so the latch_oversized fault cannot be planted as worded.
-     - Not covered yet. Listed under segora:fault:latch_oversized in signoff/pending.
+     - The decision stage (XD1, XD2 with the cross-coupled XX1, XX2) is in the signal path. The hysteresis prediction adds the latch term, which is zero at the committed width ratio of 0.8, with a worked case in tests/test_sizing.py. The fault itself is not planted yet (segora:fault:latch_oversized in signoff/pending).
    * - R16
      - Four stages of 0.45 to 0.6 ns each follow the decision, so a floorplan alone cannot close the delay rows.
-     - Not covered yet. The four delay rows stand unmet in signoff/pending with their figures.
+     - Two stages follow the decision nodes for the falling edge (O1, OUT) and three for the rising edge (E, O1, OUT). The four binding delay rows are still missed after extraction and stand in signoff/pending with the figures of this commit. The floorplan is the next issue.
    * - R17
      - A half-width device of the lvt PMOS pair passes every binding offset row.
-     - Not covered yet. The offset-yield row at ss, 1.08 V and vcm 0.05 V and the second half-width fault are listed under segora:fault:half_width_input in signoff/pending.
+     - The project's row offset_yield_low_cm (ss, 1.08 V, vcm 0.05 V, 40 samples) is written, and the committed design itself misses it, so it stands in signoff/pending with its figure. The half-width fault of the PMOS pair is not planted yet (segora:fault:half_width_input).
    * - R18
      - The README's run times were measured on an earlier sizing.
      - The README's run-time table was measured again on the gm/ID sizing.
+   * - D1
+     - Found in this redesign: with the gate of the hysteresis switch XH2 at O1, a node that moves through its range within about a millivolt of input, the steered current was shared before the trip, and the hysteresis at ss_cold fell under 2 mV after extraction.
+     - XH2 takes its gate from OB, the complement of OUT from an inverter with the ratio of the output inverter. The rows hysteresis and hysteresis_sweep hold it at every corner.
+   * - D2
+     - Found in this redesign: ceiling devices of the load nodes that conduct at rest add their mismatch to the input offset (sigma 8.33 against 5.66 mV on the schematic at ss, 1.08 V).
+     - XU1 and XU2 are drawn at 0.42 um (sigma 5.63 mV). The offset runs of the study are in doc/comparator/delay.md. offset_yield and offset_sigma hold it after extraction.
 
 Cases of the second review
 --------------------------
@@ -126,7 +132,7 @@ Cases of the second review
      - The project's row hysteresis_mismatch in signoff/comparator.toml holds offset.hyst_mv between 2 and 10 mV on every one of the 40 samples at ss, 1.08 V, vcm 0.54 V. The row hysteresis_sweep holds the nominal hysteresis in the same window across the common-mode range.
    * - 2
      - At high common mode the native pair, in deep triode, joins the two folding nodes through its common source and shunts the signal of the lvt NMOS pair.
-     - Held for the plan, as simulated at ff_hot, 1.2 V, vcm 1.15 V: with the first sizing the gain to the load nodes was 0.48 without isolation and 1.59 with it, and the falling delay 10.0 ns against 3.1 ns. Native cascodes (XAC1, XAC2) now sit between the native drains and the folding nodes. With the present sizing a copy without them keeps a gain of 0.62 against 3.11, and its rising and falling delays on the schematic are 5.53 and 5.36 ns against 2.23 and 2.31 ns (doc/comparator/coverage.md, from ``segora coverage comparator``). The common-mode sweep also checks the differential gain that reaches the load nodes.
+     - Held for the plan, as simulated at ff_hot, 1.2 V, vcm 1.15 V: with the first sizing the gain to the load nodes was 0.48 without isolation and 1.59 with it, and the falling delay 10.0 ns against 3.1 ns. Native cascodes (XAC1, XAC2) now sit between the native drains and the folding nodes. With the present sizing a copy without them keeps a gain of 0.51 against 2.41, and its rising and falling delays on the schematic are 5.59 and 17.76 ns against 2.63 and 3.01 ns (doc/comparator/coverage.md, from ``segora coverage comparator``). The common-mode sweep also checks the differential gain that reaches the load nodes.
      - tests/test_coverage.py: the comparison with a copy that has no cascodes (at least twice the gain), and the gain floor of the sweep, which holds at all four conditions.
    * - 3
      - The start-up bench of the rectifier scores a power-good that rises with VOUT before VOUT is ready, and gives no threshold for ready.

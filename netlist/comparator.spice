@@ -47,28 +47,47 @@ XQ1 SQ SQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 p
 XQ2 CM SQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.39 l=1 nf=1 ad=0.6931 as=0.6931 pd=5.36 ps=5.36 nrd=0.121339 nrs=0.121339
 XQR CM IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.98 l=2 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54 nrd=0.0973154 nrs=0.0973154
 
-* hysteresis: a small current steered by the output into the load that holds the state
+* floors: a replica of a load at a small current sets the gate of XF1 and XF2, which source current into a
+* load node only when it falls below the replica, so a large input leaves no load node far from its level
+XFB FK PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 nrd=0.29 nrs=0.29
+XFR FK FK FF VSS sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.35 nf=1 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nrd=0.467742 nrs=0.467742
+XFL FF FF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XF1 VDD FK Z1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.35 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 nrd=0.118367 nrs=0.118367
+XF2 VDD FK Z2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.35 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 nrd=0.118367 nrs=0.118367
+
+* ceilings: the same from above, so the two load currents keep their sum and the regulation does not wind up
+XUB UX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.83 l=3 nf=1 ad=0.5307 as=0.5307 pd=4.24 ps=4.24 nrd=0.15847 nrs=0.15847
+XUL UX UX VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XUR UK UK UX VDD sky130_fd_pr__pfet_01v8_lvt w=1.06 l=0.35 nf=1 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 nrd=0.273585 nrs=0.273585
+XUS UK IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
+XU1 VSS UK Z1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+XU2 VSS UK Z2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+
+* hysteresis: a small current steered by the output into the load that holds the state. Both switches take
+* their gates from full-swing nodes behind the output inverter, OUT and its complement OB: with XH2 at O1, a
+* node that moves through its range over about a millivolt of input, the current was shared before the trip
+* and the hysteresis at ss_cold, vcm 0.8 V fell to 1.67 mV on the extracted layout (doc/comparator/delay.md)
 XHS HS PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.94 l=3 nf=2 ad=0.1363 as=0.2726 pd=1.52 ps=3.04 nrd=0.308511 nrs=0.308511
 XH1 Z1 OUT HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.51 l=0.35 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 nrd=0.568627 nrs=0.568627
-XH2 Z2 O3 HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.51 l=0.35 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 nrd=0.568627 nrs=0.568627
+XH2 Z2 OB HS VDD sky130_fd_pr__pfet_01v8_lvt w=0.51 l=0.35 nf=1 ad=0.1479 as=0.1479 pd=1.6 ps=1.6 nrd=0.568627 nrs=0.568627
+XHP OB OUT VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84 nrd=0.345238 nrs=0.345238
+XHN OB OUT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
 
-* output stage: load currents compared in a mirror
-XO1 OA Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.76 l=0.35 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0.164773 nrs=0.164773
-XO2 O1 Z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.76 l=0.35 nf=1 ad=0.5104 as=0.5104 pd=4.1 ps=4.1 nrd=0.164773 nrs=0.164773
-XO3 OA OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.95 l=0.35 nf=1 ad=0.8555 as=0.8555 pd=6.48 ps=6.48 nrd=0.0983051 nrs=0.0983051
-XO4 O1 OA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.97 l=0.35 nf=1 ad=0.8613 as=0.8613 pd=6.52 ps=6.52 nrd=0.0976431 nrs=0.0976431
-* a native diode from OA keeps O1 within about 0.4 V of OA when XO2 wins. Without it O1 falls
-* close to ground, and the falling edge spent about half a nanosecond climbing back.
-XCL OA OA O1 VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+* decision: the load currents, mirrored, into pmos diodes with a cross-coupled pair
+XO1 D1 Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.74 l=0.35 nf=1 ad=0.5046 as=0.5046 pd=4.06 ps=4.06 nrd=0.166667 nrs=0.166667
+XO2 D2 Z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.74 l=0.35 nf=1 ad=0.5046 as=0.5046 pd=4.06 ps=4.06 nrd=0.166667 nrs=0.166667
+XD1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.82 l=0.35 nf=1 ad=0.5278 as=0.5278 pd=4.22 ps=4.22 nrd=0.159341 nrs=0.159341
+XD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.82 l=0.35 nf=1 ad=0.5278 as=0.5278 pd=4.22 ps=4.22 nrd=0.159341 nrs=0.159341
+XX1 D1 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35 nf=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 nrd=0.189542 nrs=0.189542
+XX2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35 nf=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 nrd=0.189542 nrs=0.189542
 
-* second gain stage, its trip point set where both load currents are equal
-XO5 O2 O1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.35 nf=1 ad=0.4205 as=0.4205 pd=3.48 ps=3.48 nrd=0.2 nrs=0.2
-XS3 O2 Z1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.35 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345238 nrs=0.345238
-XS4 O2 Z2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476
+* output stage: the decision currents compared in a mirror
+XE1 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.207143 nrs=0.207143
+XE2 E D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.207143 nrs=0.207143
+XE3 E E VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.81 l=0.35 nf=1 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 nrd=0.358025 nrs=0.358025
+XE4 O1 E VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.82 l=0.35 nf=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22 nrd=0.353659 nrs=0.353659
 
-* inverters
-XI1P O3 O2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XI1N O3 O2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.52 l=0.35 nf=1 ad=0.1508 as=0.1508 pd=1.62 ps=1.62 nrd=0.557692 nrs=0.557692
-XI2P OUT O3 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.99 l=0.35 nf=1 ad=0.8671 as=0.8671 pd=6.56 ps=6.56 nrd=0.09699 nrs=0.09699
-XI2N OUT O3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.99 l=0.35 nf=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56 nrd=0.145729 nrs=0.145729
+* output inverter
+XIP OUT O1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.99 l=0.35 nf=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56 nrd=0.145729 nrs=0.145729
+XIN OUT O1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 .ends comparator

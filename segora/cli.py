@@ -14,6 +14,7 @@ COMMANDS = {
     "mismatch": "segora.mismatch",
     "benchmark": "segora.benchmark",
     "report": "segora.report",
+    "study": "segora.study",
 }
 
 

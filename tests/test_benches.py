@@ -197,6 +197,9 @@ def test_offset_limit(tmp_path, benches, vos, within):
     assert figures["vos_within_limit"] == within
 
 
+DELAYS = ("tpd_rise_ns", "tpd_fall_ns", "tpd_rise_large_ns", "tpd_fall_large_ns")
+
+
 @pytest.mark.parametrize("trise, tfall", [(1.5e-9, 1.5e-9), (1e-9, 2e-9), (2e-9, 1e-9)])
 def test_delay(tmp_path, benches, trise, tfall):
     figures = run_bench(tmp_path, benches["delay"], trise=trise, tfall=tfall,
@@ -206,12 +209,15 @@ def test_delay(tmp_path, benches, trise, tfall):
     assert (figures["vdd"], figures["vcm"]) == (1.2, 0.6)
 
 
-def test_delay_without_a_switch_voids_the_run(tmp_path, benches):
-    # an offset past the overdrive: OUT never rises, and the delay must not be read
+@pytest.mark.parametrize("vos, missed", [(30e-3, "t_out_rise_large"), (120e-3, "t_out_rise")])
+def test_delay_without_a_switch_voids_the_run(tmp_path, benches, vos, missed):
+    # an offset past the overdrive: OUT does not rise on the small step, and no delay may be read. At
+    # 30 mV OUT rises only while the input is held at +100 mV, after the large rising step, and at
+    # 120 mV, past every input of the bench, it never rises.
     with pytest.raises(SegoraError, match=reported("Error: OUT is not high just before the falling step")):
-        run_bench(tmp_path, benches["delay"], vos=30e-3)
-    assert "Error: measure  t_out_rise  when(WHEN) : out of interval" in logged(tmp_path)
-    assert not printed(tmp_path, "tpd_rise_ns")
+        run_bench(tmp_path, benches["delay"], vos=vos)
+    assert f"Error: measure  {missed}  when(WHEN) : out of interval" in logged(tmp_path)
+    assert not any(printed(tmp_path, name) for name in DELAYS)
 
 
 def test_delay_with_the_output_high_from_the_start_voids_the_run(tmp_path, benches):
@@ -222,15 +228,35 @@ def test_delay_with_the_output_high_from_the_start_voids_the_run(tmp_path, bench
 
 
 def steps(deck):
-    """The times (s) of the delay bench's input: the rising step from T1 to T2, the falling one from T3 to T4."""
+    """The steps of the delay bench's input through zero, in order (small rising, small falling, large
+    rising, large falling), each as its start and end (s) and the change of INP (V), half the
+    differential one."""
     match = re.search(r"^vp inp ncm pwl\((.*)\)$", deck, re.M)
     words = match[1].split()
-    times = [float(word.removesuffix("n")) * 1e-9 for word in words[2::2]]
-    assert len(times) == 4 and times == sorted(times)
-    return times
+    times = [float(word.removesuffix("n")) * 1e-9 for word in words[::2]]
+    levels = [float(word) for word in words[1::2]]
+    assert times == sorted(times)
+    found = [(times[index - 1], times[index], levels[index] - levels[index - 1])
+             for index in range(1, len(times)) if levels[index - 1] * levels[index] < 0]
+    assert len(found) == 4
+    return found
+
+
+def test_delay_steps(benches):
+    # differential levels from the first step on: small steps between minus and plus the overdrive,
+    # then the large ones from 100 mV past zero
+    with contextlib.chdir(ROOT):
+        overdrive = specification.read("comparator").stimulus.overdrive_mv / 1000
+    levels = [round(2 * float(word), 9) for word in
+              re.search(r"^vp inp ncm pwl\((.*)\)$", benches["delay"], re.M)[1].split()[1::2]]
+    assert levels == [-overdrive, -overdrive, overdrive, overdrive, -overdrive, -overdrive, -0.1, -0.1,
+                      overdrive, overdrive, 0.1, 0.1, -overdrive]
+    assert [end - start for start, end, _ in steps(benches["delay"])] == pytest.approx([20e-12] * 4)
 
 
 SHIFT = 30e-3
+# past the 100 mV that the input holds ahead of a large step
+LARGE_SHIFT = 150e-3
 
 
 @pytest.mark.parametrize("fault, message", [
@@ -238,70 +264,91 @@ SHIFT = 30e-3
     ("glitch_high", "Error: the rising delay is not positive"),
     ("early_fall", "Error: OUT is not high just before the falling step"),
     ("glitch_low", "Error: the falling delay is not positive"),
+    ("early_rise_large", "Error: OUT is not low just before the large rising step"),
+    ("glitch_high_large", "Error: the large rising delay is not positive"),
+    ("early_fall_large", "Error: OUT is not high just before the large falling step"),
+    ("glitch_low_large", "Error: the large falling delay is not positive"),
 ])
 def test_delay_with_an_early_switch_or_a_glitch_voids_the_run(tmp_path, benches, fault, message):
-    # the threshold moves past the overdrive while the input is held, 10 ns before a step; a glitch
-    # moves it back 5 ns later, so that OUT is in its starting state again at the step
-    rise, _, fall, _ = steps(benches["delay"])
+    # the threshold moves past the input while it is held, 10 ns before a step; a glitch moves it
+    # back 5 ns later, so that OUT is in its starting state again at the step
+    rise, fall, rise_large, fall_large = (start for start, _, _ in steps(benches["delay"]))
     shift, start = {"early_rise": (-SHIFT, rise), "glitch_high": (-SHIFT, rise),
-                    "early_fall": (SHIFT, fall), "glitch_low": (SHIFT, fall)}[fault]
+                    "early_fall": (SHIFT, fall), "glitch_low": (SHIFT, fall),
+                    "early_rise_large": (-LARGE_SHIFT, rise_large), "glitch_high_large": (-LARGE_SHIFT, rise_large),
+                    "early_fall_large": (LARGE_SHIFT, fall_large), "glitch_low_large": (LARGE_SHIFT, fall_large)}[fault]
     end = start - 5e-9 if fault.startswith("glitch") else 1.0
     with pytest.raises(SegoraError, match=reported(message)):
         run_bench(tmp_path, benches["delay"], cell=MOVING, shift=shift, shift_on=start - 10e-9, shift_off=end)
-    assert not printed(tmp_path, "tpd_rise_ns") and not printed(tmp_path, "tpd_fall_ns")
+    assert not any(printed(tmp_path, name) for name in DELAYS)
 
 
-def test_delay_of_the_moving_cell_at_rest(tmp_path, benches):
+@pytest.mark.parametrize("trise, tfall", [(1e-9, 2e-9), (2e-9, 1e-9)])
+def test_delay_of_the_moving_cell_at_rest(tmp_path, benches, trise, tfall):
     # the pulse after the end of the run: the cell is the fixture
-    figures = run_bench(tmp_path, benches["delay"], cell=MOVING, shift=SHIFT,
-                        need=("tpd_rise_ns", "tpd_fall_ns"))
-    assert figures["tpd_rise_ns"] == pytest.approx(1, rel=0.1)
-    assert figures["tpd_fall_ns"] == pytest.approx(1, rel=0.1)
+    figures = run_bench(tmp_path, benches["delay"], cell=MOVING, shift=LARGE_SHIFT, trise=trise, tfall=tfall,
+                        need=DELAYS)
+    for name, delay in zip(DELAYS, (trise, tfall, trise, tfall)):
+        assert figures[name] == pytest.approx(delay * 1e9, abs=0.01), name
 
 
 @pytest.mark.parametrize("low, high, message", [
     (0.09, 1, None),
-    (0.11, 1, "Error: OUT is not low just before the rising step"),
+    (0.11, 1, "rising step"),
     (0, 0.91, None),
-    (0, 0.89, "Error: OUT is not high just before the falling step"),
+    (0, 0.89, "falling step"),
 ])
 def test_delay_wants_the_output_at_its_rail(tmp_path, benches, low, high, message):
-    # OUT settled at a tenth of the supply from the rail, or short of it
+    # OUT settled at a tenth of the supply from the rail, or short of it, ahead of the small and the
+    # large steps alike
     if message is None:
-        figures = run_bench(tmp_path, benches["delay"], cell=MOVING, low=low, high=high,
-                            need=("tpd_rise_ns", "tpd_fall_ns"))
-        assert figures["tpd_rise_ns"] > 0 and figures["tpd_fall_ns"] > 0
+        figures = run_bench(tmp_path, benches["delay"], cell=MOVING, low=low, high=high, need=DELAYS)
+        assert all(figures[name] > 0 for name in DELAYS)
     else:
-        with pytest.raises(SegoraError, match=reported(message)):
+        state = "low" if low else "high"
+        with pytest.raises(SegoraError, match=reported(f"Error: OUT is not {state} just before the {message}")):
             run_bench(tmp_path, benches["delay"], cell=MOVING, low=low, high=high)
+        assert f"Error: OUT is not {state} just before the large {message}" in logged(tmp_path)
 
 
 FAST = 2e-12
 
 
-def offset_for_delay(deck, edge, delay):
-    """The fixture's offset that gives DELAY (s) on the rising (EDGE 1) or falling (EDGE -1) step of the
-    delay bench, with both delays of the fixture at FAST: the drive trips when the input passes its
-    threshold, and OUT crosses vdd/2 the fixture's delay later."""
-    t1, t2, t3, t4 = steps(deck)
-    overdrive = float(re.search(r"^vp inp ncm pwl\(0 (\S+) ", deck, re.M)[1]) * -2
-    span = t2 - t1 if edge > 0 else t4 - t3
-    threshold = edge * (delay - FAST) * 2 * overdrive / span
-    return threshold - edge * HYST / 2
+def trip_for_delay(deck, step, delay):
+    """The trip point (V) of INP - INN that gives DELAY (s) on step STEP of the delay bench (as steps
+    lists them), with both delays of the cell at FAST: the drive trips when the input passes the trip
+    point, and OUT crosses vdd/2 the cell's delay later."""
+    start, end, change = steps(deck)[step]
+    return (delay - FAST) * 2 * change / (end - start)
 
 
-@pytest.mark.parametrize("edge, name, figure", [(1, "rising", "tpd_rise_ns"), (-1, "falling", "tpd_fall_ns")])
+@pytest.mark.parametrize("step, name, figure", [
+    (0, "rising", "tpd_rise_ns"),
+    (1, "falling", "tpd_fall_ns"),
+    (2, "large rising", "tpd_rise_large_ns"),
+    (3, "large falling", "tpd_fall_large_ns"),
+])
 @pytest.mark.parametrize("delay", [4e-12, -4e-12])
-def test_delay_just_past_zero(tmp_path, benches, edge, name, figure, delay):
-    # a fast cell whose offset moves its trip just ahead of the input crossing, or just after it; the
-    # bench's time points resolve the delay to about 2 ps, so the cases lie 4 ps either side of zero
-    vos = offset_for_delay(benches["delay"], edge, delay)
+def test_delay_just_past_zero(tmp_path, benches, step, name, figure, delay):
+    # a fast cell whose trip lies just ahead of the input crossing, or just after it; the bench's time
+    # points resolve the delay to about 2 ps, so the cases lie 4 ps either side of zero
+    deck = benches["delay"]
+    start, _, change = steps(deck)[step]
+    edge = 1 if change > 0 else -1
+    trip = trip_for_delay(deck, step, delay)
+    if step < 2:
+        cell = {"vos": trip - edge * HYST / 2}
+    else:
+        # a large step slews three times as fast, so the offset alone would put the trip outside the
+        # small steps' swing: the moving cell's threshold moves from 5 ns before the step to 10 ns after
+        cell = {"cell": MOVING, "shift": trip - VOS - edge * HYST / 2, "shift_on": start - 5e-9,
+                "shift_off": start + 10e-9}
     if delay > 0:
-        figures = run_bench(tmp_path, benches["delay"], vos=vos, trise=FAST, tfall=FAST, need=(figure,))
+        figures = run_bench(tmp_path, deck, trise=FAST, tfall=FAST, need=(figure,), **cell)
         assert figures[figure] == pytest.approx(delay * 1e9, abs=2e-3)
     else:
         with pytest.raises(SegoraError, match=reported(f"Error: the {name} delay is not positive")):
-            run_bench(tmp_path, benches["delay"], vos=vos, trise=FAST, tfall=FAST)
+            run_bench(tmp_path, deck, trise=FAST, tfall=FAST, **cell)
 
 
 def test_supply(tmp_path, benches):

@@ -295,14 +295,14 @@ def test_variants(netlist):
     bare = coverage.variant(circuit, hysteresis=True, cascodes=False, name="comparator_bare")
     assert "\nXAC1 " not in bare and "\nXAC2 " not in bare
     assert "\nXA1 FP1 INP SA VSS " in bare and "\nXA2 FP2 INN SA VSS " in bare
-    assert "\nXH1 Z1 OUT HS VDD " in bare and "\nXH2 Z2 O3 HS VDD " in bare
+    assert "\nXH1 Z1 OUT HS VDD " in bare and "\nXH2 Z2 OB HS VDD " in bare
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("XAC2 FP2 VCA AD2", "XAC3 FP2 VCA AD2", "no device XAC2 in subcircuit comparator"),
     ("XAC1 FP1 VCA AD1", "XAC1 FP1 VCA AD2", "cascode XAC1 does not sit on the drain of XA1"),
     ("XN2 FP2 INN SN", "XN2 FP2 INN SN2", "XN1 and XN2 do not share a source node"),
-    ("XH2 Z2 O3 HS", "XH1 Z2 O3 HS", "device XH1 appears twice"),
+    ("XH2 Z2 OB HS", "XH1 Z2 OB HS", "device XH1 appears twice"),
     (".subckt comparator VDD", ".subckt comparator VCC", "port VCC"),
 ])
 def test_netlist_faults(tmp_path, netlist, old, new, message):

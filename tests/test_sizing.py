@@ -337,6 +337,10 @@ def item(current, gm_id=10.0, gmb_gm=0.0, gds_gm=0.0):
     return SimpleNamespace(current=current, point={"gm_id": gm_id, "gmb_gm": gmb_gm, "gds_gm": gds_gm})
 
 
+def sized(current, width, gm_id=10.0, gds_gm=0.0):
+    return SimpleNamespace(current=current, width=width, point={"gm_id": gm_id, "gmb_gm": 0.0, "gds_gm": gds_gm})
+
+
 class Made(comparator.Circuit):
     """A circuit whose groups, pairs and parts are given, not looked up."""
 
@@ -486,11 +490,14 @@ def test_hysteresis_by_hand():
         "cascode_p": item(10e-6, 10, 0.2, 0.1), "cascode_n": item(5e-6, 20, 0.2, 0.1),
         "cascode_native": item(8e-6, 20, 0.1, 0.2), "load": item(5e-6, 10, 0.0, 0.02),
         "fold_p": item(25e-6, 8, 0.0, 0.05), "fold_n": item(12e-6, 10, 0.0, 0.05),
-        "hs_source": item(0.5e-6),
+        "hs_source": item(0.5e-6), "decision_input": item(12e-6, 12, 0.0, 0.02),
+        "decision_diode": sized(6.6e-6, 2.0, 7, 0.05), "decision_cross": sized(5.4e-6, 1.6, 7, 0.05),
     }
     pairs = {"pair_p": pair(6e-6, 12.5, 0.04), "pair_n": pair(8e-6, 20, 0.0125),
              "pair_native": pair(8e-6, 17.5, 1 / 14)}
     value, terms = Made(groups, pairs).hysteresis(0.6)
+    # the cross-coupled pair at 0.8 times its diodes' width does not latch, so it adds no hysteresis
+    assert terms["alpha"] == pytest.approx(0.8) and terms["latch_mv"] == 0.0
 
     # in uS: cascodes pass gm + gmb + gds = 100 + 20 + 10 = 130 (P and N) and 160 + 16 + 32 = 208 (native);
     # the native pair's gds of 10 gives its own cascode a share of 208 / 218 = 0.95413
@@ -507,17 +514,32 @@ def test_hysteresis_by_hand():
     assert value == pytest.approx(3.0252e-3, rel=1e-4)
 
 
-class Staged(Made):
-    """The delay's parts given directly: load-node transconductance, output levels, drives and capacitances."""
+@pytest.mark.parametrize("alpha, gds_gm, expected_mv", [
+    # excess 2.4 - 1 - 0.2 = 1.2: the trip at 2 * 1.2 / (3.4 * 25) = 28.2353 mV, twice that between the trips
+    (2.4, 0.2, 56.4706),
+    # just past the loop gain of one, 1.21 - 1 - 0.2 = 0.01: 4 * 0.01 / (2.21 * 25) = 0.723982 mV
+    (1.21, 0.2, 0.723982),
+    # at and under it the pair does not latch
+    (1.2, 0.2, 0.0),
+    (0.8, 0.0, 0.0),
+])
+def test_latch_hysteresis_by_hand(alpha, gds_gm, expected_mv):
+    # decision currents 1 to alpha at the trip point, an input of 25 S/A over the current of one side
+    assert comparator.latch_hysteresis(alpha, gds_gm, 25) * 1e3 == pytest.approx(expected_mv, rel=1e-5, abs=1e-12)
 
-    CAPACITANCE_FF = {"Z1": 18, "Z2": 20, "OA": 8, "O1": 5, "O2": 4, "O3": 12, "OUT": 2}
-    DRIVES_UA = {"second_pullup": 15, "inverter1_n": 40, "inverter1_p": 50, "inverter2_p": 140, "inverter2_n": 220}
+
+class Staged(Made):
+    """The delay's parts given directly: load-node transconductance, diode voltages, drives and capacitances."""
+
+    CAPACITANCE_FF = {"Z1": 18, "Z2": 20, "D1": 10, "D2": 12, "E": 6, "O1": 11, "OUT": 2}
+    DRIVES_UA = {"inverter_p": 140, "inverter_n": 220}
 
     def folding(self, vcm):
         return {"gm_eff": 300e-6, "g_z": 50e-6}
 
-    def levels(self):
-        return {"clamped_vsg": 0.75, "switch_vsg": 0.55, "o2_high": 1.05, "o1_low": 0.45}
+    def point(self, group, current=None, vds=None, **bias):
+        # a diode's VSG of 0.4 V plus 10 mV a uA, and the output diode at 0.6 V
+        return {"vgs": 0.4 + 1e4 * current if group == "decision_diode" else 0.6}
 
     def drive(self, group, vgs, vds):
         return self.DRIVES_UA[group] * 1e-6
@@ -526,38 +548,37 @@ class Staged(Made):
         return self.CAPACITANCE_FF[node] * 1e-15, {}
 
 
+def staged_groups(hysteresis=0.5e-6):
+    return {"hs_source": item(hysteresis), "load": item(5e-6), "decision_input": item(12e-6),
+            "decision_diode": sized(6.6e-6, 2.0), "output_source": sized(5.3e-6, 1.6)}
+
+
 def test_delay_by_hand():
-    groups = {"hs_source": item(0.5e-6), "load": item(5e-6), "stage_input": item(11e-6),
-              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6),
-              "weak_pulldown": item(4.5e-6)}
-    circuit = Staged(groups)
+    circuit = Staged(staged_groups())
     rise, rise_terms = circuit.delay(0.6, "rise", 0.02, 50e-15)
     fall, fall_terms = circuit.delay(0.6, "fall", 0.02, 50e-15)
 
     # gm_eff V_od = 300 uS * 20 mV = 6 uA, so 5.5 uA beyond the 0.5 uA of hysteresis, 2.75 uA a load node;
     # the load nodes move (6 + 0.5) / (2 * 50 uS) = 65 mV, the slower has 20 fF: 20 * 0.065 / 2.75 = 0.472727 ns
-    # loads 7.75 and 2.25 uA of 10, XO1/XO2 at 2.2 times the load, XO4 at 1.1 times XO3
-    # OA: 2.2 * 5.5 = 12.1 uA through 1 / 60 uS, 0.201667 V: 8 * 0.201667 / 12.1 = 0.133333 ns
-    # rise: O1 falls 0.55 V by 2.2 * 7.75 - 1.1 * 2.2 * 2.25 = 11.605 uA: 5 * 0.55 / 11.605 = 0.236967 ns
-    #       O2 rises 0.6 V by 15 - 9 = 6 uA: 0.4 ns; O3 falls 0.6 V by 40 uA: 12 * 0.6 / 40 = 0.18 ns
-    #       OUT rises 0.6 V by 140 uA into 52 fF: 0.222857 ns; in all 1.645884 ns
-    # fall: O1 rises 0.2 V by 1.1 * 2.2 * 7.75 - 2.2 * 2.25 = 13.805 uA: 0.072437 ns
-    #       O2 falls 0.45 V by 9 uA: 0.2 ns; O3 rises by 50 uA: 0.144 ns; OUT falls by 220 uA: 0.141818 ns
-    #       in all 1.164315 ns
+    # held input: loads 5 +- 3 uA, decision currents 12 / 5 = 2.4 times them, 19.2 and 4.8 uA; the diodes
+    # stand at 0.592 and 0.448 V, so each decision node moves half of 0.144 V, driven by 2.4 * 5.5 = 13.2 uA
+    # rise: D2 of 12 fF falls: 12 * 0.072 / 13.2 = 0.0654545 ns; XE2 at 1.6 / 2 of 19.2 uA = 15.36 uA
+    #       lifts E by 0.6 V: 6 * 0.6 / 15.36 = 0.234375 ns, XE4 pulls O1 half the supply: 11 * 0.6 / 15.36 =
+    #       0.4296875 ns, and XIP lifts OUT with 52 fF by 0.6 V at 140 uA: 0.222857 ns; in all 1.425102 ns
+    # fall: D1 of 10 fF falls: 10 * 0.072 / 13.2 = 0.0545455 ns, XE1 lifts O1: 0.4296875 ns, XIN pulls OUT
+    #       down at 220 uA: 0.141818 ns; in all 1.098778 ns
     assert rise_terms["Z"]["t_ns"] == pytest.approx(0.472727, rel=1e-5)
-    assert rise_terms["OA"]["t_ns"] == pytest.approx(0.133333, rel=1e-5)
-    assert rise_terms["O1"]["t_ns"] == pytest.approx(0.236967, rel=1e-5)
-    assert fall_terms["O1"]["t_ns"] == pytest.approx(0.072437, rel=1e-5)
-    assert rise == pytest.approx(1.645884e-9, rel=1e-5)
-    assert fall == pytest.approx(1.164315e-9, rel=1e-5)
+    assert rise_terms["D2"]["t_ns"] == pytest.approx(0.0654545, rel=1e-5)
+    assert fall_terms["D1"]["t_ns"] == pytest.approx(0.0545455, rel=1e-5)
+    assert rise_terms["E"]["t_ns"] == pytest.approx(0.234375, rel=1e-5) and "E" not in fall_terms
+    assert rise_terms["O1"]["t_ns"] == pytest.approx(0.4296875, rel=1e-5)
+    assert rise == pytest.approx(1.425102e-9, rel=1e-5)
+    assert fall == pytest.approx(1.098778e-9, rel=1e-5)
 
 
 def test_delay_fails_when_the_overdrive_cannot_beat_the_hysteresis():
-    groups = {"hs_source": item(7e-6), "load": item(5e-6), "stage_input": item(11e-6),
-              "stage_diode": item(10e-6, 6), "stage_mirror": item(11e-6), "second_pulldown": item(4.5e-6),
-              "weak_pulldown": item(4.5e-6)}
     with pytest.raises(SegoraError, match="under the hysteresis current"):
-        Staged(groups).delay(0.6, "rise", 0.02, 50e-15)
+        Staged(staged_groups(hysteresis=7e-6)).delay(0.6, "rise", 0.02, 50e-15)
 
 
 # the written file

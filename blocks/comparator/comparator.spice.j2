@@ -47,28 +47,47 @@ XQ1 SQ SQ VDD VDD {{ pfet }} {{ size("XQ1") }}
 XQ2 CM SQ VDD VDD {{ pfet }} {{ size("XQ2") }}
 XQR CM IBIAS VSS VSS {{ nfet }} {{ size("XQR") }}
 
-* hysteresis: a small current steered by the output into the load that holds the state
+* floors: a replica of a load at a small current sets the gate of XF1 and XF2, which source current into a
+* load node only when it falls below the replica, so a large input leaves no load node far from its level
+XFB FK PB VDD VDD {{ pfet }} {{ size("XFB") }}
+XFR FK FK FF VSS {{ nfet }} {{ size("XFR") }}
+XFL FF FF VSS VSS {{ nfet }} {{ size("XFL") }}
+XF1 VDD FK Z1 VSS {{ nfet }} {{ size("XF1") }}
+XF2 VDD FK Z2 VSS {{ nfet }} {{ size("XF2") }}
+
+* ceilings: the same from above, so the two load currents keep their sum and the regulation does not wind up
+XUB UX PB VDD VDD {{ pfet }} {{ size("XUB") }}
+XUL UX UX VSS VSS {{ nfet }} {{ size("XUL") }}
+XUR UK UK UX VDD {{ pfet }} {{ size("XUR") }}
+XUS UK IBIAS VSS VSS {{ nfet }} {{ size("XUS") }}
+XU1 VSS UK Z1 VDD {{ pfet }} {{ size("XU1") }}
+XU2 VSS UK Z2 VDD {{ pfet }} {{ size("XU2") }}
+
+* hysteresis: a small current steered by the output into the load that holds the state. Both switches take
+* their gates from full-swing nodes behind the output inverter, OUT and its complement OB: with XH2 at O1, a
+* node that moves through its range over about a millivolt of input, the current was shared before the trip
+* and the hysteresis at ss_cold, vcm 0.8 V fell to 1.67 mV on the extracted layout (doc/comparator/delay.md)
 XHS HS PB VDD VDD {{ pfet }} {{ size("XHS") }}
 XH1 Z1 OUT HS VDD {{ pfet }} {{ size("XH1") }}
-XH2 Z2 O3 HS VDD {{ pfet }} {{ size("XH2") }}
+XH2 Z2 OB HS VDD {{ pfet }} {{ size("XH2") }}
+XHP OB OUT VDD VDD {{ pfet }} {{ size("XHP") }}
+XHN OB OUT VSS VSS {{ nfet }} {{ size("XHN") }}
 
-* output stage: load currents compared in a mirror
-XO1 OA Z1 VSS VSS {{ nfet }} {{ size("XO1") }}
-XO2 O1 Z2 VSS VSS {{ nfet }} {{ size("XO2") }}
-XO3 OA OA VDD VDD {{ pfet }} {{ size("XO3") }}
-XO4 O1 OA VDD VDD {{ pfet }} {{ size("XO4") }}
-* a native diode from OA keeps O1 within about 0.4 V of OA when XO2 wins. Without it O1 falls
-* close to ground, and the falling edge spent about half a nanosecond climbing back.
-XCL OA OA O1 VSS {{ native }} {{ size("XCL") }}
+* decision: the load currents, mirrored, into pmos diodes with a cross-coupled pair
+XO1 D1 Z1 VSS VSS {{ nfet }} {{ size("XO1") }}
+XO2 D2 Z2 VSS VSS {{ nfet }} {{ size("XO2") }}
+XD1 D1 D1 VDD VDD {{ pfet }} {{ size("XD1") }}
+XD2 D2 D2 VDD VDD {{ pfet }} {{ size("XD2") }}
+XX1 D1 D2 VDD VDD {{ pfet }} {{ size("XX1") }}
+XX2 D2 D1 VDD VDD {{ pfet }} {{ size("XX2") }}
 
-* second gain stage, its trip point set where both load currents are equal
-XO5 O2 O1 VDD VDD {{ pfet }} {{ size("XO5") }}
-XS3 O2 Z1 VSS VSS {{ nfet }} {{ size("XS3") }}
-XS4 O2 Z2 VSS VSS {{ nfet }} {{ size("XS4") }}
+* output stage: the decision currents compared in a mirror
+XE1 O1 D1 VDD VDD {{ pfet }} {{ size("XE1") }}
+XE2 E D2 VDD VDD {{ pfet }} {{ size("XE2") }}
+XE3 E E VSS VSS {{ nfet }} {{ size("XE3") }}
+XE4 O1 E VSS VSS {{ nfet }} {{ size("XE4") }}
 
-* inverters
-XI1P O3 O2 VDD VDD {{ pfet }} {{ size("XI1P") }}
-XI1N O3 O2 VSS VSS {{ nfet }} {{ size("XI1N") }}
-XI2P OUT O3 VDD VDD {{ pfet }} {{ size("XI2P") }}
-XI2N OUT O3 VSS VSS {{ nfet }} {{ size("XI2N") }}
+* output inverter
+XIP OUT O1 VDD VDD {{ pfet }} {{ size("XIP") }}
+XIN OUT O1 VSS VSS {{ nfet }} {{ size("XIN") }}
 .ends {{ block }}

@@ -21,6 +21,9 @@ SIZING = Path("blocks") / BLOCK / "sizing.yaml"
 # carry there and the tails at a saturated VDS of the common modes where their pair works. Currents are per
 # device; a gm/ID is the target at tt, 27 C, a group name makes a mirror leg of that group at its VGS, and
 # {"vgs": V} is a fixed gate drive, for switches and inverters at their on-current
+# width of each cross-coupled device over its diode's, the knob that the latch_oversized fault sets three times wider
+ALPHA = 0.8
+
 KNOBS = [
     # group             devices           type      L um  gm/ID or rule   current (ratio, of)     VDS V  VSB V
     # bias from IBIAS
@@ -56,24 +59,36 @@ KNOBS = [
     ("sq_diode",        ("XQ1",),         "pfet",   1,    7.4,            (0.72, "load"),         DIODE, 0),
     ("cm_source",       ("XQ2",),         "pfet",   1,    "sq_diode",     (0.99, "sq_diode"),     0.6,   0),
     ("cm_sink",         ("XQR",),         "nfet",   2,    "reference",    (0.711, "load"),        0.6,   0),
+    # floors and ceilings of the load nodes: replicas at a small current set the gates of the catches, which are
+    # off while the load nodes swing with a small input
+    ("floor_source",    ("XFB",),         "pfet",   3,    "pb_diode",     (0.1, IBIAS),           0.25,  0),
+    ("floor_replica",   ("XFR",),         "nfet",   0.35, 21,             (1, "floor_source"),    DIODE, 0.45),
+    ("floor_foot",      ("XFL",),         "nfet",   2,    13,             (1, "floor_source"),    DIODE, 0),
+    ("floor",           ("XF1", "XF2"),   "nfet",   0.35, "floor_replica", (2.7, "floor_replica"), 0.5,   0.45),
+    ("ceiling_sink",    ("XUS",),         "nfet",   2,    "reference",    (0.1, IBIAS),           0.3,   0),
+    ("ceiling_source",  ("XUB",),         "pfet",   3,    "pb_diode",     (0.2, IBIAS),           0.45,  0),
+    ("ceiling_foot",    ("XUL",),         "nfet",   3,    11,             (0.5, "ceiling_source"), DIODE, 0),
+    ("ceiling_replica", ("XUR",),         "pfet",   0.35, 14,             (1, "ceiling_sink"),    DIODE, 0.45),
+    ("ceiling",         ("XU1", "XU2"),   "pfet",   0.35, "ceiling_replica", (0.63, "ceiling_replica"), 0.6, 0.45),
     # hysteresis current and its switches, which drop 25 mV when on; the ratio of hs_source is the first guess
     # that `size` replaces with the one that centres the predicted hysteresis in its window
     ("hs_source",       ("XHS",),         "pfet",   3,    "pb_diode",     (0.1, IBIAS),           0.47,  0),
     ("hs_switch",       ("XH1", "XH2"),   "pfet",   0.35, {"vgs": 0.725}, (1, "hs_source"),       0.025, 0.47),
+    # the inverter that makes OB, the complement of OUT, for the gate of XH2, with the switching threshold of
+    # XIP and XIN, so that the current is steered as OUT passes the middle
+    ("hs_inverter_p",   ("XHP",),         "pfet",   0.35, {"vgs": 1.2},   (8, IBIAS),             0.6,   0),
+    ("hs_inverter_n",   ("XHN",),         "nfet",   0.35, {"vgs": 1.2},   (8.8, IBIAS),            0.6,   0),
+    # decision stage: the load currents mirrored into pmos diodes and a cross-coupled pair of ALPHA times their
+    # width, which share each decision current as 1 to ALPHA
+    ("decision_input",  ("XO1", "XO2"),   "nfet",   0.35, "load",         (2.85, "load"),         0.6,   0),
+    ("decision_diode",  ("XD1", "XD2"),   "pfet",   0.35, 7,              (1 / (1 + ALPHA), "decision_input"), DIODE, 0),
+    ("decision_cross",  ("XX1", "XX2"),   "pfet",   0.35, "decision_diode", (ALPHA, "decision_diode"), 0.45, 0),
     # output stage
-    ("stage_input",     ("XO1", "XO2"),   "nfet",   0.35, "load",         (2.85, "load"),         0.55,  0),
-    ("stage_diode",     ("XO3",),         "pfet",   0.35, 6.5,            (3.1, "load"),          DIODE, 0),
-    ("stage_mirror",    ("XO4",),         "pfet",   0.35, "stage_diode",  (1.097, "stage_diode"), 0.725, 0),
-    ("clamp",           ("XCL",),         "native", 0.7,  14.1,           (0.17, "load"),         DIODE, 0.475),
-    ("second_pullup",   ("XO5",),         "pfet",   0.35, {"vgs": 0.727}, (1.95, "load"),         0.16,  0),
-    # XS4 at L = 2 um and the least width of 0.42 um is kept weak, so the O2 sink follows Z1 through XS3
-    ("second_pulldown", ("XS3",),         "nfet",   0.35, "load",         (1.7, "load"),          1.03,  0),
-    ("weak_pulldown",   ("XS4",),         "nfet",   2,    "load",         (0.26, "load"),         1.03,  0),
-    # inverters, at the on-current that charges the next node; O2 reaches about 1.04 V
-    ("inverter1_p",     ("XI1P",),        "pfet",   0.35, {"vgs": 1.2},   (9.5, IBIAS),           0.6,   0),
-    ("inverter1_n",     ("XI1N",),        "nfet",   0.35, {"vgs": 1.04},  (7.2, IBIAS),           0.6,   0),
-    ("inverter2_p",     ("XI2P",),        "pfet",   0.35, {"vgs": 1.2},   (28.5, IBIAS),          0.6,   0),
-    ("inverter2_n",     ("XI2N",),        "nfet",   0.35, {"vgs": 1.2},   (45, IBIAS),            0.6,   0),
+    ("output_source",   ("XE1", "XE2"),   "pfet",   0.35, "decision_diode", (0.8, "decision_diode"), 0.6,  0),
+    ("output_diode",    ("XE3",),         "nfet",   0.35, 12,             (1, "output_source"),   DIODE, 0),
+    ("output_mirror",   ("XE4",),         "nfet",   0.35, "output_diode", (1, "output_diode"),    0.6,   0),
+    ("inverter_p",      ("XIP",),         "pfet",   0.35, {"vgs": 1.2},   (19, IBIAS),            0.6,   0),
+    ("inverter_n",      ("XIN",),         "nfet",   0.35, {"vgs": 1.2},   (22.6, IBIAS),            0.6,   0),
 ]
 
 # the row of stage_n_z2 and stage_n_z1 is aligned on its diffusion, so its deepest finger sets the row's height.
@@ -87,8 +102,10 @@ SECTIONS = {
     "tail_p": "input pairs and tails",
     "fold_p": "folded cascode and loads",
     "sense": "load current regulation",
+    "floor_source": "floors and ceilings of the load nodes",
     "hs_source": "hysteresis current",
-    "stage_input": "output stage",
+    "decision_input": "decision stage",
+    "output_source": "output stage",
 }
 
 PAIRS = {
@@ -170,6 +187,19 @@ class PairState:
         return self.gm * self.point["gds_gm"] if self.conducting else 0.0
 
 
+def latch_hysteresis(alpha, gds_gm, gm_id_in):
+    """Hysteresis in V that a cross-coupled pair of alpha times its diodes' width adds; gm_id_in is the input
+    transconductance over the current of one side, and gds_gm the conductance at a decision node over the
+    diode's gm. The side that holds its diode on drives the other side's cross device at alpha times its
+    current, so the stage trips when the two currents 2 I stand as 1 to alpha, i2 - i1 = 2 I (alpha - 1) /
+    (alpha + 1), at an input of 2 (alpha - 1) / ((alpha + 1) gm_id_in), once each way. The node conductances take
+    gds_gm from the loop gain alpha, and a pair too weak to latch adds none."""
+    excess = alpha - 1 - gds_gm
+    if excess <= 0:
+        return 0.0
+    return 4 * excess / ((alpha + 1) * gm_id_in)
+
+
 class Circuit:
     """The comparator at one condition: group currents with the regulation loop closed, and node voltages."""
 
@@ -179,8 +209,7 @@ class Circuit:
         # XQ2 carries what XQR sinks and XQ1 what both sense devices carry, which sets the load current
         load = groups["load"].current * groups["cm_sink"].current / groups["cm_source"].current
         for _ in range(2):
-            currents = {"load": load, "sq_diode": 2 * groups["sense"].current,
-                        "stage_diode": groups["stage_input"].current + groups["clamp"].current}
+            currents = {"load": load, "sq_diode": 2 * groups["sense"].current}
             groups = at_condition(sized, tables, condition, currents)
             load *= groups["cm_sink"].current / groups["cm_source"].current
         self.groups = groups
@@ -288,46 +317,21 @@ class Circuit:
         self._pairs[key] = state
         return state
 
-    # output stage levels
-
-    def weak_current(self, group, vgs, vds):
-        """Current of a device at a gate drive that may lie below the tables' branches, carried on below the
-        lowest VGS they reach with the exponential slope that gm/ID gives there."""
-        item = self.groups[group]
-        start = vgs
-        for _ in range(60):
-            try:
-                point = self.point(group, vgs=start, vds=vds)
-            except SegoraError:
-                start += 0.025
-                continue
-            return point["id_w"] * item.width * math.exp(min(vgs - start, 0.0) * point["gm_id"])
-        raise SegoraError(f"{self.condition}: {group} has no point of the tables from VGS = {vgs:.3g} V up")
-
-    def levels(self):
-        """Gate drive of XO5 with O1 clamped, the XO5 VSG at which it carries XS3 and XS4 at VDD/2, and O2 high."""
-        vdd = self.condition.vdd
-        pullup = self.groups["second_pullup"]
-        clamped = self.groups["stage_diode"].vgs + self.groups["clamp"].vgs
-        sink = self.sink()
-        switch = self.point("second_pullup", current=sink, vds=vdd / 2)["vgs"]
-        first = 0.025
-
-        def excess(vds):
-            point = self.point("second_pullup", vgs=clamped, vds=max(vds, first))
-            return point["id_w"] * pullup.width * min(1.0, vds / first) - sink
-
-        drop = brentq(excess, 1e-4, vdd - 0.05, xtol=1e-6) if excess(vdd - 0.05) > 0 else vdd - 0.05
-        return {"clamped_vsg": clamped, "switch_vsg": switch, "o2_high": vdd - drop, "o1_low": vdd - clamped}
-
-    def sink(self):
-        """Current of XS3 and XS4 together, which pull O2 down."""
-        return self.groups["second_pulldown"].current + self.groups["weak_pulldown"].current
-
     # figures
 
-    def supply(self, vcm, output):
-        """Supply current in A with the output settled high or low, and its terms."""
+    def settled(self, vcm, overdrive):
+        """Currents of the decision stage with the input held at the overdrive: the load currents moved apart by
+        the signal current, within the ceiling and the floor, and each decision current in its own diode, because
+        the cross-coupled device of the winning side has its gate at the losing side, near VDD."""
+        groups = self.groups
+        load = groups["load"].current
+        signal = min(self.folding(vcm)["gm_eff"] * overdrive / 2, load)
+        ratio = groups["decision_input"].current / load
+        return {"winning": ratio * (load + signal), "losing": ratio * (load - signal), "signal": signal}
+
+    def supply(self, vcm, output, overdrive):
+        """Supply current in A with the output settled high or low, and its terms. The floors and ceilings are off
+        while the input is small, and with OUT low the output mirror carries no current, because XE2 is off."""
         groups = self.groups
         terms = {
             "ibias": self.condition.ibias,
@@ -336,14 +340,13 @@ class Circuit:
             "XTP": self.pair("pair_p", vcm).tail_current,
             "XPF1+XPF2": 2 * groups["fold_p"].current,
             "XQ1+XQ2": groups["sq_diode"].current + groups["cm_source"].current,
+            "XFB": groups["floor_source"].current, "XUB": groups["ceiling_source"].current,
             "XHS": groups["hs_source"].current,
-            "XO1+XO2": 2 * groups["stage_input"].current,
+            "XO1+XO2": 2 * groups["decision_input"].current,
         }
         if output == "high":
-            levels = self.levels()
-            terms["XO5"] = self.sink()
-            terms["XI1P"] = self.weak_current("inverter1_p", self.condition.vdd - levels["o2_high"],
-                                              self.condition.vdd)
+            diode, source = groups["decision_diode"], groups["output_source"]
+            terms["XE2"] = self.settled(vcm, overdrive)["winning"] * source.width / diode.width
         return sum(terms.values()), terms
 
     def folding(self, vcm):
@@ -384,10 +387,19 @@ class Circuit:
         current = self.groups["hs_source"].current
         if folded["gm_eff"] <= 0:
             raise SegoraError(f"{self.condition}: no input pair conducts at vcm {vcm:g} V")
+        groups = self.groups
+        diode, cross = groups["decision_diode"], groups["decision_cross"]
+        alpha = cross.width / diode.width
+        gm_diode = diode.point["gm_id"] * diode.current
+        gds = sum(item.point["gm_id"] * item.current * item.point["gds_gm"]
+                  for item in (diode, cross, groups["decision_input"]))
+        gm_id_in = folded["gm_eff"] / groups["load"].current
+        latch = latch_hysteresis(alpha, gds / gm_diode, gm_id_in)
         terms = {"i_h_ua": current * 1e6, "gm_us": {name: value * 1e6 for name, value in folded["gm"].items()},
                  "shares": folded["shares"], "gm_eff_us": folded["gm_eff"] * 1e6, "g_fp_us": folded["g_fp"] * 1e6,
-                 "g_fn_us": folded["g_fn"] * 1e6, "g_z_us": folded["g_z"] * 1e6}
-        return 2 * current / folded["gm_eff"], terms
+                 "g_fn_us": folded["g_fn"] * 1e6, "g_z_us": folded["g_z"] * 1e6, "alpha": alpha,
+                 "gds_gm": gds / gm_diode, "gm_id_in": gm_id_in, "latch_mv": latch * 1e3}
+        return 2 * current / folded["gm_eff"] + latch, terms
 
     def capacitance(self, node, swings):
         """Capacitance at a node from the tables' cgg and cgd of the devices on it, with the gate-drain part
@@ -411,7 +423,8 @@ class Circuit:
         return self.point(group, vgs=vgs, vds=vds)["id_w"] * item.width
 
     def delay(self, vcm, edge, overdrive, load):
-        """Propagation delay in s for the output rising or falling, and the time of each node."""
+        """Propagation delay in s for the output rising or falling, and the time of each node. With OUT rising, D2
+        falls, E rises and XE4 pulls O1 down; with OUT falling, D1 falls and XE1 pulls O1 up."""
         vdd = self.condition.vdd
         folded = self.folding(vcm)
         gm_eff, current = folded["gm_eff"], self.groups["hs_source"].current
@@ -420,46 +433,37 @@ class Circuit:
             raise SegoraError(f"{self.condition}: at vcm {vcm:g} V the overdrive of {overdrive * 1e3:g} mV steers "
                               f"{gm_eff * overdrive * 1e6:.3g} uA, under the hysteresis current "
                               f"{current * 1e6:.3g} uA")
-        groups, levels = self.groups, self.levels()
+        groups = self.groups
         swing_z = (gm_eff * overdrive + current) / (2 * folded["g_z"])
-        total = 2 * groups["load"].current
-        winning = min((total + excess) / 2, total)
-        losing = max((total - excess) / 2, 0.0)
-        ratio = groups["stage_input"].current / groups["load"].current
-        mirror = groups["stage_mirror"].current / groups["stage_diode"].current
-        diode = groups["stage_diode"]
-        step_oa = ratio * (winning - losing)
-        swing_oa = step_oa / (diode.point["gm_id"] * diode.current)
-        sink = self.sink()
+        settled = self.settled(vcm, overdrive)
+        ratio = groups["decision_input"].current / groups["load"].current
+        diode, source = groups["decision_diode"], groups["output_source"]
+
+        def vsg(drain_current):
+            return self.point("decision_diode", current=drain_current, vds=DIODE)["vgs"]
+
+        swing_d = (vsg(settled["winning"]) - vsg(settled["losing"])) / 2
+        output = settled["winning"] * source.width / diode.width
+        swing_e = self.point("output_diode", current=output, vds=DIODE)["vgs"]
+        decision = "D2" if edge == "rise" else "D1"
+        steps = [("Z", None, swing_z, excess / 2), (decision, decision, swing_d, ratio * excess)]
         if edge == "rise":
-            stages = [
-                ("O1", levels["switch_vsg"], ratio * winning - mirror * ratio * losing),
-                ("O2", vdd / 2, self.drive("second_pullup", levels["clamped_vsg"], vdd / 2) - sink),
-                ("O3", vdd / 2, self.drive("inverter1_n", levels["o2_high"], vdd / 2)),
-                ("OUT", vdd / 2, self.drive("inverter2_p", vdd, vdd / 2)),
-            ]
+            steps += [("E", "E", swing_e, output), ("O1", "O1", vdd / 2, output),
+                      ("OUT", "OUT", vdd / 2, self.drive("inverter_p", vdd, vdd / 2))]
         else:
-            stages = [
-                ("O1", max(levels["clamped_vsg"] - levels["switch_vsg"], 0.0),
-                 mirror * ratio * winning - ratio * losing),
-                ("O2", levels["o2_high"] - vdd / 2, sink),
-                ("O3", vdd / 2, self.drive("inverter1_p", vdd, vdd / 2)),
-                ("OUT", vdd / 2, self.drive("inverter2_n", vdd, vdd / 2)),
-            ]
-        swings = {"Z1": swing_z, "Z2": swing_z, "OA": swing_oa, "O1": levels["clamped_vsg"],
-                  "O2": levels["o2_high"], "O3": vdd, "OUT": vdd, None: 0.0, "quiet": 0.0}
-        capacitance_z = max(self.capacitance("Z1", swings)[0], self.capacitance("Z2", swings)[0])
-        steps = [("Z", capacitance_z, swing_z, excess / 2),
-                 ("OA", self.capacitance("OA", swings)[0], swing_oa, step_oa)]
-        for node, swing, drive in stages:
-            capacitance = self.capacitance(node, swings)[0] + (load if node == "OUT" else 0.0)
-            steps.append((node, capacitance, swing, drive))
+            steps += [("O1", "O1", vdd / 2, output), ("OUT", "OUT", vdd / 2, self.drive("inverter_n", vdd, vdd / 2))]
+        swings = {"Z1": swing_z, "Z2": swing_z, "D1": 2 * swing_d, "D2": 2 * swing_d, "E": swing_e, "O1": vdd,
+                  "OUT": vdd, None: 0.0, "quiet": 0.0}
         terms, delay = {}, 0.0
-        for node, capacitance, swing, drive in steps:
+        for name, node, swing, drive in steps:
+            if node is None:
+                capacitance = max(self.capacitance("Z1", swings)[0], self.capacitance("Z2", swings)[0])
+            else:
+                capacitance = self.capacitance(node, swings)[0] + (load if node == "OUT" else 0.0)
             if drive <= 0:
-                raise SegoraError(f"{self.condition}: node {node} has no current to switch it ({drive:.3g} A)")
+                raise SegoraError(f"{self.condition}: node {name} has no current to switch it ({drive:.3g} A)")
             time = capacitance * swing / drive
-            terms[node] = {"c_ff": capacitance * 1e15, "dv_v": swing, "i_ua": drive * 1e6, "t_ns": time * 1e9}
+            terms[name] = {"c_ff": capacitance * 1e15, "dv_v": swing, "i_ua": drive * 1e6, "t_ns": time * 1e9}
             delay += time
         terms["gm_eff_us"] = gm_eff * 1e6
         terms["g_z_us"] = folded["g_z"] * 1e6
@@ -491,25 +495,25 @@ class Circuit:
         return math.sqrt(total) / folded["gm_eff"], terms
 
 
-# the hysteresis switches move their gates only after the load nodes have settled, so they add no Miller
-# capacitance to the transition
+# the hysteresis switches move their gates only after the load nodes have settled, and the floors and ceilings
+# are off while the input is small, so they add no Miller capacitance to the transition
 CONNECTIONS = {
     # node: (group, terminal on the node, the device's other node that moves); None for a diode
-    "Z1": [("load", "gate", None), ("sense", "gate", "quiet"), ("stage_input", "gate", "OA"),
-           ("second_pulldown", "gate", "O2"), ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"),
-           ("hs_switch", "drain", "quiet")],
-    "Z2": [("load", "gate", None), ("sense", "gate", "quiet"), ("stage_input", "gate", "O1"),
-           ("weak_pulldown", "gate", "O2"), ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"),
-           ("hs_switch", "drain", "quiet")],
-    "OA": [("stage_diode", "gate", None), ("stage_mirror", "gate", "O1"), ("clamp", "gate", None),
-           ("stage_input", "drain", "Z1")],
-    "O1": [("second_pullup", "gate", "O2"), ("stage_mirror", "drain", "OA"), ("stage_input", "drain", "Z2"),
-           ("clamp", "source", "OA")],
-    "O2": [("inverter1_p", "gate", "O3"), ("inverter1_n", "gate", "O3"), ("second_pullup", "drain", "O1"),
-           ("second_pulldown", "drain", "Z1"), ("weak_pulldown", "drain", "Z2")],
-    "O3": [("inverter2_p", "gate", "OUT"), ("inverter2_n", "gate", "OUT"), ("hs_switch", "gate", "quiet"),
-           ("inverter1_p", "drain", "O2"), ("inverter1_n", "drain", "O2")],
-    "OUT": [("hs_switch", "gate", "quiet"), ("inverter2_p", "drain", "O3"), ("inverter2_n", "drain", "O3")],
+    "Z1": [("load", "gate", None), ("sense", "gate", "quiet"), ("decision_input", "gate", "D1"),
+           ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"), ("hs_switch", "drain", "quiet"),
+           ("floor", "source", None), ("ceiling", "source", None)],
+    "Z2": [("load", "gate", None), ("sense", "gate", "quiet"), ("decision_input", "gate", "D2"),
+           ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"), ("hs_switch", "drain", "quiet"),
+           ("floor", "source", None), ("ceiling", "source", None)],
+    "D1": [("decision_diode", "gate", None), ("decision_cross", "drain", "D2"), ("decision_cross", "gate", "D2"),
+           ("decision_input", "drain", "Z1"), ("output_source", "gate", "O1")],
+    "D2": [("decision_diode", "gate", None), ("decision_cross", "drain", "D1"), ("decision_cross", "gate", "D1"),
+           ("decision_input", "drain", "Z2"), ("output_source", "gate", "quiet")],
+    "E": [("output_diode", "gate", None), ("output_mirror", "gate", "O1"), ("output_source", "drain", "quiet")],
+    "O1": [("inverter_p", "gate", "OUT"), ("inverter_n", "gate", "OUT"),
+           ("output_source", "drain", "D1"), ("output_mirror", "drain", "E")],
+    "OUT": [("hs_switch", "gate", "quiet"), ("hs_inverter_p", "gate", "quiet"), ("hs_inverter_n", "gate", "quiet"),
+            ("inverter_p", "drain", "O1"), ("inverter_n", "drain", "O1")],
 }
 
 
@@ -629,7 +633,7 @@ def current_budget(sized, tables, spec, circuits):
         vcm = common_modes(spec, condition.vdd)[0]
         entry = {"ibias_ua": condition.ibias * 1e6, "vdd_v": condition.vdd, "vcm_v": vcm}
         for output in ("high", "low"):
-            total, terms = circuit.supply(vcm, output)
+            total, terms = circuit.supply(vcm, output, spec.stimulus.overdrive_mv * 1e-3)
             entry[output] = {"total_ua": total * 1e6, **{key: value * 1e6 for key, value in terms.items()}}
             if total > limit:
                 problems.append(f"current budget at {condition}, output {output}: {total * 1e6:.1f} uA is over "
@@ -920,15 +924,15 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
         return {name: compute(circuit) for name, circuit in circuits.items()}
 
     # supply
-    equation = ("I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XHS "
-                "+ 2 I_XO1{high}, every mirrored branch from the tables at its own VDS, XTP solved against its "
-                "pair at vcm")
+    equation = ("I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XFB + I_XUB "
+                "+ I_XHS + 2 I_XO1{high}, every mirrored branch from the tables at its own VDS, XTP solved against "
+                "its pair at vcm")
     for output, name, figure in (("high", "supply_current_high", "supply.idd_high_ua"),
                                  ("low", "supply_current_low", "supply.idd_low_ua")):
-        values = each(lambda circuit: circuit.supply(vcm, output))
+        values = each(lambda circuit: circuit.supply(vcm, output, overdrive))
         worst = binding(values, lambda value: value[0])
-        text = equation.format(high=" + I_XS3 + I_XS4 + I_XI1P (XO5 carries XS3 and XS4 with OUT high)"
-                               if output == "high" else "")
+        text = equation.format(high=" + I_XE2 (XE2 mirrors the winning decision current with OUT high, and is off "
+                               "with OUT low)" if output == "high" else "")
         for corner in dict.fromkeys(("tt", worst)):
             total, terms = values[corner]
             add(name, figure, total * 1e6, "uA", circuits[corner].condition, text, _supply_terms(terms))
@@ -948,11 +952,13 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
     for corner, common in dict.fromkeys((("tt", vcm), (worst, vcm), least, greatest)):
         value, terms = grid[corner, common] if (corner, common) in grid else circuits[corner].hysteresis(common)
         add("hysteresis", "hyst.hyst_mv", value * 1e3, "mV", circuits[corner].condition,
-            "V_H = 2 I_H / gm_eff, gm_eff = sum of gm f over the conducting pairs, f the share of a pair's signal "
-            "current that passes its folding node (f = 1 / (1 + g_fold (1 + gds_c / G_Z') / (gm + gmb + gds)_c), "
-            "and for the native pair also its own cascode); the conductance G_Z at the load nodes divides I_H "
-            "and the signal current alike, so it cancels. The sizer sets I_H so that the least and the greatest "
-            "V_H over the corners and common modes lie evenly, by ratio, about the centre of the window",
+            "V_H = 2 I_H / gm_eff + V_X, gm_eff = sum of gm f over the conducting pairs, f the share of a pair's "
+            "signal current that passes its folding node (f = 1 / (1 + g_fold (1 + gds_c / G_Z') / (gm + gmb + "
+            "gds)_c), and for the native pair also its own cascode); the conductance G_Z at the load nodes divides "
+            "I_H and the signal current alike, so it cancels. V_X = 4 (alpha - 1 - gds/gm_D) / ((alpha + 1) "
+            "gm_eff / I_L) is the term of the cross-coupled pair, zero where alpha does not exceed "
+            "1 + gds/gm_D. The sizer sets I_H so that the least and the greatest V_H over the corners and common "
+            "modes lie evenly, by ratio, about the centre of the window",
             _hysteresis_terms(terms), _at(circuits[corner].condition, common))
 
     # delay
@@ -963,11 +969,12 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
         for corner in dict.fromkeys(("tt", worst)):
             value, terms = values[corner]
             add(name, figure, value * 1e9, "ns", circuits[corner].condition,
-                "t = C_Z dV_Z / I_ex + sum over OA, O1, O2, O3, OUT of C dV / I, with I_ex = (gm_eff V_od - I_H) / 2 "
-                "the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), C from the "
-                "tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted; "
-                "every stage slews, and none regenerates, because no stage of this decision path has positive "
-                "feedback",
+                "t = C_Z dV_Z / I_ex + sum over D, E (rising only), O1 and OUT of C dV / I, with I_ex = (gm_eff V_od "
+                "- I_H) / 2 the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), the "
+                "decision node driven by the mirrored excess current over half its settled swing, C from the "
+                "tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not "
+                "counted; every stage slews, and none regenerates, because the cross-coupled pair is narrower than "
+                "its diodes (alpha below 1)",
                 _delay_terms(terms))
 
     # offset
@@ -1006,7 +1013,9 @@ def _hysteresis_terms(terms):
     found += [_term(f"gm, {name}", value, "uS") for name, value in terms["gm_us"].items()]
     found += [_term(f"f, {name}", value) for name, value in terms["shares"].items()]
     found += [_term("gm_eff", terms["gm_eff_us"], "uS"), _term("g_fold, FP", terms["g_fp_us"], "uS"),
-              _term("g_fold, FN", terms["g_fn_us"], "uS"), _term("G_Z", terms["g_z_us"], "uS")]
+              _term("g_fold, FN", terms["g_fn_us"], "uS"), _term("G_Z", terms["g_z_us"], "uS"),
+              _term("alpha", terms["alpha"]), _term("gds/gm_D", terms["gds_gm"]),
+              _term("gm/ID at the decision stage", terms["gm_id_in"], "1/V"), _term("V_X", terms["latch_mv"], "mV")]
     return tuple(found)
 
 

@@ -19,11 +19,16 @@
 {% set FINE_CELL = 2 * FINE_SPAN / 2 ** FINE_HALVINGS %}
 {# each test of the fine search: the search's edge and approach, which stop SLOW short, then SLOW
    in SLOW_NS, then a hold of FINE_HOLD_NS at the value #}
-{% set SLOW = 20e-6 %}
-{% set SLOW_NS = 400 %}
+{% set SLOW = 40e-6 %}
+{% set SLOW_NS = 800 %}
+{# the approach of the fine tests and the ramps, slower than the search's: near its trip the decision
+   path behind the load nodes lags the input by a few ns, and on the extracted layout at tt, vcm 0.6 V
+   (sample 21) an approach of 1 mV in 100 ns with 20 uV to go flipped OUT before the ramp began, at an
+   input that a slower approach does not flip (doc/comparator/offset.md, section Approach) #}
+{% set APPROACH_NS = 400 %}
 {% set FINE_HOLD_NS = 1000 %}
 {% set FINE_TMAX_NS = 10 %}
-{% set FINE_NS = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + trips.APPROACH_NS + SLOW_NS + FINE_HOLD_NS %}
+{% set FINE_NS = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + APPROACH_NS + SLOW_NS + FINE_HOLD_NS %}
 {# ramp rate, V/s #}
 {% set RATE = 1e-6 / 1e-6 %}
 {# each ramp runs from RAMP_BEFORE short of the trip found by the fine search to RAMP_AFTER past
@@ -34,7 +39,7 @@
 {% set RAMP_LEAD_NS = SLOW_NS * (SLOW - RAMP_BEFORE) / SLOW %}
 {% set RAMP_TMAX_NS = 5 %}
 {% set RAMP_NS = (RAMP_BEFORE + RAMP_AFTER) / RATE * 1e9 %}
-{% set RAMP_START_NS = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + trips.APPROACH_NS + RAMP_LEAD_NS %}
+{% set RAMP_START_NS = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + APPROACH_NS + RAMP_LEAD_NS %}
 {% set RAMP_END_NS = RAMP_START_NS + RAMP_NS %}
 {#- both input sources from seven points of side s, in u = s * vd: (time in ns, expression) #}
 {% macro path(s, points) %}
@@ -51,7 +56,7 @@ alter vn pwl = pwf
 {#- the prepared state, an edge to VALUE less the search's approach, its pause and approach to
     VALUE less NEAR, LAST_NS to VALUE less NEAR2, then END_NS to VALUE plus FAR (u of side s) #}
 {% macro walk(s, value, near, last_ns, near2, end_ns, far) %}
-{% set t = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + trips.APPROACH_NS %}
+{% set t = trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS + APPROACH_NS %}
 {{ path(s, [(0, "prep"), (trips.PREP_NS, "prep"),
             (trips.PREP_NS + trips.EDGE_NS, value ~ " - " ~ (near + trips.APPROACH)),
             (trips.PREP_NS + trips.EDGE_NS + trips.SETTLE_NS, value ~ " - " ~ (near + trips.APPROACH)),

@@ -56,6 +56,8 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 `segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
 
+`make study` runs the decision-path study of doc/comparator/delay.md. `segora study comparator --prepare` writes each arrangement named in blocks/comparator/study/study.toml into build/study, with the wiring of the first layout added as capacitors on its signal nodes, and a configuration that is signoff/comparator.toml with that netlist as its schematic. The target then runs `signoff sim` of the delay, hyst and supply benches on each, at the corners and common modes of the study, one thread a ngspice run, and `segora study comparator --table` writes build/study/table.md from the values.csv of those runs. A missing figure, a value that is not a number and a wiring node that no device touches are errors.
+
 `segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout at the same corner and condition, and runs no simulation of its own. The figures come from build/signoff/comparator/spec/values.csv, which holds the value of every row of signoff/comparator.toml and its limits file at every corner, condition and mismatch sample, and from report.json of the same run. The offset sigma comes from the project's stretch rows offset_sigma (ss, 1.08 V, vcm 0.54 V) and offset_sigma_typical (tt, vcm 0.6 V), which take the standard deviation over the 40 samples that offset_yield and offset_paper already run. The command fails when a row of the configuration is missing from the results, when two rows give different figures at one condition, when a prediction finds no figure, and when build/netlist/comparator.spice differs from the netlist that the sign-off ran. A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
 
 `make check-pages`, the last step of CI, builds the page again, writes nothing, and fails with the difference printed when the committed page is not the one built from that sign-off, so the figures on a committed page are those of the sign-off of its own commit.
@@ -66,7 +68,7 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 |---|---|
 | segora/ | the Python package and its `segora` command |
 | specs/ | the locked specifications |
-| blocks/comparator/ | netlist and testbench templates, sizing.yaml with the layout plan |
+| blocks/comparator/ | netlist and testbench templates, sizing.yaml with the layout plan, the arrangements of the decision-path study in study/ |
 | netlist/ | committed netlists, copies of build/netlist |
 | signoff/ | sign-off configurations, the locked limits, the list of open items |
 | tests/ | pytest suites, with their inputs in tests/cases |
@@ -79,12 +81,13 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 | bench | condition | runs in a sign-off | time of one run | decks of |
 |---|---|---|---|---|
-| delay | tt and ss_hot, vcm 0.6 V | 64 | 1.6 to 2.2 s | 7b2eb0d |
+| delay | tt and ss_hot, vcm 0.6 V, before the large steps were added | 64 | 1.6 to 2.2 s | 7b2eb0d |
 | supply | tt and ff_hot, vcm 0.6 V | 8 | 0.7 to 1.1 s | 7b2eb0d |
 | hyst | tt and ss_hot, vcm 0.6 V | 56 | 5.8 to 7.9 s | 7b2eb0d |
 | offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.5 to 8.0 s | 79f2b1c |
 | offset | tt, vcm 0.6 V, four mismatch samples | 40 | 8.5 to 9.7 s | 79f2b1c |
+| offset | ss, 1.08 V, vcm 0.05 V (offset_yield_low_cm) | 40 | not timed | |
 
-The 208 runs add up to about 20 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run, and the slowest run measured took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
+The 248 runs add up to about 25 minutes of one core, counting the 40 runs at vcm 0.05 V at the time of the other offset runs. The delay bench now runs the large steps in the same transient, which is about three times as long, and its runs were not timed again. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run, and the slowest run measured took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
 `bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 8347ca8 with an empty HOME) took 1627 s: 408 s for the set-up, 423 s for the tests, 753 s for the sign-off and 42 s for the report against the committed page. The earlier CI times are kept in the Run record, section CI times.

@@ -45,10 +45,10 @@ Least VDS of any pair over the points where that pair carries the signal.
 
 | condition | 0.05 V | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1 V | 1.15 V | least against its floor |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold, 1.08 V | 2.19 | 3.16 | 2.44 | 4.01 | 5.18 | 3.05 | 2.85 | 1.47 times, at 1.07 V |
-| ss_cold, 1.20 V | 2.81 | 4.22 | 3.86 | 5.04 | 6.28 | 3.84 | 3.58 | 1.52 times, at 1.03 V |
-| ff_hot, 1.08 V | 3.50 | 3.79 | 4.52 | 6.23 | 3.35 | 2.36 | 2.12 | 1.14 times, at 1.15 V |
-| ff_hot, 1.20 V | 4.19 | 4.53 | 5.45 | 7.72 | 5.05 | 3.47 | 3.11 | 1.40 times, at 1.15 V |
+| ss_cold, 1.08 V | 1.97 | 2.82 | 2.18 | 3.58 | 4.66 | 2.80 | 2.66 | 1.52 times, at 1.01 V |
+| ss_cold, 1.20 V | 2.51 | 3.77 | 3.45 | 4.51 | 5.62 | 3.45 | 3.22 | 1.53 times, at 1.03 V |
+| ff_hot, 1.08 V | 2.85 | 3.09 | 3.67 | 5.02 | 2.76 | 1.96 | 1.78 | 1.18 times, at 1.15 V |
+| ff_hot, 1.20 V | 3.22 | 3.47 | 4.17 | 5.86 | 3.87 | 2.68 | 2.41 | 1.43 times, at 1.15 V |
 
 ## Native cascodes
 
@@ -56,10 +56,10 @@ At high common mode the native pair is in deep triode. Without the cascodes its 
 
 | netlist | gain | rising delay (ns) | falling delay (ns) |
 | --- | --- | --- | --- |
-| with native cascodes | 3.11 | 2.23 | 2.31 |
-| without native cascodes | 0.62 | 5.53 | 5.36 |
+| with native cascodes | 2.41 | 2.63 | 3.01 |
+| without native cascodes | 0.51 | 5.59 | 17.76 |
 
-The cascodes must keep at least 2 times the gain of the copy without them, and keep 5.01 times. The gain floor of the sweep at this point is 2.22.
+The cascodes must keep at least 2 times the gain of the copy without them, and keep 4.76 times. The gain floor of the sweep at this point is 1.69.
 
 ## Failing checks
 

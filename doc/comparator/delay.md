@@ -1,8 +1,101 @@
-# Comparator delay after extraction
+# Comparator delay
 
-The four binding delay rows (delay_rise, delay_fall, delay_rise_cm, delay_fall_cm) hold the delay to at most 3 ns for a differential input step from -20 mV to +20 mV and back, into 50 fF. They are met on the schematic, at about 2.3 to 2.4 ns at the worst corner, and missed on the extracted layout. This page records the attempts to close them and what limits the delay. Every figure below was measured on 2026-12-23 by `signoff run signoff/comparator.toml` (or by its `signoff sim` of the delay bench for the screening runs) on the extracted netlist that sign-off made of the candidate's own layout, in a scratch copy of the repository. Those candidates and their netlists were not committed, so only the figures below remain of them.
+The four binding delay rows (delay_rise, delay_fall, delay_rise_cm, delay_fall_cm) hold the delay to at most 3 ns for a differential input step from -20 mV to +20 mV and back, into 50 fF. The project's rows delay_rise_large and delay_fall_large hold the same limit for a step from -100 mV to +20 mV and from +100 mV to -20 mV, at every corner and at vcm 0.05, 0.6 and 1.15 V. The delay bench measures both steps in one run.
 
-## Where the time goes
+## Decision path
+
+The landed design had no cross-coupled stage. Four stages followed the load nodes Z1 and Z2, and after a large input the diode loads cut off and the common-mode loop of the load currents wound up, so the large step took 8 ns. The committed design (doc/comparator/design.md) puts a decision stage with a cross-coupled pmos pair behind the load nodes, clamps the load nodes with floors and ceilings, and leaves two or three stages behind the decision.
+
+### Study
+
+Five arrangements of the decision path were simulated on the schematic, each with the wiring of the first layout lumped as capacitors to VSS: 25 fF on each folding node (FP1, FP2, FN1, FN2), 10 fF on Z1 and Z2, and 5 fF on each signal node behind them. On the extracted netlist of the first layout (sign-off of commit 0787e34) the folding nodes carried 24 to 27 fF, the load nodes 8 to 11 fF and each node of the output stage 4.5 to 6.5 fF. The arrangements, their netlists and the wiring are in blocks/comparator/study/study.toml. The tables below were printed by `make study` on this commit, which runs `signoff sim` of the delay, hyst and supply benches of signoff/comparator.toml at ss_hot and fs, vcm 0.05, 0.6 and 1.15 V, and tabulates the results with `segora study comparator --table`.
+
+| arrangement | corner | vcm V | rise | fall | rise, large | fall, large | hysteresis | supply, OUT high | supply, OUT low |
+|---|---|---|---|---|---|---|---|---|---|
+| a0 | ss_hot | 0.05 | 3.53 | 3.33 | 6.89 | 6.55 | 5.51 | 130.64 | 127.00 |
+| a0 | ss_hot | 0.6 | 3.44 | 3.32 | 10.60 | 10.70 | 3.29 | 119.72 | 119.82 |
+| a0 | ss_hot | 1.15 | 3.82 | 3.63 | 5.34 | 5.05 | 6.29 | 112.83 | 108.88 |
+| a0 | fs | 0.05 | 3.28 | 3.61 | 6.56 | 6.65 | 6.81 | 125.34 | 122.67 |
+| a0 | fs | 0.6 | 3.05 | 3.28 | 9.99 | 10.28 | 3.16 | 121.72 | 121.50 |
+| a0 | fs | 1.15 | 3.37 | 3.73 | 8.54 | 8.71 | 6.15 | 107.30 | 104.93 |
+| a1 | ss_hot | 0.05 | 4.83 | 5.03 | 6.27 | 6.45 | 5.31 | 141.32 | 133.17 |
+| a1 | ss_hot | 0.6 | 4.60 | 4.73 | 6.75 | 6.75 | 3.19 | 135.78 | 124.40 |
+| a1 | ss_hot | 1.15 | 5.17 | 5.44 | 6.71 | 7.05 | 6.07 | 121.90 | 114.80 |
+| a1 | fs | 0.05 | 4.55 | 5.31 | 6.20 | 6.85 | 6.59 | 136.48 | 128.71 |
+| a1 | fs | 0.6 | 4.23 | 4.60 | 6.80 | 7.04 | 3.09 | 138.74 | 126.48 |
+| a1 | fs | 1.15 | 4.54 | 5.30 | 6.18 | 6.93 | 5.97 | 117.92 | 110.16 |
+| a2 | ss_hot | 0.05 | 3.81 | 3.87 | 5.09 | 5.09 | 5.47 | 140.89 | 126.58 |
+| a2 | ss_hot | 0.6 | 3.68 | 3.68 | 6.20 | 6.05 | 3.26 | 135.34 | 119.05 |
+| a2 | ss_hot | 1.15 | 4.16 | 4.23 | 5.35 | 5.38 | 6.25 | 122.00 | 108.66 |
+| a2 | fs | 0.05 | 3.70 | 4.05 | 5.02 | 5.31 | 6.77 | 135.67 | 123.31 |
+| a2 | fs | 0.6 | 3.35 | 3.54 | 6.42 | 6.56 | 3.14 | 137.21 | 120.95 |
+| a2 | fs | 1.15 | 3.80 | 4.14 | 5.06 | 5.37 | 6.11 | 117.61 | 105.36 |
+| a3 | ss_hot | 0.05 | 3.79 | 3.84 | 4.91 | 4.92 | 5.46 | 141.46 | 127.65 |
+| a3 | ss_hot | 0.6 | 3.63 | 3.64 | 5.71 | 5.59 | 3.26 | 135.49 | 119.81 |
+| a3 | ss_hot | 1.15 | 4.14 | 4.22 | 5.22 | 5.25 | 6.23 | 122.56 | 109.72 |
+| a3 | fs | 0.05 | 3.67 | 4.04 | 4.77 | 5.10 | 6.74 | 136.25 | 124.80 |
+| a3 | fs | 0.6 | 3.27 | 3.49 | 5.74 | 5.91 | 3.14 | 136.73 | 121.51 |
+| a3 | fs | 1.15 | 3.78 | 4.15 | 4.83 | 5.16 | 6.09 | 118.02 | 106.62 |
+| a4 | ss_hot | 0.05 | 3.83 | 3.93 | 4.62 | 4.66 | 5.39 | 140.65 | 129.74 |
+| a4 | ss_hot | 0.6 | 3.68 | 3.74 | 4.86 | 4.85 | 3.23 | 132.91 | 119.70 |
+| a4 | ss_hot | 1.15 | 4.22 | 4.36 | 5.12 | 5.20 | 6.17 | 120.65 | 110.67 |
+| a4 | fs | 0.05 | 3.69 | 4.20 | 4.44 | 4.90 | 6.66 | 135.71 | 126.83 |
+| a4 | fs | 0.6 | 3.26 | 3.54 | 4.47 | 4.70 | 3.11 | 134.32 | 121.67 |
+| a4 | fs | 1.15 | 3.82 | 4.32 | 4.64 | 5.10 | 6.04 | 116.62 | 107.59 |
+
+Delays in ns, hysteresis in mV, supply current in uA.
+
+| arrangement | worst delay, 20 mV step (ns) | worst delay, large step (ns) | hysteresis (mV) | greatest supply (uA) |
+|---|---|---|---|---|
+| a0: the landed back end: load currents compared in a mirror, a second gain stage and two inverters | 3.82 (delay_rise, ss_hot, 1.15 V) | 10.70 (delay_fall_large, ss_hot, 0.6 V) | 3.16 to 6.81 | 130.6 (ss_hot, 0.05 V) |
+| a1: a cross-coupled nmos latch at the load nodes, the floors, a mirror stage and the output inverter | 5.44 (delay_fall, ss_hot, 1.15 V) | 7.05 (delay_fall_large, ss_hot, 1.15 V) | 3.09 to 6.59 | 141.3 (ss_hot, 0.05 V) |
+| a2: the decision stage behind the load nodes (pmos diodes with a cross-coupled pmos pair), floors only | 4.23 (delay_fall, ss_hot, 1.15 V) | 6.56 (delay_fall_large, fs, 0.6 V) | 3.14 to 6.77 | 140.9 (ss_hot, 0.05 V) |
+| a3: the committed netlist: the decision stage of a2, with floors and ceilings (XU1, XU2 at 0.42 um) of the load nodes | 4.22 (delay_fall, ss_hot, 1.15 V) | 5.91 (delay_fall_large, fs, 0.6 V) | 3.14 to 6.74 | 141.5 (ss_hot, 0.05 V) |
+| a4: a3 with ceiling devices XU1 and XU2 of 2.75 um, which conduct at rest at ss and ss_cold | 4.36 (delay_fall, ss_hot, 1.15 V) | 5.20 (delay_fall_large, ss_hot, 1.15 V) | 3.11 to 6.66 | 140.6 (ss_hot, 0.05 V) |
+
+Least worst delay over both steps: a4, 5.20 ns.
+
+The offset of the three arrangements with the same front end and decision stage was run with `signoff sim build/study/NAME.toml offset --schematic --corner ss --samples 40 --at vdd=1.08 --at vcm=0.54` after `make study`:
+
+| arrangement | offset sigma (mV) | samples within 15 mV |
+|---|---|---|
+| a2 | 5.66 | 40 of 40 |
+| a3 | 5.63 | 40 of 40 |
+| a4 | 8.33 | 38 of 40 |
+
+The arrangement with the least worst delay over both steps is a4, at 5.20 ns. Its ceiling devices of 2.75 um conduct at rest at ss, and their mismatch raised the offset sigma by half, so that the binding offset_yield row stood exactly at its limit of 0.95 on the schematic. The committed arrangement is a3, which has the least worst delay of those that keep the offset of a2: 4.22 ns for the 20 mV step and 5.91 ns for the large step, against 3.82 and 10.70 ns for the landed back end (a0). The latch at the load nodes (a1) is the slowest for the 20 mV step, because the held input widens the standing difference of Z1 and Z2 that the next edge must undo. The cross-coupled pair of a2, a3 and a4 sits at 0.8 times the width of its diodes, so it does not latch, and the decision nodes stay within a diode's voltage of VDD.
+
+No arrangement meets the delay target of this redesign, 2.4 ns on the schematic with the lumped wiring, and none meets the 3 ns limit at ss_hot with that wiring. The landed back end keeps the fastest 20 mV step. The committed one trades 0.4 ns of it for a large step 4.8 ns faster.
+
+### Hysteresis switches
+
+In the first sizing of a3 the gate of XH2 was O1. The sign-off of that netlist gave 1.99 mV of hysteresis at ss_cold, vcm 0.6 V, and 1.67 mV at vcm 0.8 V, under the 2 mV limit, with 2.16 and 1.82 mV on the schematic. O1 moves through its range within about a millivolt of input, so the steered current was shared between the load nodes before OUT changed. With XH2 driven from OB, the complement of OUT, made by an inverter of two 0.42 um devices, the schematic gave 3.42 and 2.80 mV there. These four schematic figures came from `signoff sim` of the hyst bench at ss_cold on copies of the netlist with the study's wiring, made outside the repository, and the two from the sign-off were those of a run of the first sizing that was not committed. The inverter that makes OB has the width ratio of XIP and XIN. With a weaker pmos device OB switched only as OUT came near 0.45 V, and in the offset runs a slow ramp could hold OUT near 0.6 V past the trip.
+
+## Sign-off of this commit
+
+`signoff run signoff/comparator.toml` on the tree of this commit gave, on the extracted layout, the figures below. Those of the landed design are from the sign-off of commit 0787e34 (delay) and the report page of commit beaa689 (supply current and offset sigma).
+
+| row | limit | this commit | landed design |
+|---|---|---|---|
+| delay_rise | 3 ns | 3.87 ns (ss_hot, vcm 0.6 V) | 3.60 ns (ss_hot, vcm 0.6 V) |
+| delay_fall | 3 ns | 3.84 ns (ss_hot, vcm 0.6 V) | 3.49 ns (ss_hot, vcm 0.6 V) |
+| delay_rise_cm | 3 ns | 4.41 ns (ss_hot, vcm 1.15 V) | 3.97 ns (ss_hot, vcm 1.15 V) |
+| delay_fall_cm | 3 ns | 4.52 ns (ff_hot, vcm 1.15 V) | 3.92 ns (fs, vcm 1.15 V) |
+| delay_rise_large | 3 ns | 6.31 ns (tt, vcm 0.6 V) | no row |
+| delay_fall_large | 3 ns | 6.11 ns (ff_hot, vcm 0.6 V) | no row |
+| hysteresis, hysteresis_sweep | 2 to 10 mV | 2.59 mV (ss_cold, vcm 0.8 V) to 8.05 mV (ff_hot, vcm 1.15 V) | |
+| hysteresis_mismatch | 2 to 10 mV | 3.52 to 4.42 mV over 40 samples | |
+| supply current | 150 uA | 140.9 uA (ff_hot, OUT high) | 125.2 uA (ff_hot) |
+| offset_yield | 0.95 | 1 (40 of 40), sigma 5.23 mV | sigma 4.72 mV |
+| offset_yield_low_cm | 0.95 | 0.925 (37 of 40) | no row |
+
+The delay of the 20 mV step grew by 0.3 to 0.6 ns against the landed design, and the large step, 8.08 ns at ss_hot, vcm 0.6 V on the schematic of the landed design before any wiring, is 6.31 ns at worst after extraction. The wiring of the new layout is not yet planned around the decision path, which the next issue takes up.
+
+## Earlier attempts on the landed back end
+
+These attempts were made on the back end that this commit replaces. Every figure below was measured on 2026-12-23 by `signoff run signoff/comparator.toml` (or by its `signoff sim` of the delay bench for the screening runs) on the extracted netlist that sign-off made of the candidate's own layout, in a scratch copy of the repository. Those candidates and their netlists were not committed, so only the figures below remain of them. The nodes OA, O1, O2 and O3 and the devices XO3, XO4, XO5, XCL, XS3 and XS4 named here are those of blocks/comparator/study/a0.spice.
+
+### Where the time went
 
 With all extracted wiring capacitance removed from the extracted netlist of candidate F2 below, the delay at ss_hot, vcm 1.15 V fell from 3.61/3.48 ns (rise/fall) to 2.34/2.22 ns. Removing the wiring of one group of nodes at a time saved:
 
@@ -18,7 +111,7 @@ With all extracted wiring capacitance removed from the extracted netlist of cand
 
 The folding nodes carry the most wiring because each touches four rows of the layout (XAC, XN, XPC, XPF). Their pole is set by the capacitance over the gm of XPC, so more current in XPF speeds them up. The O2 stage is ratioed: XO5 works against a sink of almost constant current, so its trip point trades the rising edge against the falling one. Driving that sink from Z1 alone (XS4 made weak) gives it a push-pull action.
 
-## Attempts
+### Attempts
 
 On the hand sizing (rise/fall in ns, supply at ff_hot in uA with the output high/low):
 

@@ -72,6 +72,12 @@ A sample fails the row on the bench's bias alone only if its offset lies within 
 
 tests/test_benches.py runs the bench twice on the committed schematic at tt, without mismatch, with a made-up offset of 0.05 mV and of 2 mV in series with INP in the test's own wrapper. In the same runs made outside pytest with this bench, the two methods agreed to 0.16 uV (0.05 mV) and 0.25 uV (2 mV), and the offsets of the two runs differed by 1.95013 mV (DC) and 1.95022 mV (ramp), in the sense of the source. The bench before gave 5.96 and 5.95 uV between the methods, so the test fails on it.
 
+## Approach
+
+The decision stage that replaced the landed back end (doc/comparator/design.md) lags the input by a few nanoseconds near its trip, where the currents it compares are nearly equal. In the sign-off of this tree before the change below, sample 21 at tt, vcm 0.6 V, voided its run: OUT crossed 23 ns after the approach ended, with the input still 20 uV short of the trip that the fine search had found, before the slow ramp began. The fine search's tests follow the same path to that point, so its trip had been set by the approach of 1 mV in 100 ns as well. The same deck with only the ramp's approach slowed to 400 ns did not flip within 4 uV past that trip.
+
+The fine tests and the ramps now approach in 400 ns and stop 40 uV short, then go on at the same 0.05 uV/ns as before; the coarse search of the hyst bench keeps its 100 ns. `signoff sim signoff/comparator.toml offset --corner tt --samples 40 --at vcm=0.6` on the extracted layout then gave a value for all 40 samples at tt, vcm 0.6 V, at 1.2 and at 1.08 V, with the two methods within 1.89% of each other (offset_agreement). A fine test is 700 ns longer than before.
+
 ## What is left
 
 At ss the two methods now agree to within a fraction of a microvolt on every sample, and the row judges the circuit while no sample lies within a few microvolts of zero. At tt the fine search's hold of 1 us leaves the rising trip up to about 3 uV outside, and the two offsets differ by up to about 2 uV; no row compares them there, and the holds that would close it (5 us or more, with steps of 5 ns or less) do not fit in the 10 s of one run.

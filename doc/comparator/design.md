@@ -1,0 +1,52 @@
+# Comparator design
+
+The comparator has three stages: a rail-to-rail folded input stage, a decision stage with cross-coupled positive feedback, and an output stage that ends in one inverter. Every device is an lvt or native device of the SKY130 kit, sized by `segora size comparator` from the knob table in segora/blocks/comparator.py into blocks/comparator/sizing.yaml. The template is blocks/comparator/comparator.spice.j2, and netlist/comparator.spice is its rendered copy.
+
+| pin | direction | use |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | common mode 0.05 to 1.15 V |
+| IBIAS | input | 5 uA into the cell, from the supply |
+| OUT | output | high when INP is above INN, 50 fF load |
+
+## Input stage
+
+Three pairs share the common-mode range: an lvt PMOS pair (XP1, XP2) at the low end, a native pair (XA1, XA2) at mid-rail and an lvt NMOS pair (XN1, XN2) at the top. Native cascodes (XAC1, XAC2) keep the native drains off the folding nodes at high common mode. The pair currents are folded into the low-impedance nodes FP1, FP2 (PMOS sources XPF, cascodes XPC) and FN1, FN2 (NMOS sinks XNF, cascodes XNC), and meet at the load nodes Z1 and Z2. The loads XL1 and XL2 are diodes. A sense pair (XS1, XS2) and the mirror XQ1, XQ2 hold the sum of the two load currents by moving the gate CM of XNF1 and XNF2, whatever pairs conduct.
+
+## Floors and ceilings of the load nodes
+
+A large input drives one load node towards cut-off and the other far up, and the next edge must first undo that swing. Each load node therefore has a floor and a ceiling, source followers that are off while the input is small:
+
+| devices | bias | action |
+|---|---|---|
+| XF1, XF2 (nfet, drain VDD) | gate FK, from the replica XFR over XFL at 0.1 IBIAS (source XFB) | source current into a load node that falls below the floor |
+| XU1, XU2 (pfet, drain VSS) | gate UK, from the replica XUR over XUL, with XUB at 0.2 IBIAS and XUS at 0.1 IBIAS | take current from a load node that rises above the ceiling |
+
+With the ceilings in place the two load currents keep more of their sum during a large input, so the common-mode loop winds up less. XU1 and XU2 are drawn at the least width of the kit (0.42 um). At ss and ss_cold they conduct at rest, and their threshold mismatch then reaches the load nodes as input offset: at 2.75 um they raised the offset sigma at ss, 1.08 V, vcm 0.54 V from 5.66 to 8.33 mV on the schematic, and at 0.42 um it is 5.64 mV (doc/comparator/delay.md).
+
+## Decision stage
+
+XO1 and XO2 mirror the load currents at 2.85 times into the decision nodes D1 and D2. Each decision node has a pmos diode (XD1, XD2) and the drain of a cross-coupled pmos device (XX1, XX2) whose gate is at the other node. The cross-coupled devices are ALPHA = 0.8 times the width of the diodes. Below 1 the pair adds gain and does not latch, so the decision nodes stay within a diode's voltage of VDD at every input and recover at once. A wider pair (ALPHA over 1 plus the node conductance over the diode gm) latches and adds hysteresis of 4 (ALPHA - 1 - gds/gm) / ((ALPHA + 1) gm/ID of the input), which `segora size comparator` predicts beside the steered current below.
+
+## Output stage
+
+XE1 and XE2 copy the currents of the diodes XD1 and XD2 at 0.8 times. XE2 drives the nmos diode XE3, mirrored by XE4 onto O1, against XE1. O1 is the single-ended output of this comparison, and the inverter XIP, XIN drives OUT. Behind the load nodes the rising edge passes D2, E, O1 and OUT, and the falling edge D1, O1 and OUT.
+
+## Hysteresis
+
+A current of 0.102 times IBIAS from XHS is steered by XH1 and XH2 into the load node that holds the present state. XH1 takes its gate from OUT and XH2 from OB, the output of the small inverter XHP, XHN on OUT. That inverter has the width ratio of XIP and XIN, so it switches as OUT passes the middle of the supply and the steering regenerates at once. With a smaller pmos device (0.44 against 0.48 um) OB switched only as OUT came near 0.45 V, and a slow ramp could hold OUT near 0.6 V, past the trip, for several microseconds. The hysteresis is twice that current over the input transconductance that reaches the load nodes. The sizer scales the current once so that the least and the greatest prediction over the eight corners and the common modes from 0.05 to 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window.
+
+Both switch gates must swing fully at the trip point. With the gate of XH2 at O1, which moves over its range within about a millivolt of input, the current was shared between the two load nodes before the output changed, and the hysteresis at ss_cold, vcm 0.8 V fell to 1.67 mV on the extracted layout, below the 2 mV limit.
+
+## Currents
+
+| branch | current at the sizing condition (tt, 27 C, 1.2 V) |
+|---|---|
+| tails XTP, XTN, XTA | 19.5, 22.5, 15.65 uA |
+| folding sources XPF1, XPF2 | 25.3 uA each |
+| loads XL1, XL2 | 4.65 uA each |
+| decision inputs XO1, XO2 | 13.25 uA each |
+| output sources XE1, XE2 | 5.89 uA each |
+| floor and ceiling replicas, hysteresis | 0.5, 1.0 and 0.51 uA |
+
+`segora size comparator` refuses a sizing whose supply current at ff_hot, with IBIAS at 5.5 uA and the supply at 1.32 V, is over 150 uA. The sizing in this commit predicts 149.8 uA there with the output high and 135.0 uA with it low. No simulation at that condition is made yet, because the sign-off corners hold the supply at 1.2 V and IBIAS at 5 uA (segora:crossings:comparator in signoff/pending). The choice of this decision path among three others is recorded in doc/comparator/delay.md.
