@@ -1,7 +1,7 @@
 Design review
 =============
 
-"Design review of the first plan" records thirteen findings on the plan of the first release and five (R14 to R18) on the built comparator, and "Cases from a second review of the plan" adds three cases. The redesign of the decision stage added two findings of its own (D1, D2). This table follows each of them into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
+"Design review of the first plan" records thirteen findings on the plan of the first release and five (R14 to R18) on the built comparator, and "Cases from a second review of the plan" adds three cases. The redesign of the decision stage added two findings of its own (D1, D2), and a review of it six more (V1 to V6). This table follows each of them into the repository: the failing case, its severity, the fix that was made, and the test or run that covers it here. A finding whose part is not built yet is marked as not covered, and its part stands in signoff/pending.
 
 Findings of the first review
 ----------------------------
@@ -24,7 +24,7 @@ Findings of the first review
      - At ss and -40 degrees Celsius an lvt NMOS and an lvt PMOS pair need 1.24 V of gate drive together, so neither conducts at mid-rail.
      - high
      - A native nfet_03v3_nvt pair covers mid-rail between the lvt PMOS pair (bottom) and the lvt NMOS pair (top).
-     - tests/test_coverage.py sweeps vcm from 0.05 to 1.15 V at ss_cold and ff_hot, at 1.08 and 1.2 V, and doc/comparator/coverage.md gives the result. The sizer writes the VGS budget of each pair at ss_cold and ff_hot, at 1.08 and 1.2 V, into blocks/comparator/sizing.yaml and fails when the pairs leave a gap in the common-mode range (tests/test_sizing.py, a case just inside and one just past the budget). The four conditions fail at present (listed misses in signoff/pending): from a common mode of 0.65 to 0.80 V upward the native pair still carries 10% or more of the signal while its drain sits within 0.1 V of its source. The stretch rows delay_rise_sweep and delay_fall_sweep print the hand-over in every sign-off run.
+     - tests/test_coverage.py sweeps vcm from 0.05 to 1.15 V at ss_cold and ff_hot, at 1.08 and 1.2 V, and doc/comparator/coverage.md gives the result. The sizer writes the VGS budget of each pair at ss_cold and ff_hot, at 1.08 and 1.2 V, into blocks/comparator/sizing.yaml and fails when the pairs leave a gap in the common-mode range (tests/test_sizing.py, a case just inside and one just past the budget). The four conditions fail at present (listed misses in signoff/pending): from a common mode of 0.65 to 0.80 V upward the native pair still carries 10% or more of the signal while its drain sits within 0.1 V of its source. The redesign of the decision stage left the input stage as it was, so these four misses stand with the same figures in `segora coverage comparator` of that design. The stretch rows delay_rise_sweep and delay_fall_sweep print the hand-over in every sign-off run.
    * - R3
      - gm/ID tables of the native device at L of 1, 2 and 4 um fail, because its model covers 0.5 to 0.9 um only.
      - high
@@ -114,6 +114,44 @@ R14 to R16 are answered by the decision stage of doc/comparator/design.md, whose
    * - D2
      - Found in this redesign: ceiling devices of the load nodes that conduct at rest add their mismatch to the input offset (sigma 8.33 against 5.66 mV on the schematic at ss, 1.08 V).
      - XU1 and XU2 are drawn at 0.42 um (sigma 5.63 mV). The offset runs of the study are in doc/comparator/delay.md. offset_yield and offset_sigma hold it after extraction.
+
+Review of the decision stage
+----------------------------
+
+One reviewer who had no part in the redesign read the specification, the plan and doc/comparator/design.md, and backed the findings below with 13 ngspice runs of the committed schematic or edited copies of it, without wiring, outside the repository. The figures are the reviewer's. None of these findings is mended in the circuit of this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - id
+     - failing case
+     - severity
+     - where it stands
+   * - V1
+     - The large-step rows fail on the bare schematic: 4.10/4.07 ns (rise/fall) at tt, vcm 0.6 V, and 3.84/3.85 ns at ss, 85 C. At vcm 0.6 to 0.8 V the nmos and native pairs steer 30 to 38 uA into one folding node, which XPF feeds with 26 to 27 uA, so FP2 collapses to 0.598 V at the -100 mV hold. XPF1 and XPF2 at 36 um gave 3.02/3.02 ns; the cross-coupled pair and the floors are not the lever.
+     - high
+     - Not covered yet. The rows delay_rise_large and delay_fall_large stand in signoff/pending; the current of the folding sources against the tails that fold into them is for the delay issue that follows, within the supply rows.
+   * - V2
+     - The hand delay model of the decision path is off by about two: 1.103/0.928 ns predicted against 2.174/2.186 ns on the bare schematic at tt. The losing decision diode cuts off (XD1 carries 0 to 0.28 uA while XX1 carries the whole current), so the losing decision node rises to within 64 to 145 mV of VDD, and the Z term leaves out the swing of the folding nodes.
+     - medium
+     - Not covered yet. The report's delay ratios (0.27 to 0.32 after extraction) stand in the row segora:report:comparator; the delay prediction is rebuilt in the next issue. doc/comparator/design.md no longer says that the decision nodes recover at once.
+   * - V3
+     - The pmos folding cascodes XPC1 and XPC2 run near triode: gm/gds of 0.5 to 0.8 at 1.08 V and 1.3 to 2.1 at 1.2 V at vcm 0.6 V, because Z sits at the VGS of the load diode, 0.60 to 0.79 V, so the folding nodes follow the load nodes.
+     - medium
+     - Not covered yet, and no budget of the sizer holds the cascode's VSD.
+   * - V4
+     - The offset prediction leaves out the decision path, whose mismatch referred to the input is 4.32 mV sigma at ss, 1.08 V, vcm 0.54 V (XO1/XO2 alone 3.23 mV), against 4.56 mV for all that the model counts.
+     - medium
+     - Not covered yet. offset_yield holds 40 of 40 samples after extraction, with a sigma of 5.23 mV, and offset_sigma (5 mV, stretch) is missed.
+   * - V5
+     - At 1.32 V and IBIAS 5.5 uA the supply current is 157 to 161 uA at ff, ss and tt, 85 C, where the sizer predicts 149.8 uA: the XL to XO mirror of mixed lengths runs at 3.37 instead of 2.85, and the ceilings carry 0.68 to 0.76 uA each at rest.
+     - low
+     - Listed under segora:crossings:comparator in signoff/pending, with the figure of a run on the schematic. The locked supply rows at 1.2 V and 5 uA are met.
+   * - V6
+     - The floor replica cannot carry its 0.5 uA (0.019 to 0.255 uA, with FK 4 to 75 mV below VDD), so the floor level follows VDD, and the ceilings conduct at rest at every corner, not at ss alone.
+     - low
+     - Not covered yet. doc/comparator/design.md now says so.
 
 Cases of the second review
 --------------------------

@@ -1,6 +1,6 @@
 # Comparator delay
 
-The four binding delay rows (delay_rise, delay_fall, delay_rise_cm, delay_fall_cm) hold the delay to at most 3 ns for a differential input step from -20 mV to +20 mV and back, into 50 fF. The project's rows delay_rise_large and delay_fall_large hold the same limit for a step from -100 mV to +20 mV and from +100 mV to -20 mV, at every corner and at vcm 0.05, 0.6 and 1.15 V. The delay bench measures both steps in one run.
+The four binding delay rows (delay_rise, delay_fall, delay_rise_cm, delay_fall_cm) hold the delay to at most 3 ns for a differential input step from -20 mV to +20 mV and back, into 50 fF. The project's rows delay_rise_large and delay_fall_large hold the same limit for a step from -100 mV to +20 mV and from +100 mV to -20 mV, at every corner and at vcm 0.05, 0.6 and 1.15 V. The delay bench measures both steps in one run, so the large-step rows add no runs: `signoff sim signoff/comparator.toml delay --schematic --corner ss_hot` on this tree ran 8 runs, at the same conditions as before the rows were written.
 
 ## Decision path
 
@@ -63,7 +63,7 @@ The offset of the three arrangements with the same front end and decision stage 
 | a3 | 5.63 | 40 of 40 |
 | a4 | 8.33 | 38 of 40 |
 
-The arrangement with the least worst delay over both steps is a4, at 5.20 ns. Its ceiling devices of 2.75 um conduct at rest at ss, and their mismatch raised the offset sigma by half, so that the binding offset_yield row stood exactly at its limit of 0.95 on the schematic. The committed arrangement is a3, which has the least worst delay of those that keep the offset of a2: 4.22 ns for the 20 mV step and 5.91 ns for the large step, against 3.82 and 10.70 ns for the landed back end (a0). The latch at the load nodes (a1) is the slowest for the 20 mV step, because the held input widens the standing difference of Z1 and Z2 that the next edge must undo. The cross-coupled pair of a2, a3 and a4 sits at 0.8 times the width of its diodes, so it does not latch, and the decision nodes stay within a diode's voltage of VDD.
+The arrangement with the least worst delay over both steps is a4, at 5.20 ns. Its ceiling devices of 2.75 um conduct at rest at ss, and their mismatch raised the offset sigma by half, so that the binding offset_yield row stood exactly at its limit of 0.95 on the schematic. The committed arrangement is a3, which has the least worst delay of those that keep the offset of a2: 4.22 ns for the 20 mV step and 5.91 ns for the large step, against 3.82 and 10.70 ns for the landed back end (a0). The latch at the load nodes (a1) is the slowest for the 20 mV step, because the held input widens the standing difference of Z1 and Z2 that the next edge must undo. The cross-coupled pair of a2, a3 and a4 sits at 0.8 times the width of its diodes, so it does not latch. Review finding V1 of doc/design_review.rst traces most of the remaining large-step delay to the folding node that the pairs at mid-rail overdrive, not to the decision stage.
 
 No arrangement meets the delay target of this redesign, 2.4 ns on the schematic with the lumped wiring, and none meets the 3 ns limit at ss_hot with that wiring. The landed back end keeps the fastest 20 mV step. The committed one trades 0.4 ns of it for a large step 4.8 ns faster.
 

@@ -15,18 +15,18 @@ Three pairs share the common-mode range: an lvt PMOS pair (XP1, XP2) at the low 
 
 ## Floors and ceilings of the load nodes
 
-A large input drives one load node towards cut-off and the other far up, and the next edge must first undo that swing. Each load node therefore has a floor and a ceiling, source followers that are off while the input is small:
+A large input drives one load node towards cut-off and the other far up, and the next edge must first undo that swing. Each load node therefore has a floor and a ceiling, source followers meant to be off while the input is small:
 
 | devices | bias | action |
 |---|---|---|
-| XF1, XF2 (nfet, drain VDD) | gate FK, from the replica XFR over XFL at 0.1 IBIAS (source XFB) | source current into a load node that falls below the floor |
+| XF1, XF2 (nfet, drain VDD) | gate FK, from the replica XFR over XFL, meant to carry 0.1 IBIAS from XFB | source current into a load node that falls below the floor |
 | XU1, XU2 (pfet, drain VSS) | gate UK, from the replica XUR over XUL, with XUB at 0.2 IBIAS and XUS at 0.1 IBIAS | take current from a load node that rises above the ceiling |
 
-With the ceilings in place the two load currents keep more of their sum during a large input, so the common-mode loop winds up less. XU1 and XU2 are drawn at the least width of the kit (0.42 um). At ss and ss_cold they conduct at rest, and their threshold mismatch then reaches the load nodes as input offset: at 2.75 um they raised the offset sigma at ss, 1.08 V, vcm 0.54 V from 5.66 to 8.33 mV on the schematic, and at 0.42 um it is 5.64 mV (doc/comparator/delay.md).
+With the ceilings in place the two load currents keep more of their sum during a large input, so the common-mode loop winds up less. The stack of XFR over XFL leaves XFB too little headroom, so the replica carries 0.02 to 0.26 uA instead of 0.5 uA and the floor level follows VDD (review finding V6). XU1 and XU2 are drawn at the least width of the kit (0.42 um). They conduct at rest, 0.68 to 0.76 uA each at tt, and their threshold mismatch reaches the load nodes as input offset: at 2.75 um they raised the offset sigma at ss, 1.08 V, vcm 0.54 V from 5.66 to 8.33 mV on the schematic, and at 0.42 um it is 5.64 mV (doc/comparator/delay.md).
 
 ## Decision stage
 
-XO1 and XO2 mirror the load currents at 2.85 times into the decision nodes D1 and D2. Each decision node has a pmos diode (XD1, XD2) and the drain of a cross-coupled pmos device (XX1, XX2) whose gate is at the other node. The cross-coupled devices are ALPHA = 0.8 times the width of the diodes. Below 1 the pair adds gain and does not latch, so the decision nodes stay within a diode's voltage of VDD at every input and recover at once. A wider pair (ALPHA over 1 plus the node conductance over the diode gm) latches and adds hysteresis of 4 (ALPHA - 1 - gds/gm) / ((ALPHA + 1) gm/ID of the input), which `segora size comparator` predicts beside the steered current below.
+XO1 and XO2 mirror the load currents at 2.85 times into the decision nodes D1 and D2. Each decision node has a pmos diode (XD1, XD2) and the drain of a cross-coupled pmos device (XX1, XX2) whose gate is at the other node. The cross-coupled devices are ALPHA = 0.8 times the width of the diodes. Below 1 the pair adds gain and does not latch. Once the two decision currents stand further apart than 1 to ALPHA, the diode of the losing side cuts off and its cross-coupled device carries the whole current, so the losing decision node rises to within 64 to 145 mV of VDD (review finding V2 of doc/design_review.rst) and must come back down on the next edge. A wider pair (ALPHA over 1 plus the node conductance over the diode gm) latches and adds hysteresis of 4 (ALPHA - 1 - gds/gm) / ((ALPHA + 1) gm/ID of the input), which `segora size comparator` predicts beside the steered current below.
 
 ## Output stage
 
@@ -49,4 +49,8 @@ Both switch gates must swing fully at the trip point. With the gate of XH2 at O1
 | output sources XE1, XE2 | 5.89 uA each |
 | floor and ceiling replicas, hysteresis | 0.5, 1.0 and 0.51 uA |
 
-`segora size comparator` refuses a sizing whose supply current at ff_hot, with IBIAS at 5.5 uA and the supply at 1.32 V, is over 150 uA. The sizing in this commit predicts 149.8 uA there with the output high and 135.0 uA with it low. No simulation at that condition is made yet, because the sign-off corners hold the supply at 1.2 V and IBIAS at 5 uA (segora:crossings:comparator in signoff/pending). The choice of this decision path among three others is recorded in doc/comparator/delay.md.
+`segora size comparator` refuses a sizing whose supply current at ff_hot, with IBIAS at 5.5 uA and the supply at 1.32 V, is over 150 uA. The sizing in this commit predicts 149.8 uA there with the output high and 135.0 uA with it low. The sign-off corners hold the supply at 1.2 V and IBIAS at 5 uA, where the greatest current after extraction is 140.9 uA (ff_hot, vcm 0.6 V, OUT high). At 1.32 V and IBIAS 5.5 uA the schematic draws more than the budget predicts: 160.1 uA at ff_hot, vcm 0.6 V, with OUT high, and over 150 uA at seven of the eight corners at vcm 0.6 V (143.9 uA at ss_cold). These figures came from `signoff sim build/study/a3_crossing.toml supply --schematic --corner tt,ss,ss_cold,ss_hot,ff_cold,ff_hot,sf,fs --at vdd=1.32 --at vcm=0.05,0.6,1.15`, where a3_crossing.toml is build/study/a3.toml of `make study` with its supply deck copied to build/study/supply_ibias_5u5.sp and the IBIAS source of the copy set to 5.5u. It is over 150 uA and stands in signoff/pending under segora:crossings:comparator, beside the binding supply rows, which it does not replace. The choice of this decision path among three others is recorded in doc/comparator/delay.md.
+
+## Layout
+
+The layout plan in blocks/comparator/sizing.yaml places each half of the decision stage next to its own load node, in the rows stage_p, stage_n_z2 and stage_n_z1. XHP stands before XIP in stage_p. With XHP between XIP and XE1 the layout writer put two via1 cuts of one net 0.02 um apart, which the sign-off's DRC failed (via.2). The writer has no test of that case yet.
