@@ -81,13 +81,13 @@ Each bench run is one ngspice process on one core, models included. The times be
 
 | bench | condition | runs in a sign-off | time of one run | decks of |
 |---|---|---|---|---|
-| delay | tt and ss_hot, vcm 0.6 V, before the large steps were added | 64 | 1.6 to 2.2 s | 7b2eb0d |
-| supply | tt and ff_hot, vcm 0.6 V | 8 | 0.7 to 1.1 s | 7b2eb0d |
-| hyst | tt and ss_hot, vcm 0.6 V | 56 | 5.8 to 7.9 s | 7b2eb0d |
-| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 7.5 to 8.0 s | 79f2b1c |
-| offset | tt, vcm 0.6 V, four mismatch samples | 40 | 8.5 to 9.7 s | 79f2b1c |
-| offset | ss, 1.08 V, vcm 0.05 V (offset_yield_low_cm) | 40 | not timed | |
+| delay | tt and ss_hot, vcm 0.6 V, both steps | 64 | 2.7 to 2.8 s | 6929715 |
+| supply | tt and ff_hot, vcm 0.6 V | 8 | 0.5 to 0.6 s | 6929715 |
+| hyst | tt and ss_hot, vcm 0.6 V | 56 | 4.9 to 5.3 s | 6929715 |
+| offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 8.5 to 9.0 s | 6929715 |
+| offset | ss, 1.08 V, vcm 0.05 V (offset_yield_low_cm), two mismatch samples | 40 | 8.7 to 9.6 s | 6929715 |
+| offset | tt, vcm 0.6 V, two mismatch samples | 40 | 10.2 to 11.2 s | 6929715 |
 
-The 248 runs add up to about 25 minutes of one core, counting the 40 runs at vcm 0.05 V at the time of the other offset runs. The delay bench now runs the large steps in the same transient, which is about three times as long, and its runs were not timed again. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run, and the slowest run measured took 9.7 s (offset, sample 20 at tt). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
+The 248 runs add up to about 25 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run. The offset runs at tt exceed it since the decision stage was built, at 10.2 to 11.2 s two at a time and up to 13.9 s alone in another sitting, because the circuit takes more Newton iterations, not because of the bench (Run record, Bench run times). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
-`bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 8347ca8 with an empty HOME) took 1627 s: 408 s for the set-up, 423 s for the tests, 753 s for the sign-off and 42 s for the report against the committed page. The earlier CI times are kept in the Run record, section CI times.
+`bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit bd45478 with an empty HOME) took 1402 s: 268 s for the set-up, 227 s for the tests, 886 s for the sign-off and 21 s for the report against the committed page, which failed because that page named the verdict of an earlier sign-off of the same tree (Run record, CI times). The earlier CI times are kept in the Run record, section CI times.
