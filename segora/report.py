@@ -271,8 +271,9 @@ class Values:
     lines: dict
 
 
-def read_values(path, limits):
-    """Every value of every row of the sign-off, at each corner, condition, sample and statistic."""
+def read_values(path, limits, netlist=NETLIST, complete=True):
+    """Every value of every row of the sign-off, at each corner, condition, sample and statistic. A `signoff sim`
+    of some benches on the schematic leaves rows out, so `complete` holds the file to every row of the limits."""
     path = Path(path)
     if not path.is_file():
         raise SegoraError(f"{path}: no values of the sign-off; run `signoff run` first")
@@ -288,7 +289,7 @@ def read_values(path, limits):
         where = f"{path}:{index}"
         if len(fields) != len(VALUES_HEADER):
             raise SegoraError(f"{where}: needs {len(VALUES_HEADER)} fields, has {len(fields)}")
-        name, text, value, unit, netlist = fields
+        name, text, value, unit, measured = fields
         if name not in limits.rows:
             raise SegoraError(f"{where}: no row {name} in {limits.path}")
         row = limits.rows[name]
@@ -297,8 +298,9 @@ def read_values(path, limits):
             raise SegoraError(f"{where}: value {value!r} of row {name} is not a number")
         if unit != row.get("unit"):
             raise SegoraError(f"{where}: row {name} is in {row.get('unit')}, not {unit}")
-        if netlist != NETLIST:
-            raise SegoraError(f"{where}: row {name} was measured on the {netlist} netlist, not the extracted layout")
+        if measured != netlist:
+            wanted = "the extracted layout" if netlist == NETLIST else f"the {netlist} netlist"
+            raise SegoraError(f"{where}: row {name} was measured on the {measured} netlist, not {wanted}")
         if limits.is_cell_row(name):
             cell = row["figure"].split(".")[0]
             if text != f"the bounding box of {cell}":
@@ -308,7 +310,7 @@ def read_values(path, limits):
             place = parse_where(text, limits.corners, where)
         lines[name].append(Line(place, figure))
     missing = [name for name, found in lines.items() if not found]
-    if missing:
+    if missing and complete:
         raise SegoraError(f"{path}: no values of row(s) {', '.join(missing)}, which {limits.path} has")
     return Values(path, lines)
 

@@ -1,9 +1,8 @@
-import csv
-import math
 import re
 import tomllib
 from pathlib import Path
 
+from . import report
 from .errors import SegoraError
 
 STUDY = Path("blocks/comparator/study/study.toml")
@@ -34,7 +33,7 @@ def run(args):
         for path in prepare(study, CONFIG.read_text(), OUT):
             print(f"wrote {path}")
     else:
-        text = table(study, RESULTS)
+        text = table(study, RESULTS, report.read_limits(CONFIG))
         (OUT / "table.md").write_text(text)
         print(text, end="")
         print(f"wrote {OUT / 'table.md'}")
@@ -134,34 +133,22 @@ def prepare(study, config, out):
     return written + [script]
 
 
-def read_values(path):
-    """{(row, corner, vcm): value} of a values.csv that `signoff sim` left; other conditions are left out."""
+def read_values(path, limits):
+    """{(row, corner, vcm): value} of a values.csv that `signoff sim` left on the schematic; values at other
+    conditions, samples or statistics are left out."""
     path = Path(path)
     if not path.is_file():
         raise SegoraError(f"{path}: no such file, run the study's signoff sim first")
     values = {}
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise SegoraError(f"{path}: the header is not row,where,value,...")
-        for number, record in enumerate(reader, 2):
-            words = (record["where"] or "").split()
-            try:
-                value = float(record["value"])
-            except (TypeError, ValueError):
-                value = math.nan
-            if not math.isfinite(value):
-                raise SegoraError(f"{path}:{number}: value {record['value']!r} is not a number")
-            if len(words) != 2 or not words[1].startswith("vcm="):
+    for row, lines in report.read_values(path, limits, netlist="schematic", complete=False).lines.items():
+        for line in lines:
+            place = line.place
+            if place is None or place.sample is not None or place.statistic or set(place.at) != {"vcm"}:
                 continue
-            try:
-                vcm = float(words[1][4:])
-            except ValueError:
-                raise SegoraError(f"{path}:{number}: {record['where']!r} has no common mode") from None
-            key = (record["row"], words[0], vcm)
-            if key in values and values[key] != value:
-                raise SegoraError(f"{path}:{number}: two figures for {record['row']} at {record['where']}")
-            values[key] = value
+            key = (row, place.corner, place.at["vcm"])
+            if key in values and values[key] != line.value:
+                raise SegoraError(f"{path}: two figures for {row} at {place.corner} vcm={place.at['vcm']:g}")
+            values[key] = line.value
     return values
 
 
@@ -194,13 +181,13 @@ def summary(grid):
             "hysteresis": (min(hysteresis), max(hysteresis)), "supply": supply}
 
 
-def table(study, results):
+def table(study, results, limits):
     lines = ["| arrangement | corner | vcm V | " + " | ".join(title for _, title in COLUMNS) + " |",
              "|---|---|---|" + "---|" * len(COLUMNS)]
     summaries = {}
     for item in study["arrangement"]:
         path = Path(results) / folder(study, item["name"]) / "spec" / "values.csv"
-        grid = figures(study, read_values(path), path)
+        grid = figures(study, read_values(path, limits), path)
         summaries[item["name"]] = summary(grid)
         for (corner, vcm), point in grid.items():
             lines.append(f"| {item['name']} | {corner} | {vcm:g} | "

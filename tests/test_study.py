@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from segora import study
+from segora import report, study
 from segora.errors import SegoraError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -41,6 +41,54 @@ wiring = {D1 = 5, Z1 = 8}
 """
 POINT = {"delay_rise": 3.0, "delay_fall": 3.0, "delay_rise_large": 2.0, "delay_fall_large": 2.0,
          "hysteresis": 3.0, "supply_current_high": 100.0, "supply_current_low": 90.0}
+
+
+LIMITS = """\
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.2
+temp = 85
+
+[[corner]]
+name = "fs"
+process = "fs"
+vdd = 1.2
+temp = 27
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[bench]]
+name = "delay"
+deck = "delay.sp"
+
+[[bench]]
+name = "hyst"
+deck = "hyst.sp"
+
+[[bench]]
+name = "supply"
+deck = "supply.sp"
+
+[[bench]]
+name = "offset"
+deck = "offset.sp"
+""" + "".join(f'\n[[spec]]\nname = "{row}"\nfigure = "{figure}"\nmax = 1000\nunit = "{unit}"\n' for row, figure, unit in [
+    ("delay_rise", "delay.tpd_rise_ns", "ns"), ("delay_fall", "delay.tpd_fall_ns", "ns"),
+    ("delay_rise_large", "delay.tpd_rise_large_ns", "ns"), ("delay_fall_large", "delay.tpd_fall_large_ns", "ns"),
+    ("hysteresis", "hyst.hyst_mv", "mV"), ("supply_current_high", "supply.idd_high_ua", "uA"),
+    ("supply_current_low", "supply.idd_low_ua", "uA"), ("offset_paper", "offset.vos_mv", "mV")])
+
+
+@pytest.fixture
+def limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS)
+    return report.read_limits(path)
 
 
 def edited(tmp_path, old, new):
@@ -150,41 +198,46 @@ def test_configuration_without_one_schematic_fails(text):
 
 # values
 
-def test_values_at_corner_and_common_mode(tmp_path):
+def test_values_at_corner_and_common_mode(tmp_path, limits):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,3.1,ns,schematic\n"
                     "delay_rise,ss_hot vcm=0.6 vdd=1.08,9.9,ns,schematic\ndelay_rise,fs vcm=1.15,2.5,ns,schematic\n"
                     "offset_paper,\"tt vcm=0.6, 3sigma of 40 samples\",8.1,mV,schematic\n")
-    assert study.read_values(path) == {("delay_rise", "ss_hot", 0.6): 3.1, ("delay_rise", "fs", 1.15): 2.5}
+    assert study.read_values(path, limits) == {("delay_rise", "ss_hot", 0.6): 3.1, ("delay_rise", "fs", 1.15): 2.5}
 
 
 @pytest.mark.parametrize("text, message", [
     ("name,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,3.1,ns,schematic\n", "the header is not"),
-    ("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,fast,ns,schematic\n", ":2: value 'fast' is not"),
+    ("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,fast,ns,schematic\n", ":2: value 'fast' of row"),
     ("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,3.1,ns,schematic\n"
-     "delay_rise,ss_hot vcm=0.6,3.2,ns,schematic\n", ":3: two figures for delay_rise at ss_hot vcm=0.6"),
+     "delay_rise,ss_hot vcm=0.6,3.2,ns,schematic\n", "two figures for delay_rise at ss_hot vcm=0.6"),
     ("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,nan,ns,schematic\n", "is not a number"),
     ("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,inf,ns,schematic\n", "is not a number"),
+    ("row,where,value,unit,netlist\nnokit_row,ss_hot vcm=0.6,3.1,ns,schematic\n", "no row nokit_row"),
+    ("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,3.1,ps,schematic\n", "is in ns, not ps"),
+    ("row,where,value,unit,netlist\ndelay_rise,ss_hot vcm=0.6,3.1,ns,layout\n",
+     "measured on the layout netlist, not the schematic netlist"),
+    ("row,where,value,unit,netlist\ndelay_rise,nokit vcm=0.6,3.1,ns,schematic\n", "no corner of the limits"),
 ])
-def test_garbled_values_fail(tmp_path, text, message):
+def test_garbled_values_fail(tmp_path, limits, text, message):
     path = tmp_path / "values.csv"
     path.write_text(text)
     with pytest.raises(SegoraError, match=message):
-        study.read_values(path)
+        study.read_values(path, limits)
 
 
-def test_missing_values_fail(tmp_path):
+def test_missing_values_fail(tmp_path, limits):
     with pytest.raises(SegoraError, match="no such file, run the study's signoff sim first"):
-        study.read_values(tmp_path / "values.csv")
+        study.read_values(tmp_path / "values.csv", limits)
 
 
 # figures and table
 
-def test_missing_figure_names_the_row(tmp_path):
+def test_missing_figure_names_the_row(tmp_path, limits):
     point = {row: value for row, value in POINT.items() if row != "delay_fall_large"}
     write_values(tmp_path, "x", {("ss_hot", 0.6): point})
     with pytest.raises(SegoraError, match="no figure of delay_fall_large at ss_hot, vcm 0.6 V"):
-        study.table(tiny(["x"]), tmp_path)
+        study.table(tiny(["x"]), tmp_path, limits)
 
 
 @pytest.mark.parametrize("rows", [study.SMALL, study.LARGE])
@@ -214,16 +267,16 @@ def test_summary_spans_hysteresis_and_takes_greatest_supply(first, second):
     ({"delay_rise": 3.5}, {"delay_fall_large": 3.4}, "y, 3.40"),
     ({"delay_fall_large": 3.4}, {"delay_rise": 3.5}, "x, 3.40"),
 ])
-def test_table_chooses_least_worst_delay(tmp_path, x, y, chosen):
+def test_table_chooses_least_worst_delay(tmp_path, limits, x, y, chosen):
     corners, vcm = ("ss_hot", "fs"), (0.6, 1.15)
     grid = {(corner, value): POINT for corner in corners for value in vcm}
     write_values(tmp_path, "x", {**grid, ("fs", 1.15): {**POINT, **x}})
     write_values(tmp_path, "y", {**grid, ("ss_hot", 0.6): {**POINT, **y}})
-    text = study.table(tiny(["x", "y"], corners, vcm), tmp_path)
+    text = study.table(tiny(["x", "y"], corners, vcm), tmp_path, limits)
     assert text.splitlines()[-1] == f"Least worst delay over both steps: {chosen} ns."
 
 
-def test_hand_checked_table(tmp_path):
+def test_hand_checked_table(tmp_path, limits):
     # a is slower only on its large falling step, 3.55 ns, which is the worst delay of either arrangement; b's
     # worst is its 20 mV rising step, 3.50 ns, so b is chosen although its 20 mV step is the slower one
     a = {"delay_rise": 3.1, "delay_fall": 3.4, "delay_rise_large": 2.8, "delay_fall_large": 3.55,
@@ -231,7 +284,7 @@ def test_hand_checked_table(tmp_path):
     b = {**a, "delay_rise": 3.5, "delay_fall": 3.2, "delay_rise_large": 3.0, "delay_fall_large": 3.1}
     write_values(tmp_path, "a", {("ss_hot", 0.6): a})
     write_values(tmp_path, "b", {("ss_hot", 0.6): b})
-    lines = study.table(tiny(["a", "b"]), tmp_path).splitlines()
+    lines = study.table(tiny(["a", "b"]), tmp_path, limits).splitlines()
     assert "| a | ss_hot | 0.6 | 3.10 | 3.40 | 2.80 | 3.55 | 4.20 | 120.00 | 95.00 |" in lines
     assert ("| a: arrangement a | 3.40 (delay_fall, ss_hot, 0.6 V) | 3.55 (delay_fall_large, ss_hot, 0.6 V) "
             "| 4.20 to 4.20 | 120.0 (ss_hot, 0.6 V) |") in lines

@@ -330,8 +330,9 @@ class Circuit:
         return {"winning": ratio * (load + signal), "losing": ratio * (load - signal), "signal": signal}
 
     def supply(self, vcm, output, overdrive):
-        """Supply current in A with the output settled high or low, and its terms. The floors and ceilings are off
-        while the input is small, and with OUT low the output mirror carries no current, because XE2 is off."""
+        """Supply current in A with the output settled high or low, and its terms. The floors are off at rest, a
+        ceiling that conducts takes its current from a load node, and with OUT low the output mirror is counted
+        as off, because XE2 then carries the current of the losing side."""
         groups = self.groups
         terms = {
             "ibias": self.condition.ibias,
