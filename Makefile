@@ -58,9 +58,10 @@ views: render
 	cp $(netlist) netlist/$(BLOCK).spice
 
 # the tests read the tables, so they are built first
-$(tables): build/.installed segora/ngspice.py segora/gmid.py segora/mismatch.py
+$(tables): build/.installed segora/ngspice.py segora/gmid.py segora/mismatch.py segora/junction.py
 	$(SEGORA) tables
 	$(SEGORA) mismatch
+	$(SEGORA) junctions
 	touch $@
 
 tables: $(tables)
@@ -80,13 +81,15 @@ study: render
 	sh build/study/commands.sh
 	$(SEGORA) study $(BLOCK) --table
 
-# reads the results of the last sign-off, so it runs after it
+# read the results of the last sign-off, so they run after it
 report: build/.installed $(tables)
 	$(SEGORA) report $(BLOCK)
+	$(SEGORA) parasitics $(BLOCK)
 
 # the committed pages against the ones built from the last sign-off, writing nothing
 check-pages: build/.installed $(tables)
 	$(SEGORA) report $(BLOCK) --check
+	$(SEGORA) parasitics $(BLOCK) --check
 
 clean:
 	rm -rf build

@@ -82,10 +82,10 @@ XX1 D1 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35 nf=1 ad=0.4437 as=0.
 XX2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35 nf=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 nrd=0.189542 nrs=0.189542
 
 * output stage: the decision currents compared in a mirror
-XE1 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.207143 nrs=0.207143
+XE1 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.103571 nrs=0.103571
 XE2 E D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.207143 nrs=0.207143
 XE3 E E VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.81 l=0.35 nf=1 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 nrd=0.358025 nrs=0.358025
-XE4 O1 E VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.82 l=0.35 nf=1 ad=0.2378 as=0.2378 pd=2.22 ps=2.22 nrd=0.353659 nrs=0.353659
+XE4 O1 E VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.93 l=0.35 nf=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0.150259 nrs=0.150259
 
 * output inverter
 XIP OUT O1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.99 l=0.35 nf=1 ad=0.5771 as=0.5771 pd=4.56 ps=4.56 nrd=0.145729 nrs=0.145729

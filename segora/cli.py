@@ -15,6 +15,8 @@ COMMANDS = {
     "benchmark": "segora.benchmark",
     "report": "segora.report",
     "study": "segora.study",
+    "parasitics": "segora.parasitics",
+    "junctions": "segora.junction",
 }
 
 

@@ -8,7 +8,7 @@ from . import spec as specification
 from .errors import SegoraError
 
 SIZE_KEYS = {"w", "l", "nf"}
-SIZING_KEYS = {"block", "method", "devices", "layout", "budget", "knobs"}
+SIZING_KEYS = {"block", "method", "devices", "layout", "budget", "knobs", "wiring_ff"}
 
 # drain and source extensions of a sky130 finger, as the kit's schematic symbols count them
 DIFFUSION_UM = 0.29
@@ -54,17 +54,19 @@ def _number(value):
     return f"{value:.6g}"
 
 
+def diffusion(width, fingers):
+    """Drain and source areas (um2) and perimeters (um) that the layout gives a device of width W in nf fingers."""
+    finger = width / fingers
+    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
+    return {"ad": drains * finger * DIFFUSION_UM, "as": sources * finger * DIFFUSION_UM,
+            "pd": 2 * drains * (finger + DIFFUSION_UM), "ps": 2 * sources * (finger + DIFFUSION_UM)}
+
+
 def instance_size(size):
     """w, l and nf of one device, with the diffusion areas and perimeters that the layout will have."""
     width, length, fingers = size["w"], size["l"], int(size.get("nf", 1))
-    finger = width / fingers
-    drains, sources = (fingers + 1) // 2, fingers // 2 + 1
-    words = {
-        "w": width, "l": length, "nf": fingers,
-        "ad": drains * finger * DIFFUSION_UM, "as": sources * finger * DIFFUSION_UM,
-        "pd": 2 * drains * (finger + DIFFUSION_UM), "ps": 2 * sources * (finger + DIFFUSION_UM),
-        "nrd": DIFFUSION_UM / width, "nrs": DIFFUSION_UM / width,
-    }
+    words = {"w": width, "l": length, "nf": fingers, **diffusion(width, fingers),
+             "nrd": DIFFUSION_UM / width, "nrs": DIFFUSION_UM / width}
     return " ".join(f"{key}={_number(value)}" for key, value in words.items())
 
 

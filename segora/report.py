@@ -31,6 +31,7 @@ NETLIST = "layout"
 
 ITEM = re.compile(r"^(?P<value>\S+) (?P<unit>\S+) \((?P<limit>[^()]*)\) at (?P<where>[^;]+?)(?:; .*)?$")
 STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?:met|missed): (?P<text>.*)$")
+UNMEASURED = re.compile(r"^stretch row (?P<name>\S+), not measured: (?P<reason>.*)$")
 SETTING = re.compile(r"^(?P<key>[a-z]\w*)=(?P<value>\S+)$")
 STATISTIC = re.compile(r"^(?P<statistic>\S+) of (?P<count>\d+) samples$")
 MENTION = re.compile(r"\b(\w+\.\w+) ratio (\d+\.\d+)")
@@ -55,7 +56,7 @@ def run(args):
     limits = read_limits(Path("signoff") / f"{block}.toml")
     signoff = args.build / "signoff" / block
     result = read_result(signoff / "report.json", limits)
-    values = read_values(signoff / "spec" / "values.csv", limits)
+    values = read_values(signoff / "spec" / "values.csv", limits, unmeasured=result.unmeasured)
     check_worst(limits, result, values)
     check_netlist(args.build / "netlist" / f"{block}.spice", result)
     predictions = check_predictions(block_predictions(block, args.sizing, args.build), limits, block)
@@ -146,6 +147,7 @@ class Result:
     data: dict
     figures: dict
     texts: dict
+    unmeasured: dict = None  # stretch row: the sign-off's reason for leaving it unmeasured
 
     def figure(self, key):
         if key not in self.figures:
@@ -178,10 +180,15 @@ def read_result(path, limits):
         raise SegoraError(f"{path}: checks.spec.notes is not a list")
     stretch = {match["name"]: match["text"] for match in (STRETCH.match(note) for note in notes
                                                           if isinstance(note, str)) if match}
+    unmeasured = {match["name"]: match["reason"] for match in (UNMEASURED.match(note) for note in notes
+                                                               if isinstance(note, str)) if match}
 
-    # sign-off lists every row that the configuration has, a stretch row among its notes
+    # sign-off lists every row that the configuration has, a stretch row among its notes, where it may say that
+    # it left the row unmeasured and why
     texts = {}
     for name, row in limits.rows.items():
+        if row.get("stretch") and name in unmeasured and name not in stretch:
+            continue
         listed = stretch if row.get("stretch") else items
         if name not in listed:
             kind = "stretch row" if row.get("stretch") else "row"
@@ -189,7 +196,10 @@ def read_result(path, limits):
         texts[name] = listed[name]
         if f"spec.{name}" not in figures:
             raise SegoraError(f"{path}: no figure spec.{name}")
-    return Result(path, data, figures, texts)
+    if strays := [name for name in unmeasured if name not in limits.rows or not limits.rows[name].get("stretch")]:
+        raise SegoraError(f"{path}: {strays[0]} is not a stretch row of {limits.path}, but is noted as not measured")
+    unmeasured = {name: reason for name, reason in unmeasured.items() if name not in texts}
+    return Result(path, data, figures, texts, unmeasured)
 
 
 # places: a corner and settings, a mismatch sample or a statistic over the samples
@@ -271,9 +281,10 @@ class Values:
     lines: dict
 
 
-def read_values(path, limits, netlist=NETLIST, complete=True):
+def read_values(path, limits, netlist=NETLIST, complete=True, unmeasured=()):
     """Every value of every row of the sign-off, at each corner, condition, sample and statistic. A `signoff sim`
-    of some benches on the schematic leaves rows out, so `complete` holds the file to every row of the limits."""
+    of some benches on the schematic leaves rows out, so `complete` holds the file to every row of the limits but
+    the stretch rows that the sign-off left unmeasured."""
     path = Path(path)
     if not path.is_file():
         raise SegoraError(f"{path}: no values of the sign-off; run `signoff run` first")
@@ -309,7 +320,7 @@ def read_values(path, limits, netlist=NETLIST, complete=True):
         else:
             place = parse_where(text, limits.corners, where)
         lines[name].append(Line(place, figure))
-    missing = [name for name, found in lines.items() if not found]
+    missing = [name for name, found in lines.items() if not found and name not in unmeasured]
     if missing and complete:
         raise SegoraError(f"{path}: no values of row(s) {', '.join(missing)}, which {limits.path} has")
     return Values(path, lines)
@@ -319,6 +330,8 @@ def check_worst(limits, result, values):
     """Hold the worst value of each row in report.json to its item text and to values.csv, which must come from
     the same run."""
     for name in limits.rows:
+        if name in (result.unmeasured or {}):
+            continue
         value = result.figure(f"spec.{name}")
         text = result.texts[name]
         where = f"{result.path}: item {name}"
@@ -591,6 +604,9 @@ def page(block, rows, result, values, limits):
     lines.append("")
     lines.append(f"Every prediction lies within a factor of {FACTOR:g} of its simulated figure." if not missed else
                  f"{missed} of {len(rows)} predictions lie outside a factor of {FACTOR:g} of the simulated figure.")
+    for name, reason in sorted((result.unmeasured or {}).items()):
+        lines += ["", f"The sign-off left the stretch row {name} unmeasured, and the page uses no figure of it: "
+                      f"{reason}"]
 
     lines += ["", "## Equations", ""]
     for row in rows:

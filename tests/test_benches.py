@@ -251,7 +251,8 @@ def test_delay_steps(benches):
               re.search(r"^vp inp ncm pwl\((.*)\)$", benches["delay"], re.M)[1].split()[1::2]]
     assert levels == [-overdrive, -overdrive, overdrive, overdrive, -overdrive, -overdrive, -0.1, -0.1,
                       overdrive, overdrive, 0.1, 0.1, -overdrive]
-    assert [end - start for start, end, _ in steps(benches["delay"])] == pytest.approx([20e-12] * 4)
+    # in ps, because the default absolute tolerance of approx, 1e-12, would take any edge from 19 to 21 ps
+    assert [(end - start) * 1e12 for start, end, _ in steps(benches["delay"])] == pytest.approx([20] * 4)
 
 
 SHIFT = 30e-3

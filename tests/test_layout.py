@@ -11,7 +11,7 @@ from segora.layout import add_arguments, draw, generate
 from segora.layout.netlist import read_netlist
 from segora.layout import placement
 from segora.layout.placement import place
-from segora.layout.plan import read_plan
+from segora.layout.plan import read_plan, row_span, spread_nodes
 from segora.layout.routing import _assign, route
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -308,3 +308,43 @@ def test_magic_draws_flipped_and_linked_rows(tmp_path):
     assert gds.stat().st_size > 0
     assert re.findall(r"^rlabel metal2 [-\d ]+ (\S+)\nport (\d+)", mag, re.M) == \
         [(name, str(index)) for index, name in enumerate(["VDD", "VSS", "IN", "OUT", "IBIAS"], 1)]
+
+
+# rows spanned by the nodes of a signal path
+
+def ota_plan_and_netlist():
+    return read_plan(CASE / "sizing.yaml"), read_netlist(CASE / "ota5.spice", "ota5")
+
+
+def test_row_span_of_each_node():
+    plan, circuit = ota_plan_and_netlist()
+    # rows from the bottom: mirror and inverter_n, native_pair, then the pmos row
+    assert row_span(plan, circuit, "ZP") == [1, 2]
+    assert row_span(plan, circuit, "zn") == [0, 1, 2]
+    assert row_span(plan, circuit, "TAIL") == [2]
+
+
+def test_nodes_past_two_rows_or_in_rows_apart_are_listed():
+    plan, circuit = ota_plan_and_netlist()
+    # ZP lies in two neighbouring rows; OUT in two rows with the native row between them; X in three rows
+    assert spread_nodes(plan, circuit, ["ZP", "OUT", "X", "TAIL"]) == {"OUT": [0, 2], "X": [0, 1, 2]}
+    assert spread_nodes(plan, circuit, ["X"], most=3) == {}
+
+
+def test_row_span_of_a_net_without_devices_fails():
+    plan, circuit = ota_plan_and_netlist()
+    with pytest.raises(SegoraError, match="no device has a drain, gate or source on NOPE"):
+        row_span(plan, circuit, "NOPE")
+
+
+def test_row_span_of_a_device_in_no_row_fails(tmp_path):
+    _, netlist = make_case(tmp_path, netlist=[(".ends", "XN6 OUT ZN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35\n.ends")])
+    with pytest.raises(SegoraError, match="XN6 sits in no row"):
+        row_span(read_plan(CASE / "sizing.yaml"), read_netlist(netlist, "ota5"), "OUT")
+
+
+def test_comparator_signal_nodes_within_two_rows():
+    from segora.blocks.comparator import SIGNAL_NETS
+    plan = read_plan(ROOT / "blocks" / "comparator" / "sizing.yaml")
+    circuit = read_netlist(ROOT / "netlist" / "comparator.spice", "comparator")
+    assert spread_nodes(plan, circuit, SIGNAL_NETS) == {}

@@ -382,6 +382,40 @@ def test_row_missing_from_result_fails(project, monkeypatch, row, kind):
         make(standard(), monkeypatch)
 
 
+def leave_unmeasured(row, reason="vos_mv is -14.2, at most 12 by its sign alone"):
+    """The sign-off's notes and figures for a stretch row that it did not measure, with its values left out."""
+    data = result_data()
+    spec = data["checks"]["spec"]
+    spec["notes"] = [note for note in spec["notes"] if not note.startswith(f"stretch row {row},")]
+    spec["notes"].append(f"stretch row {row}, not measured: {reason}")
+    data["figures"].pop(f"spec.{row}", None)
+    write_result(data)
+    VALUES.write_text("".join(line for line in VALUES.read_text().splitlines(keepends=True)
+                              if not line.startswith(f"{row},")))
+
+
+def test_stretch_row_left_unmeasured_is_named_on_the_page(project, monkeypatch):
+    leave_unmeasured("delay_rise_paper")
+    page = make(standard(), monkeypatch)
+    assert ("The sign-off left the stretch row delay_rise_paper unmeasured, and the page uses no figure of it: "
+            "vos_mv is -14.2, at most 12 by its sign alone") in page
+
+
+def test_binding_row_noted_as_unmeasured_fails(project, monkeypatch):
+    data = result_data()
+    data["checks"]["spec"]["notes"].append("stretch row hysteresis, not measured: no reason")
+    write_result(data)
+    with pytest.raises(SegoraError, match=r"report.json: hysteresis is not a stretch row of signoff/comparator.toml"):
+        make(standard(), monkeypatch)
+
+
+def test_prediction_of_an_unmeasured_row_fails(project, monkeypatch):
+    # the offset predictions read offset_sigma, so an unmeasured offset_sigma leaves them without a figure
+    leave_unmeasured("offset_sigma")
+    with pytest.raises(SegoraError):
+        make(standard(), monkeypatch)
+
+
 def test_sign_off_figure_missing_fails(project, monkeypatch):
     data = result_data()
     del data["figures"]["spec.offset_sigma"]

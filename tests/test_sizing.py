@@ -1,6 +1,7 @@
 import contextlib
 import math
 import shutil
+import re
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -328,7 +329,7 @@ def test_written_file_centres_the_hysteresis(sized_file):
                                                                                         rel=5e-3)
     assert 2 <= record["least"]["mv"] < record["greatest"]["mv"] <= 10
     assert yaml.safe_load(path.read_text())["knobs"]["hs_source"]["current"] == record["current"]
-    assert result.summary()[-1].startswith(f"hysteresis current {record['current']['ratio']:g} x IBIAS: ")
+    assert any(line.startswith(f"hysteresis current {record['current']['ratio']:g} x IBIAS: ") for line in result.summary())
 
 
 # predictions against worked arithmetic on small made-up circuits
@@ -529,28 +530,61 @@ def test_latch_hysteresis_by_hand(alpha, gds_gm, expected_mv):
 
 
 class Staged(Made):
-    """The delay's parts given directly: load-node transconductance, diode voltages, drives and capacitances."""
+    """The delay's parts given directly: transconductances, node voltages, drives, device capacitances and wiring."""
 
-    CAPACITANCE_FF = {"Z1": 18, "Z2": 20, "D1": 10, "D2": 12, "E": 6, "O1": 11, "OUT": 2}
+    DEVICES_FF = {"FP1": 30, "FP2": 26, "FN1": 14, "FN2": 20, "AD1": 16, "AD2": 10, "Z1": 18, "Z2": 15, "D1": 7,
+                  "D2": 8, "E": 6, "O1": 11, "OUT": 2}
+    WIRING_FF = {"FP1": 6, "Z2": 5, "D1": 3, "D2": 4}
     DRIVES_UA = {"inverter_p": 140, "inverter_n": 220}
 
-    def folding(self, vcm):
-        return {"gm_eff": 300e-6, "g_z": 50e-6}
+    def __init__(self, groups, vdd=1.2):
+        super().__init__(groups, {"pair_n": self.conducting(20e-6)}, vdd)
+        self._pairs.update({(name, 0.6): self.off() for name in ("pair_p", "pair_native")})
+        self.wiring = {node: value * 1e-15 for node, value in self.WIRING_FF.items()}
+        self.nodes = {"FP": 0.85, "FN": 0.3, "CA": 0.55}
 
-    def point(self, group, current=None, vds=None, **bias):
-        # a diode's VSG of 0.4 V plus 10 mV a uA, and the output diode at 0.6 V
-        return {"vgs": 0.4 + 1e4 * current if group == "decision_diode" else 0.6}
+    @staticmethod
+    def conducting(tail):
+        return comparator.PairState("made", tail / 2, tail, tail, 0.5, 0.5, 0.0, 0.2, {}, True)
+
+    @staticmethod
+    def off():
+        return comparator.PairState("made", 0.0, 0.0, 10e-6, math.nan, math.nan, math.nan, math.nan, {}, False)
+
+    def folding(self, vcm):
+        return {"gm_eff": 300e-6, "g_z": 50e-6, "gm": {"pair_p": 0.0, "pair_n": 300e-6, "pair_native": 0.0},
+                "shares": dict.fromkeys(comparator.PAIRS, 1.0)}
+
+    def point(self, group, current=None, vds=None, vgs=None, **bias):
+        # a decision diode's VSG of 0.4 V plus 10 mV a uA, the cross-coupled device a resistor of 10 kohm um,
+        # the output diode at 0.3 V plus 20 mV a uA, and the output source off at the held VSG
+        if group == "decision_diode":
+            return {"vgs": 0.4 + 1e4 * current}
+        if group == "decision_cross":
+            return {"id_w": 1e-4 * vds}
+        if group == "output_source":
+            return {"id_w": 0.0}
+        if group == "output_diode":
+            return {"vgs": 0.3 + 2e4 * current}
+        return {"vgs": {"floor": 0.6, "load": 0.8}[group]}
 
     def drive(self, group, vgs, vds):
         return self.DRIVES_UA[group] * 1e-6
 
     def capacitance(self, node, swings):
-        return self.CAPACITANCE_FF[node] * 1e-15, {}
+        return self.DEVICES_FF[node] * 1e-15, {}
+
+    def junctions(self, node):
+        return 0.0
 
 
 def staged_groups(hysteresis=0.5e-6):
     return {"hs_source": item(hysteresis), "load": item(5e-6), "decision_input": item(12e-6),
-            "decision_diode": sized(6.6e-6, 2.0), "output_source": sized(5.3e-6, 1.6)}
+            "cascode_p": item(10e-6, 10, 0.2), "cascode_n": item(5e-6, 20), "cascode_native": item(8e-6, 20),
+            "floor_foot": SimpleNamespace(vgs=0.4), "floor_replica": SimpleNamespace(vgs=0.6),
+            "decision_diode": sized(6.6e-6, 2.0, 7, 0.05), "decision_cross": sized(5.28e-6, 1.6),
+            "output_source": sized(5.3e-6, 1.6), "output_pull": sized(10.6e-6, 3.2),
+            "output_diode": sized(5.3e-6, 1.0), "output_mirror": sized(8e-6, 1.5)}
 
 
 def test_delay_by_hand():
@@ -558,22 +592,55 @@ def test_delay_by_hand():
     rise, rise_terms = circuit.delay(0.6, "rise", 0.02, 50e-15)
     fall, fall_terms = circuit.delay(0.6, "fall", 0.02, 50e-15)
 
-    # gm_eff V_od = 300 uS * 20 mV = 6 uA, so 5.5 uA beyond the 0.5 uA of hysteresis, 2.75 uA a load node;
-    # the load nodes move (6 + 0.5) / (2 * 50 uS) = 65 mV, the slower has 20 fF: 20 * 0.065 / 2.75 = 0.472727 ns
-    # held input: loads 5 +- 3 uA, decision currents 12 / 5 = 2.4 times them, 19.2 and 4.8 uA; the diodes
-    # stand at 0.592 and 0.448 V, so each decision node moves half of 0.144 V, driven by 2.4 * 5.5 = 13.2 uA
-    # rise: D2 of 12 fF falls: 12 * 0.072 / 13.2 = 0.0654545 ns; XE2 at 1.6 / 2 of 19.2 uA = 15.36 uA
-    #       lifts E by 0.6 V: 6 * 0.6 / 15.36 = 0.234375 ns, XE4 pulls O1 half the supply: 11 * 0.6 / 15.36 =
-    #       0.4296875 ns, and XIP lifts OUT with 52 fF by 0.6 V at 140 uA: 0.222857 ns; in all 1.425102 ns
-    # fall: D1 of 10 fF falls: 10 * 0.072 / 13.2 = 0.0545455 ns, XE1 lifts O1: 0.4296875 ns, XIN pulls OUT
-    #       down at 220 uA: 0.141818 ns; in all 1.098778 ns
-    assert rise_terms["Z"]["t_ns"] == pytest.approx(0.472727, rel=1e-5)
-    assert rise_terms["D2"]["t_ns"] == pytest.approx(0.0654545, rel=1e-5)
-    assert fall_terms["D1"]["t_ns"] == pytest.approx(0.0545455, rel=1e-5)
-    assert rise_terms["E"]["t_ns"] == pytest.approx(0.234375, rel=1e-5) and "E" not in fall_terms
-    assert rise_terms["O1"]["t_ns"] == pytest.approx(0.4296875, rel=1e-5)
-    assert rise == pytest.approx(1.425102e-9, rel=1e-5)
-    assert fall == pytest.approx(1.098778e-9, rel=1e-5)
+    # folding: only the nmos pair conducts, through FP (30 + 6 fF) and XPC's 100 * 1.2 = 120 uS: 0.3 ns
+    # load nodes: I_held = 300 uS * 20 mV + 0.5 uA = 6.5 uA, I_ex = 5.5 uA, within the floor at 1.0 - 0.6 =
+    #   0.4 V and the ceiling at 0.8 V; Z1 has 18 fF and Z2 15 + 5 fF: 20 fF / 50 uS * ln(12 / 5.5) = 0.312064 ns
+    # decision: alpha 1.6 / 2 = 0.8; loads 5 +- 3 uA, times 12 / 5, so 19.2 and 4.8 uA; the losing side's XX
+    #   carries 4.8 uA at 4.8 / 160 = 0.03 V and the sides meet at VSG(12 / 1.8 uA) = 0.466667 V, a swing of
+    #   0.436667 V at (0.2 * 12 + 19.2 - 0.8 * 4.8) / 2 = 8.88 uA
+    #   rise: D2 of 8 + 4 fF falls in 12 * 0.436667 / 8.88 = 0.590090 ns; fall: D1 of 7 + 3 fF in 0.491742 ns
+    # output: once D has switched XE2 carries 0.8 of 19.2 uA = 15.36 uA, XE4 1.5 times that, 23.04 uA, and XE1
+    #   1.6 times 19.2 uA, 30.72 uA, each half of it on the way
+    #   rise: E of 6 fF rises from 0.3 to 0.3 + 0.02 * 5.3333 = 0.406667 V: 6 * 0.106667 / 7.68 = 0.083333 ns;
+    #         XE4 pulls O1 of 11 fF down 0.6 V: 11 * 0.6 / 11.52 = 0.572917 ns; XIP lifts 52 fF by 0.6 V at
+    #         70 uA: 0.445714 ns
+    #   fall: XE1 lifts O1 in 11 * 0.6 / 15.36 = 0.429688 ns and XIN pulls OUT down at 110 uA: 0.283636 ns
+    assert rise_terms["fold"]["t_ns"] == pytest.approx(0.3, rel=1e-5)
+    assert rise_terms["Z"]["t_ns"] == pytest.approx(0.312064, rel=1e-5)
+    assert rise_terms["D2"]["t_ns"] == pytest.approx(0.590090, rel=1e-5) and "D1" not in rise_terms
+    assert fall_terms["D1"]["t_ns"] == pytest.approx(0.491742, rel=1e-5) and "D2" not in fall_terms
+    assert rise_terms["D2"]["wire_ff"] == pytest.approx(4, rel=1e-5)
+    assert rise_terms["E"]["t_ns"] == pytest.approx(0.083333, rel=1e-4) and "E" not in fall_terms
+    assert rise_terms["O1"]["t_ns"] == pytest.approx(0.572917, rel=1e-5)
+    assert fall_terms["O1"]["t_ns"] == pytest.approx(0.429688, rel=1e-5)
+    assert rise_terms["OUT"]["t_ns"] == pytest.approx(0.445714, rel=1e-5)
+    assert fall_terms["OUT"]["t_ns"] == pytest.approx(0.283636, rel=1e-5)
+    assert "regeneration" not in rise_terms and "FP recovery" not in rise_terms
+    assert rise == pytest.approx(2.304118e-9, rel=1e-5)
+    assert fall == pytest.approx(1.817129e-9, rel=1e-5)
+
+
+def test_delay_of_the_large_step_by_hand():
+    circuit = Staged(staged_groups())
+    _, terms = circuit.delay(0.6, "rise", 0.02, 50e-15, held=0.1)
+
+    # the nmos pair steers min(300 uS * 0.1 V, 20 uA) / 2 = 10 uA into one folding node, no more than XPC carries
+    # at rest, so FP stays in its range; the load nodes, held 30.5 uA / 50 uS = 0.61 V apart, lie beyond the 0.4 V
+    # window and slew half of it at 5 / 2 + 2.75 = 5.25 uA: 20 fF * 0.2 V / 5.25 uA = 0.761905 ns
+    assert "FP recovery" not in terms
+    assert terms["Z"]["t_ns"] == pytest.approx(0.761905, rel=1e-5)
+
+
+def test_folding_node_recovers_when_the_pair_takes_more_than_its_cascode():
+    groups = staged_groups()
+    groups["cascode_p"] = item(9.9e-6, 10, 0.2)
+    circuit = Staged(groups)
+    # 10 uA steered against 9.9 uA at rest: FP (36 fF) falls to the pair's own bottom, vcm - VGS + vdsat
+    circuit.point = lambda group, **bias: ({"vgs": 0.45, "vdsat": 0.1} if group == "pair_n" else
+                                           Staged.point(circuit, group, **bias))
+    _, terms = circuit.delay(0.6, "rise", 0.02, 50e-15, held=0.1)
+    # FP at 0.85 V falls to 0.6 - 0.45 + 0.1 = 0.25 V and recovers at 9.9 uA: 36 * 0.6 / 9.9 = 2.181818 ns
+    assert terms["FP recovery"]["t_ns"] == pytest.approx(2.181818, rel=1e-5)
 
 
 def test_delay_fails_when_the_overdrive_cannot_beat_the_hysteresis():
@@ -642,3 +709,57 @@ def test_committed_sizing_is_what_the_sizer_writes(tmp_path):
     with contextlib.chdir(ROOT):
         assert cli.main(["size", "comparator", "--sizing", str(copy)]) == 0
     assert copy.read_text() == SIZING.read_text()
+
+
+# the wiring estimate and the delay budget
+
+class Timed:
+    """A circuit whose delay is given for each (vcm, edge, held) and is 1 ns elsewhere."""
+
+    def __init__(self, name, delays):
+        self.condition = SimpleNamespace(name=name)
+        self.delays = delays
+
+    def delay(self, vcm, edge, overdrive, load, held):
+        return self.delays.get((vcm, edge, held), 1e-9), {}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_delay_budget_takes_the_greatest_in_either_order(spec, order):
+    slow = Timed("ss_hot", {(1.15, "rise", 0.02): 4.2e-9, (0.6, "fall", 0.1): 6.1e-9})
+    fast = Timed("ff_hot", {(1.15, "rise", 0.02): 4.1e-9, (0.05, "fall", 0.1): 6.2e-9})
+    record = comparator.delay_budget(spec, [slow, fast][::order])
+    assert record["limit_ns"] == 3
+    assert record["rise_step"] == {"ns": 4.2, "corner": "ss_hot", "vcm_v": 1.15}
+    assert record["fall_large"] == {"ns": 6.2, "corner": "ff_hot", "vcm_v": 0.05}
+    assert record["fall_step"]["ns"] == 1.0 and record["rise_large"]["ns"] == 1.0
+
+
+def test_large_step_matches_the_delay_bench():
+    bench = (Path("blocks") / "comparator" / "benches" / "delay.sp.j2").read_text()
+    found = re.search(r"\{% set LARGE = ([0-9.]+) %\}", bench)
+    assert found and float(found.group(1)) == comparator.LARGE_STEP_V
+
+
+def test_sized_file_holds_the_wiring_of_every_signal_net(sized_file):
+    path, result = sized_file
+    wiring = comparator.read_wiring(path)
+    assert set(wiring) == set(comparator.SIGNAL_NETS)
+    assert all(1e-16 < value < 1e-13 for value in wiring.values())
+    assert set(result.budget["delay"]) == {"limit_ns", "rise_step", "fall_step", "rise_large", "fall_large"}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("wiring_ff"), "no wiring_ff section"),
+    (lambda data: data["wiring_ff"].pop("D2"), "wiring of D2 must be a positive number"),
+    (lambda data: data["wiring_ff"].update(O1="3 fF"), "wiring of O1 must be a positive number"),
+    (lambda data: data["wiring_ff"].update(Z1=0), "wiring of Z1 must be a positive number"),
+])
+def test_missing_or_garbled_wiring_fails(sized_file, tmp_path, change, message):
+    path, _ = sized_file
+    data = yaml.safe_load(path.read_text())
+    change(data)
+    broken = tmp_path / "sizing.yaml"
+    broken.write_text(yaml.safe_dump(data))
+    with pytest.raises(SegoraError, match=message):
+        comparator.read_wiring(broken)

@@ -1,4 +1,5 @@
 import math
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +10,8 @@ from ..errors import SegoraError
 from ..layout.devices import CONTACT_TO_EDGE, FAMILIES, GATE_TO_CONTACT, POLY_BELOW
 from ..layout.placement import TAP_HALF
 from ..prediction import Prediction, Term
-from ..render import read_sizing
+from ..junction import junction
+from ..render import diffusion, read_sizing
 from ..size import (DIODE, IBIAS, Condition, Sized, Tables, at_condition, device_point, knobs, layout_text,
                     size_all, table_for, write_sizing)
 
@@ -84,9 +86,12 @@ KNOBS = [
     ("decision_diode",  ("XD1", "XD2"),   "pfet",   0.35, 7,              (1 / (1 + ALPHA), "decision_input"), DIODE, 0),
     ("decision_cross",  ("XX1", "XX2"),   "pfet",   0.35, "decision_diode", (ALPHA, "decision_diode"), 0.45, 0),
     # output stage
-    ("output_source",   ("XE1", "XE2"),   "pfet",   0.35, "decision_diode", (0.8, "decision_diode"), 0.6,  0),
+    # XE1 and XE4 pull O1 up and down and never conduct together in a held state, so they carry twice the current
+    # of XE2 and XE3 for drive without static current, in the same ratio so that O1 stays balanced
+    ("output_pull",     ("XE1",),         "pfet",   0.35, "decision_diode", (1.6, "decision_diode"), 0.6,  0),
+    ("output_source",   ("XE2",),         "pfet",   0.35, "decision_diode", (0.8, "decision_diode"), 0.6,  0),
     ("output_diode",    ("XE3",),         "nfet",   0.35, 12,             (1, "output_source"),   DIODE, 0),
-    ("output_mirror",   ("XE4",),         "nfet",   0.35, "output_diode", (1, "output_diode"),    0.6,   0),
+    ("output_mirror",   ("XE4",),         "nfet",   0.35, "output_diode", (2, "output_diode"),    0.6,   0),
     ("inverter_p",      ("XIP",),         "pfet",   0.35, {"vgs": 1.2},   (19, IBIAS),            0.6,   0),
     ("inverter_n",      ("XIN",),         "nfet",   0.35, {"vgs": 1.2},   (22.6, IBIAS),            0.6,   0),
 ]
@@ -105,7 +110,7 @@ SECTIONS = {
     "floor_source": "floors and ceilings of the load nodes",
     "hs_source": "hysteresis current",
     "decision_input": "decision stage",
-    "output_source": "output stage",
+    "output_pull": "output stage",
 }
 
 PAIRS = {
@@ -124,6 +129,12 @@ CONDUCTING_SHARE = 0.1
 BUDGET_CORNERS = ("ss_cold", "ff_hot")
 CURRENT_CORNER = "ff_hot"
 SOLVE_TOLERANCE_V = 1e-6
+
+# nets of the signal path whose wiring the sizer estimates from the layout plan, and the held input of the
+# delay bench's large step (LARGE in blocks/comparator/benches/delay.sp.j2)
+SIGNAL_NETS = ("FP1", "FP2", "FN1", "FN2", "AD1", "AD2", "Z1", "Z2", "D1", "D2", "E", "O1", "OB", "OUT")
+LARGE_STEP_V = 0.1
+DELAY_COMMON_MODES_V = (0.05, 0.6, 1.15)
 
 # the layout places every device in a box of its diffusion, contacts and gaps (as segora.layout draws them),
 # and the rows need about as much height again for their tap strips and metal1 and metal2 tracks, so the device
@@ -203,8 +214,9 @@ def latch_hysteresis(alpha, gds_gm, gm_id_in):
 class Circuit:
     """The comparator at one condition: group currents with the regulation loop closed, and node voltages."""
 
-    def __init__(self, sized, tables, condition):
+    def __init__(self, sized, tables, condition, wiring=None):
         self.sized, self.tables, self.condition = sized, tables, condition
+        self.wiring = dict(wiring or {})  # F on each net of the signal path, from the layout plan
         groups = at_condition(sized, tables, condition)
         # XQ2 carries what XQR sinks and XQ1 what both sense devices carry, which sets the load current
         load = groups["load"].current * groups["cm_sink"].current / groups["cm_source"].current
@@ -423,53 +435,208 @@ class Circuit:
         item = self.groups[group]
         return self.point(group, vgs=vgs, vds=vds)["id_w"] * item.width
 
-    def delay(self, vcm, edge, overdrive, load):
-        """Propagation delay in s for the output rising or falling, and the time of each node. With OUT rising, D2
-        falls, E rises and XE4 pulls O1 down; with OUT falling, D1 falls and XE1 pulls O1 up."""
+    def levels(self):
+        """Rest voltage of each node of the signal path, which sets the reverse bias of its junctions."""
+        groups, vdd = self.groups, self.condition.vdd
+        found = {"FP": self.nodes["FP"], "FN": self.nodes["FN"], "Z": self.nodes["Z"],
+                 "AD": self.nodes["CA"] - groups["cascode_native"].vgs, "D": vdd - groups["decision_diode"].vgs}
+        found = {f"{node}{side}": level for node, level in found.items() for side in (1, 2)}
+        return {**found, "E": groups["output_diode"].vgs, "O1": vdd / 2, "OUT": vdd / 2}
+
+    def junctions(self, node):
+        """Junction capacitance in F of the drains and sources on a node, from the junction table at the node's
+        rest voltage; a diode's drain is on the node with its gate."""
         vdd = self.condition.vdd
+        level = self.levels()[node]
+        total = 0.0
+        for group, terminal, other in CONNECTIONS[node]:
+            if terminal == "gate" and other is not None:
+                continue
+            item = self.groups[group]
+            shape = diffusion(item.width, item.nf)
+            area, perimeter = (shape["as"], shape["ps"]) if terminal == "source" else (shape["ad"], shape["pd"])
+            reverse = vdd - level if "pfet" in item.device else level
+            total += junction(item.device, self.condition.corner, self.condition.temperature, area, perimeter,
+                              min(max(reverse, 0.0), vdd), width_um=item.width, fingers=item.nf)
+        return total
+
+    def node_capacitance(self, node, swings):
+        """Device part (the tables' cgg and cgd and the junctions) and wiring of the layout plan's estimate, in F,
+        and the device part alone."""
+        device = self.capacitance(node, swings)[0] + self.junctions(node)
+        return device + self.wiring.get(node, 0.0), device
+
+    def _held_cross_vds(self, vsg_win, losing):
+        """VDS of the cross-coupled device of the losing side, whose gate sits at the winning decision node, while
+        it carries the losing decision current alone: the losing diode is then off."""
+        cross = self.groups["decision_cross"]
+        vdd = self.condition.vdd
+
+        def current(vds):
+            return self.point("decision_cross", vgs=vsg_win, vds=vds)["id_w"] * cross.width
+
+        # below the first step of the tables the device is a resistor
+        first = 0.025
+        if current(vdd) <= losing:
+            return vdd
+        if current(first) >= losing:
+            return first * losing / current(first)
+        return brentq(lambda vds: current(vds) - losing, first, vdd, xtol=SOLVE_TOLERANCE_V)
+
+    def delay(self, vcm, edge, overdrive, load, held=None):
+        """Propagation delay in s for the output rising or falling after the input steps from -held to +overdrive
+        (the held input is the overdrive for the small step), and the terms of each stage.
+
+        The stages follow the signal path. The folding nodes add their time constants, weighted by the share of
+        gm_eff that passes each, after a folding node that the held input drove out of its range has recovered
+        at the current of its cascode. The load nodes cross from the held state with the time constant C_Z / G_Z,
+        or slew from the floor to the middle of the window of floor and ceiling where the held input clamped
+        them. Every later node slews from its held level to the level where the next stage switches, with the
+        mean of the current that it has as the node before it switches and the current that it has once the
+        input has settled, because that current grows from the crossing of the stage before. The decision nodes
+        regenerate after they cross where the cross-coupled pair is wide enough to latch. With OUT rising, D2
+        falls, E rises and XE4 pulls O1 down; with OUT falling, D1 falls and XE1 pulls O1 up."""
+        held = overdrive if held is None else held
+        vdd = self.condition.vdd
+        groups = self.groups
         folded = self.folding(vcm)
-        gm_eff, current = folded["gm_eff"], self.groups["hs_source"].current
-        excess = gm_eff * overdrive - current
+        gm_eff, hysteresis = folded["gm_eff"], groups["hs_source"].current
+        excess = gm_eff * overdrive - hysteresis
         if excess <= 0:
             raise SegoraError(f"{self.condition}: at vcm {vcm:g} V the overdrive of {overdrive * 1e3:g} mV steers "
                               f"{gm_eff * overdrive * 1e6:.3g} uA, under the hysteresis current "
-                              f"{current * 1e6:.3g} uA")
-        groups = self.groups
-        swing_z = (gm_eff * overdrive + current) / (2 * folded["g_z"])
-        settled = self.settled(vcm, overdrive)
-        ratio = groups["decision_input"].current / groups["load"].current
-        diode, source = groups["decision_diode"], groups["output_source"]
+                              f"{hysteresis * 1e6:.3g} uA")
+        swings = {node: 1.0 for node in CONNECTIONS}
+        swings.update({None: 0.0, "quiet": 0.0, "O1": vdd, "OUT": vdd})
+        terms, total = {}, 0.0
 
-        def vsg(drain_current):
-            return self.point("decision_diode", current=drain_current, vds=DIODE)["vgs"]
+        def stage(name, capacitance, swing, current, device=None):
+            nonlocal total
+            if current <= 0:
+                raise SegoraError(f"{self.condition}: node {name} has no current to switch it ({current:.3g} A)")
+            time = capacitance * swing / current
+            terms[name] = {"c_ff": capacitance * 1e15, "dv_v": swing, "i_ua": current * 1e6, "t_ns": time * 1e9}
+            if device is not None:
+                terms[name]["wire_ff"] = (capacitance - device) * 1e15
+            total += time
 
-        swing_d = (vsg(settled["winning"]) - vsg(settled["losing"])) / 2
-        output = settled["winning"] * source.width / diode.width
-        swing_e = self.point("output_diode", current=output, vds=DIODE)["vgs"]
-        decision = "D2" if edge == "rise" else "D1"
-        steps = [("Z", None, swing_z, excess / 2), (decision, decision, swing_d, ratio * excess)]
-        if edge == "rise":
-            steps += [("E", "E", swing_e, output), ("O1", "O1", vdd / 2, output),
-                      ("OUT", "OUT", vdd / 2, self.drive("inverter_p", vdd, vdd / 2))]
+        def node(name, edge_node=None):
+            if edge_node is not None:
+                return self.node_capacitance(edge_node, swings)
+            both = [self.node_capacitance(f"{name}{side}", swings) for side in (1, 2)]
+            return max(both)
+
+        # folding nodes
+        def through(group):
+            item = groups[group]
+            gm = item.point["gm_id"] * item.current
+            return gm * (1 + item.point["gmb_gm"] + item.point["gds_gm"])
+
+        c_fp, _ = node("FP")
+        c_fn, _ = node("FN")
+        c_ad, _ = node("AD")
+        tau = {"FP": c_fp / through("cascode_p"), "FN": c_fn / through("cascode_n"),
+               "AD": c_ad / through("cascode_native")}
+        paths = {"pair_n": tau["FP"], "pair_p": tau["FN"], "pair_native": tau["AD"] + tau["FP"]}
+        fold = sum(folded["gm"][name] * folded["shares"][name] * paths[name] for name in PAIRS) / gm_eff
+        terms["fold"] = {"t_ns": fold * 1e9, "tau_fp_ns": tau["FP"] * 1e9, "tau_fn_ns": tau["FN"] * 1e9,
+                         "tau_ad_ns": tau["AD"] * 1e9}
+        total += fold
+
+        # a folding node that the held input overdrives leaves its range and recovers first: the pairs that fold
+        # into it take more than its cascode carries at rest. FN is left out, because at vcm 0.05 V, where the
+        # pmos pair alone folds into it, the extracted layout of commit 5b26c89 held FN1 and FN2 within 40 mV of
+        # their rest through the large step at tt
+        def steered(name):
+            pair = self.pair(name, vcm)
+            return min(folded["gm"][name] * held, pair.tail_current) / 2 if pair.conducting else 0.0
+
+        # held against a folding node that has left its range, a load node sits where the floor sources the nmos
+        # cascode's current, and the other one where its diode takes the pmos cascode's current
+        fk = groups["floor_foot"].vgs + groups["floor_replica"].vgs
+        floor = fk - self.point("floor", current=groups["cascode_n"].current, vds=vdd / 2)["vgs"]
+        ceiling = self.point("load", current=groups["cascode_p"].current, vds=DIODE)["vgs"]
+
+        # a folding node falls until the devices that fold into it leave saturation
+        def bottom(name):
+            pair = self.pair(name, vcm)
+            if name == "pair_native":
+                cascode = groups["cascode_native"]
+                point = self.point("cascode_native", current=2 * cascode.current, vds=0.3, vsb=0.5)
+                return self.nodes["CA"] - point["vgs"] + point["vdsat"]
+            point = self.point(name, current=pair.tail_current, vds=0.3, vsb=0.1)
+            return vcm - point["vgs"] + point["vdsat"]
+
+        recovery = []
+        if steered("pair_n") + steered("pair_native") > groups["cascode_p"].current:
+            low = max(bottom(name) for name in ("pair_n", "pair_native") if self.pair(name, vcm).conducting)
+            recovery.append(("FP", c_fp, self.nodes["FP"] - low, groups["cascode_p"].current))
+        recovery = [item for item in recovery if item[2] > 0]
+        for name, capacitance, swing, current in recovery:
+            stage(f"{name} recovery", capacitance, swing, current)
+
+        # load nodes
+        c_z, device_z = node("Z")
+        g_z = folded["g_z"]
+        holding = gm_eff * held + hysteresis
+        window = ceiling - floor
+        if holding / g_z < window:
+            time = c_z / g_z * math.log((holding + excess) / excess)
+            terms["Z"] = {"c_ff": c_z * 1e15, "wire_ff": (c_z - device_z) * 1e15, "dv_v": holding / g_z / 2,
+                          "i_ua": excess / 2 * 1e6, "t_ns": time * 1e9}
+            total += time
         else:
-            steps += [("O1", "O1", vdd / 2, output), ("OUT", "OUT", vdd / 2, self.drive("inverter_n", vdd, vdd / 2))]
-        swings = {"Z1": swing_z, "Z2": swing_z, "D1": 2 * swing_d, "D2": 2 * swing_d, "E": swing_e, "O1": vdd,
-                  "OUT": vdd, None: 0.0, "quiet": 0.0}
-        terms, delay = {}, 0.0
-        for name, node, swing, drive in steps:
-            if node is None:
-                capacitance = max(self.capacitance("Z1", swings)[0], self.capacitance("Z2", swings)[0])
-            else:
-                capacitance = self.capacitance(node, swings)[0] + (load if node == "OUT" else 0.0)
-            if drive <= 0:
-                raise SegoraError(f"{self.condition}: node {name} has no current to switch it ({drive:.3g} A)")
-            time = capacitance * swing / drive
-            terms[name] = {"c_ff": capacitance * 1e15, "dv_v": swing, "i_ua": drive * 1e6, "t_ns": time * 1e9}
-            delay += time
+            # at the floor the diode load is nearly off, so the node charges with the load current and its share of
+            # the excess, and by the middle of the window with its share of the excess alone
+            stage("Z", c_z, window / 2, groups["load"].current / 2 + excess / 2, device_z)
+
+        # decision nodes
+        alpha = groups["decision_cross"].width / groups["decision_diode"].width
+        rest = groups["decision_input"].current
+        final, before = self.settled(vcm, overdrive), self.settled(vcm, held)
+
+        def vsg(current):
+            return self.point("decision_diode", current=current, vds=DIODE)["vgs"]
+
+        crossing = vsg(rest / (1 + alpha))
+        cross_vds = self._held_cross_vds(vsg(before["winning"]), before["losing"])
+        swing_d = max(crossing - cross_vds, 0.0)
+        current_d = ((1 - alpha) * rest + final["winning"] - alpha * final["losing"]) / 2
+        decision = "D2" if edge == "rise" else "D1"
+        c_d, device_d = node(None, decision)
+        stage(decision, c_d, swing_d, current_d, device_d)
+        diode = groups["decision_diode"]
+        gm_d = diode.point["gm_id"] * diode.current
+        loop = alpha - 1 - diode.point["gds_gm"]
+        if loop > 0:
+            start = final["signal"] * groups["decision_input"].current / groups["load"].current / gm_d
+            growth = c_d / (gm_d * loop)
+            time = growth * math.log(max(swing_d / start, 1.0))
+            terms["regeneration"] = {"tau_ns": growth * 1e9, "t_ns": time * 1e9}
+            total += time
+
+        # output stage: XE2 carries its share of the winning decision current into XE3, XE4 sinks that times its
+        # ratio to XE3, and XE1 sources its own share
+        source = groups["output_source"]
+        share = source.width / diode.width
+        output = final["winning"] * share
+        pull = final["winning"] * groups["output_pull"].width / diode.width
+        sink = output * groups["output_mirror"].width / groups["output_diode"].width
+        if edge == "rise":
+            leak = self.point("output_source", vgs=cross_vds, vds=vdd / 2)["id_w"] * source.width
+            low = self.point("output_diode", current=max(leak, 1e-12), vds=DIODE)["vgs"]
+            high = self.point("output_diode", current=rest / (1 + alpha) * share, vds=DIODE)["vgs"]
+            c_e, device_e = node(None, "E")
+            stage("E", c_e, max(high - low, 0.0), output / 2, device_e)
+        c_o, device_o = node(None, "O1")
+        stage("O1", c_o, vdd / 2, (sink if edge == "rise" else pull) / 2, device_o)
+        inverter = "inverter_p" if edge == "rise" else "inverter_n"
+        c_out, device_out = node(None, "OUT")
+        stage("OUT", c_out + load, vdd / 2, self.drive(inverter, vdd, vdd / 2) / 2, device_out + load)
         terms["gm_eff_us"] = gm_eff * 1e6
-        terms["g_z_us"] = folded["g_z"] * 1e6
-        terms["i_h_ua"] = current * 1e6
-        return delay, terms
+        terms["g_z_us"] = g_z * 1e6
+        terms["i_h_ua"] = hysteresis * 1e6
+        return total, terms
 
     def offset(self, vcm, coefficients):
         """Input-referred offset sigma in V: Pelgrom sum of the pairs, folding sources and loads."""
@@ -500,6 +667,14 @@ class Circuit:
 # are off while the input is small, so they add no Miller capacitance to the transition
 CONNECTIONS = {
     # node: (group, terminal on the node, the device's other node that moves); None for a diode
+    "FP1": [("pair_n", "drain", "quiet"), ("cascode_native", "drain", "quiet"), ("fold_p", "drain", "quiet"),
+            ("cascode_p", "source", None)],
+    "FP2": [("pair_n", "drain", "quiet"), ("cascode_native", "drain", "quiet"), ("fold_p", "drain", "quiet"),
+            ("cascode_p", "source", None)],
+    "FN1": [("pair_p", "drain", "quiet"), ("fold_n", "drain", "quiet"), ("cascode_n", "source", None)],
+    "FN2": [("pair_p", "drain", "quiet"), ("fold_n", "drain", "quiet"), ("cascode_n", "source", None)],
+    "AD1": [("pair_native", "drain", "quiet"), ("cascode_native", "source", None)],
+    "AD2": [("pair_native", "drain", "quiet"), ("cascode_native", "source", None)],
     "Z1": [("load", "gate", None), ("sense", "gate", "quiet"), ("decision_input", "gate", "D1"),
            ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"), ("hs_switch", "drain", "quiet"),
            ("floor", "source", None), ("ceiling", "source", None)],
@@ -507,12 +682,12 @@ CONNECTIONS = {
            ("cascode_p", "drain", "quiet"), ("cascode_n", "drain", "quiet"), ("hs_switch", "drain", "quiet"),
            ("floor", "source", None), ("ceiling", "source", None)],
     "D1": [("decision_diode", "gate", None), ("decision_cross", "drain", "D2"), ("decision_cross", "gate", "D2"),
-           ("decision_input", "drain", "Z1"), ("output_source", "gate", "O1")],
+           ("decision_input", "drain", "Z1"), ("output_pull", "gate", "O1")],
     "D2": [("decision_diode", "gate", None), ("decision_cross", "drain", "D1"), ("decision_cross", "gate", "D1"),
            ("decision_input", "drain", "Z2"), ("output_source", "gate", "quiet")],
     "E": [("output_diode", "gate", None), ("output_mirror", "gate", "O1"), ("output_source", "drain", "quiet")],
     "O1": [("inverter_p", "gate", "OUT"), ("inverter_n", "gate", "OUT"),
-           ("output_source", "drain", "D1"), ("output_mirror", "drain", "E")],
+           ("output_pull", "drain", "D1"), ("output_mirror", "drain", "E")],
     "OUT": [("hs_switch", "gate", "quiet"), ("hs_inverter_p", "gate", "quiet"), ("hs_inverter_n", "gate", "quiet"),
             ("inverter_p", "drain", "O1"), ("inverter_n", "drain", "O1")],
 }
@@ -768,6 +943,12 @@ class Result:
                      f"{least['mv']:.2f} mV ({least['corner']}, vcm {least['vcm_v']:g} V) to {greatest['mv']:.2f} mV "
                      f"({greatest['corner']}, vcm {greatest['vcm_v']:g} V), window {hysteresis['window_mv'][0]:g} "
                      f"to {hysteresis['window_mv'][1]:g} mV")
+        delay = self.budget.get("delay")
+        if delay:
+            for key, entry in delay.items():
+                if isinstance(entry, dict):
+                    lines.append(f"predicted delay, {key.replace('_', ', ')}: {entry['ns']:.2f} ns ({entry['corner']}, "
+                                 f"vcm {entry['vcm_v']:g} V), limit {delay['limit_ns']:g} ns")
         return lines
 
 
@@ -805,7 +986,66 @@ def size(spec, tables, path=SIZING, rows=None):
               for group, item in sized.items()]
     records = {"budget": (budget, 3), "knobs": ({knob.group: knob.record() for knob in table}, 1)}
     write_sizing(path, BLOCK, groups, records, layout)
+
+    # the wiring of the plan with these widths, and the delay that it gives
+    with tempfile.TemporaryDirectory() as folder:
+        found = wiring_estimate(path, Path(folder))
+    conditions = [corner_condition(spec, corner.name) for corner in spec.corners]
+    budget["delay"] = delay_budget(spec, [Circuit(sized, tables, condition, found) for condition in conditions])
+    records = {"budget": (budget, 3), "wiring_ff": ({net: round(value * 1e15, 3) for net, value in found.items()}, 1),
+               "knobs": ({knob.group: knob.record() for knob in table}, 1)}
+    write_sizing(path, BLOCK, groups, records, layout)
     return Result(sized, budget, path)
+
+
+def wiring_estimate(path, build):
+    """Wiring capacitance in F of each net of the signal path, estimated from the layout plan of the sizing file
+    with the netlist rendered from it into build."""
+    from ..layout.wiring import estimate
+    from ..render import render
+    render(BLOCK, build=build, sizing_path=path)
+    nets = estimate(BLOCK, path, build / "netlist" / f"{BLOCK}.spice")
+    lowered = {net.lower(): value for net, value in nets.items()}
+    missing = [net for net in SIGNAL_NETS if net.lower() not in lowered]
+    if missing:
+        raise SegoraError(f"{path}: the wiring estimate has no net {missing[0]}")
+    return {net: lowered[net.lower()].total for net in SIGNAL_NETS}
+
+
+def read_wiring(path):
+    """The wiring estimate of the sizing file, in F on each net of the signal path."""
+    section = read_sizing(path).get("wiring_ff")
+    if not isinstance(section, dict):
+        raise SegoraError(f"{path}: no wiring_ff section; run segora size {BLOCK}")
+    found = {}
+    for net in SIGNAL_NETS:
+        value = section.get(net)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise SegoraError(f"{path}: wiring of {net} must be a positive number of fF, found {value!r}")
+        found[net] = value * 1e-15
+    return found
+
+
+def delay_budget(spec, circuits):
+    """The greatest predicted delay of each edge and step over the circuits of the corners and the common modes.
+    The design may miss it: the sizer records it beside the limit and goes on."""
+    overdrive = spec.stimulus.overdrive_mv * 1e-3
+    load = spec.load.capacitance_ff * 1e-15
+    limit = _figure(spec, "delay.tpd_rise_ns")
+    if limit is None or limit.max is None:
+        raise SegoraError(f"{spec.path}: no binding row with a greatest delay.tpd_rise_ns")
+    record = {"limit_ns": limit.max}
+    for step, held in (("step", overdrive), ("large", LARGE_STEP_V)):
+        for edge in ("rise", "fall"):
+            worst = None
+            for circuit in circuits:
+                for vcm in DELAY_COMMON_MODES_V:
+                    value = circuit.delay(vcm, edge, overdrive, load, held)[0]
+                    if worst is None or value > worst[0]:
+                        worst = (value, circuit.condition.name, vcm)
+            record[f"{edge}_{step}"] = {"ns": round(float(worst[0]) * 1e9, 3), "corner": worst[1],
+                                        "vcm_v": worst[2]}
+    return record
 
 
 def read_sized(path, tables, spec, rows=None):
@@ -910,11 +1150,12 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
     coefficients = {device: pelgrom.coefficients(device, mismatch) for device in roles.values()}
     sized = read_sized(sizing_path, tables, spec)
     layout = read_sizing(sizing_path).get("layout")
+    wiring = read_wiring(sizing_path)
     vcm = spec.stimulus.common_mode_v
     overdrive = spec.stimulus.overdrive_mv * 1e-3
     load = spec.load.capacitance_ff * 1e-15
     conditions = [corner_condition(spec, corner.name) for corner in spec.corners]
-    circuits = {condition.name: Circuit(sized, tables, condition) for condition in conditions}
+    circuits = {condition.name: Circuit(sized, tables, condition, wiring) for condition in conditions}
     found = []
 
     def add(name, figure, value, unit, condition, equation, terms, at=None):
@@ -963,19 +1204,31 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
             _hysteresis_terms(terms), _at(circuits[corner].condition, common))
 
     # delay
-    for edge, name, figure in (("rise", "delay_rise", "delay.tpd_rise_ns"),
-                               ("fall", "delay_fall", "delay.tpd_fall_ns")):
-        values = each(lambda circuit: circuit.delay(vcm, edge, overdrive, load))
+    equation = ("t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) "
+                "of its devices plus the wiring that the sizer estimated from the layout plan (junctions not "
+                "counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, "
+                "weighted by the share of gm_eff through each; a folding node that the held input drove out of its "
+                "range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + "
+                "I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input "
+                "clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + "
+                "I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D "
+                "slews from the held level of the losing side, where the cross-coupled device alone carries its "
+                "decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O "
+                "and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the "
+                "current that they have once the stage before has switched, because that current grows from zero "
+                "as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds "
+                "C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is {alpha:.2g}")
+    steps = (("rise", "delay_rise", "delay.tpd_rise_ns", overdrive),
+             ("fall", "delay_fall", "delay.tpd_fall_ns", overdrive),
+             ("rise", "delay_rise_large", "delay.tpd_rise_large_ns", LARGE_STEP_V),
+             ("fall", "delay_fall_large", "delay.tpd_fall_large_ns", LARGE_STEP_V))
+    for edge, name, figure, held in steps:
+        values = each(lambda circuit: circuit.delay(vcm, edge, overdrive, load, held))
         worst = binding(values, lambda value: value[0])
         for corner in dict.fromkeys(("tt", worst)):
             value, terms = values[corner]
-            add(name, figure, value * 1e9, "ns", circuits[corner].condition,
-                "t = C_Z dV_Z / I_ex + sum over D, E (rising only), O1 and OUT of C dV / I, with I_ex = (gm_eff V_od "
-                "- I_H) / 2 the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), the "
-                "decision node driven by the mirrored excess current over half its settled swing, C from the "
-                "tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not "
-                "counted; every stage slews, and none regenerates, because the cross-coupled pair is narrower than "
-                "its diodes (alpha below 1)",
+            alpha = circuits[corner].groups["decision_cross"].width / circuits[corner].groups["decision_diode"].width
+            add(name, figure, value * 1e9, "ns", circuits[corner].condition, equation.format(alpha=alpha),
                 _delay_terms(terms))
 
     # offset
@@ -1023,9 +1276,19 @@ def _hysteresis_terms(terms):
 def _delay_terms(terms):
     found = []
     for node, step in terms.items():
-        if isinstance(step, dict):
-            found += [_term(f"C, {node}", step["c_ff"], "fF"), _term(f"dV, {node}", step["dv_v"], "V"),
-                      _term(f"I, {node}", step["i_ua"], "uA"), _term(f"t, {node}", step["t_ns"], "ns")]
+        if not isinstance(step, dict):
+            continue
+        if node == "fold":
+            found += [_term("tau, FP", step["tau_fp_ns"], "ns"), _term("tau, FN", step["tau_fn_ns"], "ns"),
+                      _term("tau, AD", step["tau_ad_ns"], "ns"), _term("t, folding nodes", step["t_ns"], "ns")]
+        elif node == "regeneration":
+            found += [_term("tau, regeneration", step["tau_ns"], "ns"), _term("t, regeneration", step["t_ns"], "ns")]
+        else:
+            found += [_term(f"C, {node}", step["c_ff"], "fF")]
+            if "wire_ff" in step:
+                found += [_term(f"wiring, {node}", step["wire_ff"], "fF")]
+            found += [_term(f"dV, {node}", step["dv_v"], "V"), _term(f"I, {node}", step["i_ua"], "uA"),
+                      _term(f"t, {node}", step["t_ns"], "ns")]
     found += [_term("gm_eff", terms["gm_eff_us"], "uS"), _term("G_Z", terms["g_z_us"], "uS"),
               _term("I_H", terms["i_h_ua"], "uA")]
     return tuple(found)

@@ -169,3 +169,28 @@ def _pins(where, section):
                 raise SegoraError(f"{where}.pins lists port {port} twice")
             pins[port] = side
     return pins
+
+
+def row_span(plan, circuit, net):
+    """Indices of the rows, bottom row first, that hold a device with a drain, gate or source on the net."""
+    rows = {device: index for index, row in enumerate(plan.rows) for group in row for device in group.devices}
+    found = set()
+    touching = [device for device in circuit.devices
+                if net.lower() in (device.drain.lower(), device.gate.lower(), device.source.lower())]
+    if not touching:
+        raise SegoraError(f"{circuit.path}: no device has a drain, gate or source on {net}")
+    for device in touching:
+        if device.name not in rows:
+            raise SegoraError(f"{plan.path}: {device.name} sits in no row")
+        found.add(rows[device.name])
+    return sorted(found)
+
+
+def spread_nodes(plan, circuit, nets, most=2):
+    """The nets whose devices lie in more than `most` rows, or in rows that are not neighbours, with their rows."""
+    found = {}
+    for net in nets:
+        span = row_span(plan, circuit, net)
+        if len(span) > most or span[-1] - span[0] >= most:
+            found[net] = span
+    return found

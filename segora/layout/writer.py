@@ -1,3 +1,4 @@
+from ..errors import SegoraError
 from .devices import PAD_HALF
 from .placement import TAP_HALF
 from .routing import (MCON_HALF, PIN_LENGTH, STUB_HALF, TRACK_HALF, TRUNK_HALF, VIA1_HALF, VIA2_HALF)
@@ -67,12 +68,10 @@ def write_script(layout, block, sources):
                                row.outer_right, row.y + row.layer_reach(True)))
         lines.append(_rect("li", row.left, strip - TAP_HALF, row.right, strip + TAP_HALF))
 
-        # the strip's contacts stop short of each ring side, as the ring's own corners do, and its
-        # diffusion is cut where thin and thick oxide meet, with the local interconnect running on
-        sides = [x for group in row.groups if group.ring for x in (group.left + TAP_HALF, group.right - TAP_HALF)]
+        # the strip's diffusion is cut where thin and thick oxide meet, with the local interconnect running on
         for family, left, right in row.segments():
             contact, diffusion = family.tap
-            for start, end in _gaps(left + TAP_CONTACT_INSET, right - TAP_CONTACT_INSET, sides, TAP_CONTACT_INSET):
+            for start, end in strip_contacts(row, left, right):
                 lines.append(_rect(contact, start, strip - TAP_HALF, end, strip + TAP_HALF))
             lines.append(_rect(diffusion, left, strip - TAP_HALF, right, strip + TAP_HALF))
         for group in row.groups:
@@ -82,63 +81,8 @@ def write_script(layout, block, sources):
                              f"{_um(group.right - TAP_HALF)}um {_um(high)}um")
                 lines.append(group.family.ring_procedure)
 
-    metal1, metal2, metal3, contacts = [], [], [], []
-    for bar in layout.bars:
-        row = bar.row
-        for left, right, height in bar.segments:
-            low, high = _span(row.at(height - PAD_HALF), row.at(bar.top + PAD_HALF))
-            metal1.append(("m1", left, low, right, high))
-        low, high = _span(row.at(bar.top - PAD_HALF), row.at(bar.top + PAD_HALF))
-        metal1.append(("m1", bar.left, low, bar.right, high))
-
-    for strap in layout.straps:
-        row = strap.row
-        low, high = _span(row.at(strap.bottom), row.at(strap.bottom + 2 * PAD_HALF))
-        metal1.append(("m1", strap.left - PAD_HALF, low, strap.right + PAD_HALF, high))
-
-    for link in layout.links:
-        row = link.row
-        low, high = _span(row.at(link.low), row.at(link.high))
-        metal1.append(("m1", link.left, low, link.right, high))
-
-    for stub in layout.stubs:
-        row = stub.row
-        start = row.at(stub.start)
-        if stub.bridge is not None:
-            if stub.rising:
-                other = stub.bridge.row.at(stub.bridge.start)
-                left, right = sorted((stub.x, stub.bridge.x))
-                metal1.append(("m1", left - STUB_HALF, start, right + STUB_HALF, other))
-            continue
-        if stub.land is not None:
-            land = row.at(stub.land)
-            ends = (start, land + (PAD_HALF if land > start else -PAD_HALF))
-            contacts.append(("mcon", stub.x - MCON_HALF, land - MCON_HALF, stub.x + MCON_HALF, land + MCON_HALF))
-        else:
-            y = layout.tracks[stub.channel, stub.node][0]
-            ends = (start, y + VIA1_HALF) if stub.rising else (start, y - VIA1_HALF)
-            contacts.append(("via1", stub.x - VIA1_HALF, y - VIA1_HALF, stub.x + VIA1_HALF, y + VIA1_HALF))
-            if stub.tap:
-                strip = row.at(row.strip)
-                contacts.append(("mcon", stub.x - MCON_HALF, strip - MCON_HALF, stub.x + MCON_HALF, strip + MCON_HALF))
-            if stub.ring is not None:
-                ring = row.at(stub.ring)
-                contacts.append(("mcon", stub.x - MCON_HALF, ring - MCON_HALF, stub.x + MCON_HALF, ring + MCON_HALF))
-        metal1.append(("m1", stub.x - STUB_HALF, min(ends), stub.x + STUB_HALF, max(ends)))
-
-    for (channel, node), (y, left, right) in sorted(layout.tracks.items()):
-        metal2.append(("m2", left, y - TRACK_HALF, right, y + TRACK_HALF))
-
-    for trunk in layout.trunks:
-        heights = sorted(y for (channel, (net, part)), (y, _, _) in layout.tracks.items() if net == trunk.net)
-        metal3.append(("m3", trunk.x - TRUNK_HALF, heights[0] - TRUNK_HALF,
-                       trunk.x + TRUNK_HALF, heights[-1] + TRUNK_HALF))
-        for y in heights:
-            contacts.append(("via2", trunk.x - VIA2_HALF, y - VIA2_HALF, trunk.x + VIA2_HALF, y + VIA2_HALF))
-
-    # contacts go last, so that no metal is painted over them
     lines += ["", "# wiring"]
-    lines += [_rect(*shape) for shape in metal1 + metal2 + metal3 + contacts]
+    lines += [_rect(*shape[1:]) for shape in shapes(layout)]
 
     # write a flat copy, because magic's hierarchical GDS output disagrees with itself on HVI
     # where the native devices meet their guard ring
@@ -167,6 +111,82 @@ def write_script(layout, block, sources):
     return "\n".join(lines)
 
 
+def shapes(layout):
+    """(net, layer, left, bottom, right, top) of every wire, via and contact the route adds, in the order
+    they are painted. Contacts go last, so that no metal is painted over them."""
+    metal1, metal2, metal3, contacts = [], [], [], []
+    for bar in layout.bars:
+        row = bar.row
+        for left, right, height in bar.segments:
+            low, high = _span(row.at(height - PAD_HALF), row.at(bar.top + PAD_HALF))
+            metal1.append((bar.net, "m1", left, low, right, high))
+        low, high = _span(row.at(bar.top - PAD_HALF), row.at(bar.top + PAD_HALF))
+        metal1.append((bar.net, "m1", bar.left, low, bar.right, high))
+
+    for strap in layout.straps:
+        row = strap.row
+        low, high = _span(row.at(strap.bottom), row.at(strap.bottom + 2 * PAD_HALF))
+        metal1.append((_strap_net(strap), "m1", strap.left - PAD_HALF, low, strap.right + PAD_HALF, high))
+
+    for link in layout.links:
+        row = link.row
+        low, high = _span(row.at(link.low), row.at(link.high))
+        metal1.append((link.net, "m1", link.left, low, link.right, high))
+
+    for stub in layout.stubs:
+        row = stub.row
+        net = stub.net
+        start = row.at(stub.start)
+        if stub.bridge is not None:
+            if stub.rising:
+                other = stub.bridge.row.at(stub.bridge.start)
+                left, right = sorted((stub.x, stub.bridge.x))
+                metal1.append((net, "m1", left - STUB_HALF, start, right + STUB_HALF, other))
+            continue
+        if stub.land is not None:
+            land = row.at(stub.land)
+            ends = (start, land + (PAD_HALF if land > start else -PAD_HALF))
+            contacts.append((net, "mcon", *_square(stub.x, land, MCON_HALF)))
+        else:
+            y = layout.tracks[stub.channel, stub.node][0]
+            ends = (start, y + VIA1_HALF) if stub.rising else (start, y - VIA1_HALF)
+            contacts.append((net, "via1", *_square(stub.x, y, VIA1_HALF)))
+            if stub.tap:
+                contacts.append((net, "mcon", *_square(stub.x, row.at(row.strip), MCON_HALF)))
+            if stub.ring is not None:
+                contacts.append((net, "mcon", *_square(stub.x, row.at(stub.ring), MCON_HALF)))
+        metal1.append((net, "m1", stub.x - STUB_HALF, min(ends), stub.x + STUB_HALF, max(ends)))
+
+    for (channel, (net, part)), (y, left, right) in sorted(layout.tracks.items()):
+        metal2.append((net, "m2", left, y - TRACK_HALF, right, y + TRACK_HALF))
+
+    for trunk in layout.trunks:
+        heights = sorted(y for (channel, (net, part)), (y, _, _) in layout.tracks.items() if net == trunk.net)
+        metal3.append((trunk.net, "m3", trunk.x - TRUNK_HALF, heights[0] - TRUNK_HALF,
+                       trunk.x + TRUNK_HALF, heights[-1] + TRUNK_HALF))
+        for y in heights:
+            contacts.append((trunk.net, "via2", *_square(trunk.x, y, VIA2_HALF)))
+
+    yield from metal1 + metal2 + metal3 + contacts
+
+
+def strip_contacts(row, left, right):
+    """(start, end) of the contacts of a row's tap strip from left to right, which stop short of each ring
+    side as the ring's own corners do."""
+    sides = [x for group in row.groups if group.ring for x in (group.left + TAP_HALF, group.right - TAP_HALF)]
+    return _gaps(left + TAP_CONTACT_INSET, right - TAP_CONTACT_INSET, sides, TAP_CONTACT_INSET)
+
+
+def _strap_net(strap):
+    """The net of the two contact columns a strap joins, which the strap itself does not record."""
+    nets = {x: net for slot in strap.row.slots for x, net in slot.diffusion_contacts()}
+    ends = {nets.get(strap.left), nets.get(strap.right)}
+    if len(ends) != 1 or None in ends:
+        raise SegoraError(f"the metal1 strap from {_um(strap.left)} to {_um(strap.right)} um in row "
+                          f"{strap.row.index + 1} from the bottom does not join two contacts of one net")
+    return ends.pop()
+
+
 def _span(first, second):
     return min(first, second), max(first, second)
 
@@ -180,6 +200,10 @@ def _gaps(start, end, cuts, margin):
         start = max(start, cut + margin)
     pieces.append((start, end))
     return [(low, high) for low, high in pieces if high - low >= 2 * TAP_HALF]
+
+
+def _square(x, y, half):
+    return x - half, y - half, x + half, y + half
 
 
 def _um(value):

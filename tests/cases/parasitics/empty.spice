@@ -1,0 +1,3 @@
+* comparator, extracted by Magic
+.subckt comparator VDD VSS INP INN IBIAS OUT
+.ends comparator

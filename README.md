@@ -34,7 +34,7 @@ The tools below must be on PATH, with the SKY130 kit installed under `PDK_ROOT` 
 
 ## Device tables
 
-`make tables` runs `segora tables` and `segora mismatch`. Every simulation of the tool goes through segora/ngspice.py, which starts one batch ngspice process for each bench and corner in its own folder under build/run, with one thread, and fails on any error, warning, failed measure or unreadable line that ngspice prints.
+`make tables` runs `segora tables`, `segora mismatch` and `segora junctions`. Every simulation of the tool goes through segora/ngspice.py, which starts one batch ngspice process for each bench and corner in its own folder under build/run, with one thread, and fails on any error, warning, failed measure or unreadable line that ngspice prints.
 
 `segora tables` sweeps VGS from -0.6 to 1.8 V and VDS from 0 to 1.8 V in 25 mV steps, at VSB of 0 and 0.3 V, for each device at tt, ss, ff, sf and fs and at -40, 27 and 85 degrees Celsius, one ngspice process for each device, corner and temperature. It records ID, gm, gds, gmb, cgg, cgd, vth and vdsat into build/gmid, one compressed NumPy file a table, and draws ID/W, gm/gds and fT against gm/ID at tt and 27 degrees Celsius into build/gmid/plots.
 
@@ -50,17 +50,21 @@ The native device is modelled only from 0.5 to 0.9 um, and its two length bins m
 
 The kit varies only the threshold of these devices, so the fitted Abeta is not an independent beta mismatch. It stands for the change with bias of how strongly the drain current follows the threshold draw, which is fully correlated with dVT. The prediction adds the two terms as if they were independent, and it leaves out the factor gm/(gm + gds) of a diode-connected device (gds/gm is 0.23 for the native pair of that build).
 
+`segora junctions` builds build/gmid/junctions.json, the drain and source junction capacitance of each device at each corner and temperature of the tables, from 0 to 1.8 V of reverse bias in 0.1 V steps. It runs one operating-point sweep a device and corner with five instances on one swept drain, which differ from the first in area, perimeter, width or fingers alone, and separates the capacitance per area, per um of field perimeter and per um of gate edge, with the trim of each finger's gate edge, as BSIM4 takes them from ad, pd, w and nf of an instance (the kit's models set permod = 1, so pd includes the gate edge). A drain charged by a current source is the second simulation, and its capacitance must equal the table's within 2%.
+
 `segora benchmark` compares the CPU time of one table run with one ngspice process for each point, and requires each point run to give the sweep's drain current within 0.1%. In the run of the Run record (Table run against one process a point) the table run was about 139,000 times faster a point.
 
 ## Sizing and report
 
-`segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
+`segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. It places and routes the layout plan with the new widths, without Magic, and writes the wiring capacitance of each net of the signal path that segora/layout/wiring.py estimates from the route and the device cells into the wiring_ff section, with the coupling to other nets counted by the rules of Magic's extraction and the figures of the kit's technology file. It records the greatest predicted delay of each edge and step over the corners and the common modes 0.05, 0.6 and 1.15 V beside the delay limit, which the design may miss. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
 
 `make study` runs the decision-path study of doc/comparator/delay.md. `segora study comparator --prepare` writes each arrangement named in blocks/comparator/study/study.toml into build/study, with the wiring of the first layout added as capacitors on its signal nodes, and a configuration that is signoff/comparator.toml with that netlist as its schematic. The target then runs `signoff sim` of the delay, hyst and supply benches on each, at the corners and common modes of the study, one thread a ngspice run, and `segora study comparator --table` writes build/study/table.md from the values.csv of those runs. The values are read with the reader of `segora report`, held to the rows, units and corners of signoff/comparator.toml and to the schematic netlist. A missing figure, a value that is not a number and a wiring node that no device touches are errors.
 
 `segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout at the same corner and condition, and runs no simulation of its own. The figures come from build/signoff/comparator/spec/values.csv, which holds the value of every row of signoff/comparator.toml and its limits file at every corner, condition and mismatch sample, and from report.json of the same run. The offset sigma comes from the project's stretch rows offset_sigma (ss, 1.08 V, vcm 0.54 V) and offset_sigma_typical (tt, vcm 0.6 V), which take the standard deviation over the 40 samples that offset_yield and offset_paper already run. The command fails when a row of the configuration is missing from the results, when two rows give different figures at one condition, when a prediction finds no figure, and when build/netlist/comparator.spice differs from the netlist that the sign-off ran. A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
 
-`make check-pages`, the last step of CI, builds the page again, writes nothing, and fails with the difference printed when the committed page is not the one built from that sign-off, so the figures on a committed page are those of the sign-off of its own commit.
+`segora parasitics comparator` (also in `make report`) sets the wiring capacitance of each net of the signal path, summed over the coupling capacitors of the extracted netlist that the sign-off leaves in build/signoff/comparator/netlists, beside the device capacitance of the same net (cgg and cgd of the gm/ID tables, and the junctions of the junction table) and beside the wiring that `segora size comparator` estimated from the layout plan. It writes the table between its two marker lines in doc/comparator/delay.md. It fails when the netlist is missing or a line of it cannot be read, when a net is not found, and when the estimate of Z1, Z2, D1 or D2 lies more than 30% from the extraction.
+
+`make check-pages`, the last step of CI, builds the report page and the parasitics table again, writes nothing, and fails with the difference printed when the committed page or table is not the one built from that sign-off, so the figures on a committed page are those of the sign-off of its own commit.
 
 ## Layout of the repository
 

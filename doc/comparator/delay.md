@@ -71,25 +71,103 @@ No arrangement meets the delay target of this redesign, 2.4 ns on the schematic 
 
 In the first sizing of a3 the gate of XH2 was O1. The sign-off of that netlist gave 1.99 mV of hysteresis at ss_cold, vcm 0.6 V, and 1.67 mV at vcm 0.8 V, under the 2 mV limit, with 2.16 and 1.82 mV on the schematic. O1 moves through its range within about a millivolt of input, so the steered current was shared between the load nodes before OUT changed. With XH2 driven from OB, the complement of OUT, made by an inverter of two 0.42 um devices, the schematic gave 3.42 and 2.80 mV there. These four schematic figures came from `signoff sim` of the hyst bench at ss_cold on copies of the netlist with the study's wiring, made outside the repository, and the two from the sign-off were those of a run of the first sizing that was not committed. The inverter that makes OB has the width ratio of XIP and XIN. With a weaker pmos device OB switched only as OUT came near 0.45 V, and in the offset runs a slow ramp could hold OUT near 0.6 V past the trip.
 
+## Where the time goes
+
+The times below are those at which each node of the signal path crosses, after the input step, in the delay runs of the sign-off of commit 5b26c89 on its extracted layout. They were read by a scratch copy of those run decks with added measurements (Z1 - Z2 and D1 - D2 crossing zero, O1 and OUT crossing half the supply), made outside the repository.
+
+| condition | edge | Z | D | O1 | OUT |
+|---|---|---|---|---|---|
+| tt, vcm 0.6 V | rise | 1.24 | 2.03 | 2.82 | 3.45 |
+| tt, vcm 0.6 V | fall | 1.18 | 1.94 | 2.69 | 3.38 |
+| ss_hot, vcm 1.15 V | rise | 1.44 | 2.46 | 3.53 | 4.42 |
+| ss_hot, vcm 1.15 V | fall | 1.37 | 2.35 | 3.39 | 4.42 |
+| ff_hot, vcm 1.15 V | fall | 1.29 | 2.14 | 3.42 | 4.51 |
+| tt, vcm 0.6 V, large step | rise | 2.41 | 4.03 | 5.58 | 6.30 |
+
+Times in ns after the step. The back end, from the crossing of the load nodes to OUT, takes two thirds of the delay. The decision nodes swing nearly from rail to rail in the held state (D1 at 0.46 V and D2 at 1.12 V at tt), because the losing diode cuts off while the cross-coupled device of its side carries the losing decision current alone (review finding V2), and each stage behind them slews from a held level with a current that only grows once the stage before has switched. With every extracted wiring capacitor removed from the netlist of 5b26c89, the delay at ss_hot, vcm 0.6 V fell from 3.87/3.84 ns (rise/fall) to 2.54/2.56 ns, and to 3.21/3.20 ns with half of it. Removing the wiring of one group of nets at a time at ss_hot, vcm 1.15 V saved 0.55 ns for D1 and D2, 0.5 ns for the folding nodes, 0.31 ns for O1, 0.26 ns for Z1 and Z2 and 0.1 ns or less each for OUT, OB and E.
+
+## Attempts
+
+Every attempt below was drawn by `segora layout comparator --run`, passed DRC and LVS in `signoff run signoff/comparator.toml --only drc,lvs`, and was measured by `signoff sim signoff/comparator.toml delay` on its own extracted layout, in a scratch clone of commit 5b26c89. Those candidates were not committed, so only these figures remain of them.
+
+| attempt | change | ss_hot, 0.6 V | ss_hot, 1.15 V | ff_hot, 1.15 V | tt, 0.6 V | worst, 20 mV / large step |
+|---|---|---|---|---|---|---|
+| 5b26c89 | | 3.87/3.84 | 4.41/4.43 | 4.07/4.52 | 3.44/3.39 | 4.52 / 6.31 |
+| 1a | every node of the signal path in two neighbouring rows: the pmos pair, the pmos cascodes, XPF and the pmos half of the decision stage in one row, over a row with the nmos pair, the native cascodes, XNF and the nmos half | 4.27/4.27 | 4.88/4.96 | 4.47/5.07 | 3.82/3.78 | 5.07 / 6.79 |
+| 1b | 1a with XP1, XP2 at 4 fingers, XPF1, XPF2 at 8 and XAC1, XAC2 at 2, which lowers the two rows | 4.22/4.22 | 4.91/4.96 | 4.47/5.02 | 3.76/3.72 | 5.02 / 6.36 |
+| 2a | an inverter of 0.84/0.42 um between O1 and the output inverter, XE1 and XE2 on the other decision nodes, XH2 switched from its output, XHP and XHN removed | 4.21/4.28 | 4.76/4.80 | 4.54/4.34 | 3.64/3.75 | 4.80 / 6.63 |
+| 2b | 2a with the new inverter at 0.42/0.42 um | 4.15/4.76 | 4.68/5.31 | 4.39/4.67 | 3.58/4.07 | 5.31 / 7.04 |
+| 3a | XX1, XX2 at 0.5 of the width of XD1, XD2, with the sum of both widths kept | 3.82/3.83 | 4.36/4.47 | 3.98/4.70 | 3.40/3.39 | 4.70 / 6.39 |
+| 3b | the same at 0.25 | 3.91/3.98 | 4.61/4.82 | 4.00/5.09 | 3.45/3.50 | 5.09 / 6.52 |
+| 4a | XE1 at 2.8 um, XE4 at 1.64 um, XX1, XX2 at 1.22 um | 3.46/3.56 | 3.77/4.04 | 3.56/4.07 | 3.10/3.12 | 4.10 / 5.89 |
+| 4b | XE1 at 3.22 um, XE4 at 1.72 um, XX1, XX2 at 1.22 um | 3.51/3.50 | 3.88/3.90 | 3.68/3.88 | 3.13/3.07 | 3.96 / 5.90 |
+| 5 | this commit: XE1 and XE4 sized by `segora size comparator` for twice the current of XE2 and XE3 (2.8 and 1.93 um), the cross-coupled pair kept | 3.50/3.76 | 3.81/4.40 | 3.08/4.42 | 3.13/3.28 | 4.42 / 5.88 |
+
+Delays in ns, rise/fall for the 20 mV step, on each candidate's own extracted layout. The worst is over ff_hot, fs, ss_hot and tt at vcm 0.05, 0.6 and 1.15 V for the attempts, and over the eight corners of the sign-off for 5b26c89 and this commit.
+
+The two-row floorplans (1a, 1b) made every row that holds a pair and the decision stage as high as the pair's fingers, so the gate and drain stubs of the small devices grew: the wiring of D1 rose from 5.5 to 8.6 fF, D2 from 6.2 to 11.2 fF and OUT from 6.7 to 11.3 fF, while FP1 fell only from 33.7 to 25.0 fF. The extra stage of 2a and 2b costs more than the lighter O1 saves, because the small inverter passes about 7 uA at its trip point. A narrower cross-coupled pair (3a, 3b) lets D cross earlier but leaves a smaller swing to drive XE1 and XE2, so O1 is no faster. The wider XE1 and XE4 of 4a and 4b give O1 more drive without static current, because the two never conduct together in a held state. In the sign-off of 4b through `segora size comparator` (XX1, XX2 at 0.7 of the diodes, XE1 and XE4 out of the ratio of XE2 and XE3) the offset sigma at ss, 1.08 V rose from 5.23 to 7.02 mV, offset_yield fell from 1 to exactly its limit of 0.95 and offset_yield_low_cm from 0.925 to 0.85. This commit keeps the cross-coupled pair and gives XE1 and XE4 twice the current of XE2 and XE3 at the same VDS, so that O1 balances at equal decision currents. Its sign-off gave an offset sigma of 6.12 mV, offset_yield 0.975 and offset_yield_low_cm 0.925, for delays 0.1 to 0.6 ns below those of 5b26c89.
+
+No attempt comes near the 3 ns limit at ss_hot or at vcm 1.15 V. Without any wiring the layout of 5b26c89 still took 2.54 ns at ss_hot, vcm 0.6 V, and the load nodes alone need 1.2 to 1.4 ns to cross after a 20 mV step (2.2 to 2.6 ns after the large step), so neither the floorplan nor the back end can close the rows. Each stage of the back end integrates the current of the stage before, so halving one stage's capacitance or doubling its current bought 0.1 to 0.3 ns. The supply current at ff_hot, vcm 0.6 V, OUT high, is 141.6 uA of the 150 uA limit, which leaves no room to raise the currents of the folding branches or of the decision stage. The delay rows and the large-step rows stay in signoff/pending with the figures of this commit.
+
+The floorplan of this commit is that of 5b26c89: the folding nodes FP1 and FP2 touch four rows and FN1 and FN2 three, while every other node of the signal path lies in two neighbouring rows. The test tests/test_layout.py::test_comparator_signal_nodes_within_two_rows fails on it and is listed in signoff/pending.
+
 ## Sign-off of this commit
 
-`signoff run signoff/comparator.toml` on the tree of this commit gave, on the extracted layout, the figures below. Those of the landed design are from the sign-off of commit 0787e34 (delay) and the report page of commit beaa689 (supply current and offset sigma).
+`signoff run signoff/comparator.toml` on the tree of this commit gave, on the extracted layout:
 
-| row | limit | this commit | landed design |
+| row | limit | this commit | 5b26c89 |
 |---|---|---|---|
-| delay_rise | 3 ns | 3.87 ns (ss_hot, vcm 0.6 V) | 3.60 ns (ss_hot, vcm 0.6 V) |
-| delay_fall | 3 ns | 3.84 ns (ss_hot, vcm 0.6 V) | 3.49 ns (ss_hot, vcm 0.6 V) |
-| delay_rise_cm | 3 ns | 4.41 ns (ss_hot, vcm 1.15 V) | 3.97 ns (ss_hot, vcm 1.15 V) |
-| delay_fall_cm | 3 ns | 4.52 ns (ff_hot, vcm 1.15 V) | 3.92 ns (fs, vcm 1.15 V) |
-| delay_rise_large | 3 ns | 6.31 ns (tt, vcm 0.6 V) | no row |
-| delay_fall_large | 3 ns | 6.11 ns (ff_hot, vcm 0.6 V) | no row |
-| hysteresis, hysteresis_sweep | 2 to 10 mV | 2.59 mV (ss_cold, vcm 0.8 V) to 8.05 mV (ff_hot, vcm 1.15 V) | |
-| hysteresis_mismatch | 2 to 10 mV | 3.52 to 4.42 mV over 40 samples | |
-| supply current | 150 uA | 140.9 uA (ff_hot, OUT high) | 125.2 uA (ff_hot) |
-| offset_yield | 0.95 | 1 (40 of 40), sigma 5.23 mV | sigma 4.72 mV |
-| offset_yield_low_cm | 0.95 | 0.925 (37 of 40) | no row |
+| delay_rise | 3 ns | 3.50 ns (ss_hot, vcm 0.6 V) | 3.87 ns (ss_hot, vcm 0.6 V) |
+| delay_fall | 3 ns | 3.76 ns (ss_hot, vcm 0.6 V) | 3.84 ns (ss_hot, vcm 0.6 V) |
+| delay_rise_cm | 3 ns | 3.81 ns (ss_hot, vcm 1.15 V) | 4.41 ns (ss_hot, vcm 1.15 V) |
+| delay_fall_cm | 3 ns | 4.42 ns (ff_hot, vcm 1.15 V) | 4.52 ns (ff_hot, vcm 1.15 V) |
+| delay_rise_large | 3 ns | 5.88 ns (tt, vcm 0.6 V) | 6.31 ns (tt, vcm 0.6 V) |
+| delay_fall_large | 3 ns | 5.86 ns (fs, vcm 0.6 V) | 6.11 ns (ff_hot, vcm 0.6 V) |
+| hysteresis, hysteresis_sweep | 2 to 10 mV | 2.58 to 8.02 mV | 2.59 to 8.05 mV |
+| supply current | 150 uA | 141.6 uA (ff_hot, OUT high) | 140.9 uA |
+| offset_yield | 0.95 | 0.975, sigma 6.12 mV | 1, sigma 5.23 mV |
+| offset_yield_low_cm | 0.95 | 0.925 | 0.925 |
 
-The delay of the 20 mV step grew by 0.3 to 0.6 ns against the landed design, and the large step, 8.08 ns at ss_hot, vcm 0.6 V on the schematic of the landed design before any wiring, is 6.31 ns at worst after extraction. The wiring of the new layout is not yet planned around the decision path, which the next issue takes up.
+## Delay prediction
+
+`segora report comparator` sets the predicted delay of both steps beside the sign-off's figure at tt and at the corner where the prediction is greatest, at vcm 0.6 V, and the equation and the terms of each stage are on doc/comparator/report.md. Each node's capacitance is the device part (cgg and cgd of the gm/ID tables, Miller by the swings, and the junctions of its drains and sources from the junction table that `segora junctions` builds) and the wiring that `segora size comparator` estimates from the layout plan before Magic draws it. The sizer writes that estimate into the wiring_ff section of blocks/comparator/sizing.yaml and records the greatest predicted delay of each edge and step in its delay budget.
+
+The stages and their predicted times at tt, vcm 0.6 V, beside the intervals between the node crossings of this commit's sign-off run at that condition:
+
+| stage | predicted, rise | measured, rise | predicted, fall | measured, fall |
+|---|---|---|---|---|
+| folding nodes and load nodes (to Z) | 0.95 | 1.24 | 0.95 | 1.18 |
+| decision node (Z to D) | 0.78 | 0.83 | 0.85 | 0.81 |
+| E and O1 (D to O1) | 0.66 | 0.53 | 0.45 | 0.65 |
+| output inverter (O1 to OUT) | 0.79 | 0.54 | 0.66 | 0.63 |
+| in all | 3.18 | 3.14 | 2.91 | 3.27 |
+
+Times in ns. Over the eight corners and the three common modes of the delay rows, the prediction lies between 0.60 (ff_hot, vcm 0.6 V, large step, falling) and 1.47 (ss_cold, vcm 1.15 V, large step, rising) times the figure of this commit's sign-off. It reads low at ff_hot on the falling edge, where the slow input of the output inverter is not counted, and high at ss_cold, and the report compares neither condition. The sizer's delay budget takes the greatest prediction over all corners and common modes, so it carries the high side. The folding node FN has no recovery term, because at vcm 0.05 V, where the pmos pair alone folds into it, the sign-off of 5b26c89 held FN1 and FN2 within 40 mV of their rest through the large step at tt.
+
+## Parasitics
+
+The table is written by `segora parasitics comparator` from the extracted netlist of the sign-off (`make report` runs it after `segora report comparator`, and `make check-pages` compares it with the table built from the sign-off of the CI run). The estimate of the sizer holds every coupling capacitor that Magic extracts, to the rails and to other nets, from the area, perimeter, sidewall and overlap figures of the extract section of the kit's Magic technology file, and the command fails when the estimate of Z1, Z2, D1 or D2 lies more than 30 % from the extraction.
+
+<!-- table written by segora parasitics comparator; do not edit by hand -->
+| net | wiring (fF) | devices (fF) | junctions (fF) | wiring / devices | estimate (fF) | estimate / wiring |
+| --- | --- | --- | --- | --- | --- | --- |
+| FP1 | 33.71 | 7.48 | 15.11 | 1.49 | 33.64 | 1.00 |
+| FP2 | 24.49 | 7.48 | 15.11 | 1.08 | 24.42 | 1.00 |
+| FN1 | 19.97 | 11.60 | 8.22 | 1.01 | 19.94 | 1.00 |
+| FN2 | 16.99 | 11.60 | 8.22 | 0.86 | 16.95 | 1.00 |
+| AD1 | 9.05 | 6.25 | 4.07 | 0.88 | 8.99 | 0.99 |
+| AD2 | 9.21 | 6.25 | 4.07 | 0.89 | 9.15 | 0.99 |
+| Z1 | 9.20 | 13.10 | 5.13 | 0.50 | 9.19 | 1.00 |
+| Z2 | 9.71 | 13.10 | 5.13 | 0.53 | 9.70 | 1.00 |
+| D1 | 5.57 | 10.82 | 2.30 | 0.42 | 5.57 | 1.00 |
+| D2 | 6.38 | 8.36 | 2.30 | 0.60 | 6.38 | 1.00 |
+| E | 2.57 | 4.43 | 1.01 | 0.47 | 2.57 | 1.00 |
+| O1 | 3.55 | 6.52 | 2.08 | 0.41 | 3.54 | 1.00 |
+| OB | 5.44 | 1.34 | - | 4.06 | 5.44 | 1.00 |
+| OUT | 6.86 | 4.17 | 1.34 | 1.25 | 6.86 | 1.00 |
+
+Wiring capacitance is summed from the capacitors of build/signoff/comparator/netlists/comparator.spice, each counted for both of its nets. Device capacitance is cgg and cgd of the gm/ID tables at tt for the devices of netlist/comparator.spice, and junction capacitance that of their drains and sources on the net from the junction table at the net's rest voltage, where the delay prediction knows the net. The estimate is the wiring that `segora size comparator` estimated from the layout plan, and the nets Z1, Z2, D1, D2 must lie within 30% of the extraction.
+<!-- end of the table of segora parasitics comparator -->
 
 ## Earlier attempts on the landed back end
 

@@ -30,7 +30,7 @@ XO1 and XO2 mirror the load currents at 2.85 times into the decision nodes D1 an
 
 ## Output stage
 
-XE1 and XE2 copy the currents of the diodes XD1 and XD2 at 0.8 times. XE2 drives the nmos diode XE3, mirrored by XE4 onto O1, against XE1. O1 is the single-ended output of this comparison, and the inverter XIP, XIN drives OUT. Behind the load nodes the rising edge passes D2, E, O1 and OUT, and the falling edge D1, O1 and OUT.
+XE2 copies the current of the diode XD2 at 0.8 times into the nmos diode XE3, and XE3 is mirrored by XE4 onto O1, against XE1, which copies the current of XD1. XE1 and XE4 are sized for twice the currents of XE2 and XE3 at the same VDS, so O1 still balances when the two decision currents are equal. The two never conduct together in a held state, so the extra width drives O1 harder without static current. This made the delays 0.1 to 0.6 ns shorter on the extracted layout (doc/comparator/delay.md, Attempts). O1 is the single-ended output of this comparison, and the inverter XIP, XIN drives OUT. Behind the load nodes the rising edge passes D2, E, O1 and OUT, and the falling edge D1, O1 and OUT.
 
 ## Hysteresis
 
@@ -46,11 +46,13 @@ Both switch gates must swing fully at the trip point. With the gate of XH2 at O1
 | folding sources XPF1, XPF2 | 25.3 uA each |
 | loads XL1, XL2 | 4.65 uA each |
 | decision inputs XO1, XO2 | 13.25 uA each |
-| output sources XE1, XE2 | 5.89 uA each |
+| output sources XE1, XE2 | 11.78 and 5.89 uA at balance, XE1 off while OUT is high |
 | floor and ceiling replicas, hysteresis | 0.5, 1.0 and 0.51 uA |
 
-`segora size comparator` refuses a sizing whose supply current at ff_hot, with IBIAS at 5.5 uA and the supply at 1.32 V, is over 150 uA. The sizing in this commit predicts 149.8 uA there with the output high and 135.0 uA with it low. The sign-off corners hold the supply at 1.2 V and IBIAS at 5 uA, where the greatest current after extraction is 140.9 uA (ff_hot, vcm 0.6 V, OUT high). At 1.32 V and IBIAS 5.5 uA the schematic draws more than the budget predicts: 160.1 uA at ff_hot, vcm 0.6 V, with OUT high, and over 150 uA at seven of the eight corners at vcm 0.6 V (143.9 uA at ss_cold). These figures came from `signoff sim build/study/a3_crossing.toml supply --schematic --corner tt,ss,ss_cold,ss_hot,ff_cold,ff_hot,sf,fs --at vdd=1.32 --at vcm=0.05,0.6,1.15`, where a3_crossing.toml is build/study/a3.toml of `make study` with its supply deck copied to build/study/supply_ibias_5u5.sp and the IBIAS source of the copy set to 5.5u. It is over 150 uA and stands in signoff/pending under segora:crossings:comparator, beside the binding supply rows, which it does not replace. The choice of this decision path among three others is recorded in doc/comparator/delay.md.
+`segora size comparator` refuses a sizing whose supply current at ff_hot, with IBIAS at 5.5 uA and the supply at 1.32 V, is over 150 uA. The sizing in this commit predicts 149.8 uA there with the output high and 135.0 uA with it low. The sign-off corners hold the supply at 1.2 V and IBIAS at 5 uA, where the greatest current after extraction is 141.6 uA (ff_hot, vcm 0.6 V, OUT high). At 1.32 V and IBIAS 5.5 uA the schematic draws more than the budget predicts: 160.1 uA at ff_hot, vcm 0.6 V, with OUT high, and over 150 uA at seven of the eight corners at vcm 0.6 V (143.9 uA at ss_cold). These figures came from `signoff sim build/study/a3_crossing.toml supply --schematic --corner tt,ss,ss_cold,ss_hot,ff_cold,ff_hot,sf,fs --at vdd=1.32 --at vcm=0.05,0.6,1.15`, where a3_crossing.toml is build/study/a3.toml of `make study` with its supply deck copied to build/study/supply_ibias_5u5.sp and the IBIAS source of the copy set to 5.5u. It is over 150 uA and stands in signoff/pending under segora:crossings:comparator, beside the binding supply rows, which it does not replace. The choice of this decision path among three others is recorded in doc/comparator/delay.md.
 
 ## Layout
 
-The layout plan in blocks/comparator/sizing.yaml places each half of the decision stage next to its own load node, in the rows stage_p, stage_n_z2 and stage_n_z1. XHP stands before XIP in stage_p. With XHP between XIP and XE1 the layout writer put two via1 cuts of one net 0.02 um apart, which the sign-off's DRC failed (via.2). The writer has no test of that case yet.
+The layout plan in blocks/comparator/sizing.yaml places each half of the decision stage next to its own load node, in the rows stage_p, stage_n_z2 and stage_n_z1, so that Z1, Z2, D1, D2, E, O1, OB and OUT each lie in two neighbouring rows. The folding nodes do not: FP1 and FP2 touch four rows (XAC, XN, XPC and XPF) and FN1 and FN2 three (XP, XNF and XNC). Floorplans that hold them in two rows as well were drawn and were slower, because the rows of the pairs then carry the small devices of the decision stage (doc/comparator/delay.md, Attempts). XHP stands before XIP in stage_p. With XHP between XIP and XE1 the layout writer put two via1 cuts of one net 0.02 um apart, which the sign-off's DRC failed (via.2). The writer has no test of that case yet.
+
+`segora size comparator` places and routes the plan with the new widths, without Magic, and estimates the wiring capacitance of each net of the signal path from the shapes of the route and of the device cells. It uses the area, perimeter, sidewall and overlap capacitances of the extract section of the kit's Magic technology file, with the distance rules of Magic's extraction, and it counts the coupling to every other net. The estimate goes into the wiring_ff section of the sizing file, where the delay prediction reads it. On the layout of this commit it lies within 1 % of the extracted wiring of every signal net (doc/comparator/delay.md, Parasitics).

@@ -9,22 +9,28 @@ The ratio is the prediction divided by the simulated figure.
 | figure | condition | prediction | simulation | ratio | within 1.5 | source |
 |---|---|---|---|---|---|---|
 | supply.idd_high_ua | tt, 1.2 V, vcm 0.6 V | 128.4 uA | 134.4 uA | 0.955 | yes | sign-off, rows supply_current_high, supply_current_paper |
-| supply.idd_high_ua | ff_hot, 1.2 V, vcm 0.6 V | 134.4 uA | 140.9 uA | 0.954 | yes | sign-off, rows supply_current_high, supply_current_paper |
-| supply.idd_low_ua | tt, 1.2 V, vcm 0.6 V | 111.8 uA | 118 uA | 0.947 | yes | sign-off, row supply_current_low |
-| supply.idd_low_ua | ff_hot, 1.2 V, vcm 0.6 V | 118.8 uA | 125.4 uA | 0.947 | yes | sign-off, row supply_current_low |
-| hyst.hyst_mv | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 3.16 mV | 1.069 | yes | sign-off, row hysteresis |
-| hyst.hyst_mv | ff_cold, 1.2 V, vcm 0.6 V | 3.1 mV | 3.094 mV | 1.002 | yes | sign-off, row hysteresis |
-| hyst.hyst_mv | ss_cold, 1.2 V, vcm 0.8 V | 2.294 mV | 2.592 mV | 0.885 | yes | sign-off, row hysteresis_sweep |
-| hyst.hyst_mv | ff_hot, 1.2 V, vcm 1 V | 8.717 mV | 7.273 mV | 1.198 | yes | sign-off, row hysteresis_sweep |
-| delay.tpd_rise_ns | tt, 1.2 V, vcm 0.6 V | 1.103 ns | 3.441 ns | 0.321 | no | sign-off, rows delay_rise, delay_rise_paper |
-| delay.tpd_rise_ns | ss_hot, 1.2 V, vcm 0.6 V | 1.225 ns | 3.869 ns | 0.317 | no | sign-off, row delay_rise |
-| delay.tpd_fall_ns | tt, 1.2 V, vcm 0.6 V | 0.9277 ns | 3.392 ns | 0.274 | no | sign-off, rows delay_fall, delay_fall_paper |
-| delay.tpd_fall_ns | fs, 1.2 V, vcm 0.6 V | 1.067 ns | 3.645 ns | 0.293 | no | sign-off, row delay_fall |
-| offset.vos_mv (sigma) | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 3.368 mV | 1.003 | yes | sign-off, row offset_sigma_typical (sigma of 40 samples) |
-| offset.vos_mv (sigma) | ss, 1.08 V, vcm 0.54 V | 4.564 mV | 5.229 mV | 0.873 | yes | sign-off, row offset_sigma (sigma of 40 samples) |
-| comparator.area_um2 | layout | 1720 um2 | 2836 um2 | 0.607 | no | sign-off, comparator.area_um2 (lvs) |
+| supply.idd_high_ua | ff_hot, 1.2 V, vcm 0.6 V | 134.4 uA | 141.6 uA | 0.949 | yes | sign-off, rows supply_current_high, supply_current_paper |
+| supply.idd_low_ua | tt, 1.2 V, vcm 0.6 V | 111.8 uA | 118.1 uA | 0.947 | yes | sign-off, row supply_current_low |
+| supply.idd_low_ua | ff_hot, 1.2 V, vcm 0.6 V | 118.8 uA | 126.5 uA | 0.939 | yes | sign-off, row supply_current_low |
+| hyst.hyst_mv | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 3.151 mV | 1.072 | yes | sign-off, row hysteresis |
+| hyst.hyst_mv | ff_cold, 1.2 V, vcm 0.6 V | 3.1 mV | 3.086 mV | 1.005 | yes | sign-off, row hysteresis |
+| hyst.hyst_mv | ss_cold, 1.2 V, vcm 0.8 V | 2.294 mV | 2.585 mV | 0.887 | yes | sign-off, row hysteresis_sweep |
+| hyst.hyst_mv | ff_hot, 1.2 V, vcm 1 V | 8.717 mV | 7.246 mV | 1.203 | yes | sign-off, row hysteresis_sweep |
+| delay.tpd_rise_ns | tt, 1.2 V, vcm 0.6 V | 3.175 ns | 3.129 ns | 1.015 | yes | sign-off, rows delay_rise, delay_rise_paper |
+| delay.tpd_rise_ns | ss_cold, 1.2 V, vcm 0.6 V | 4.133 ns | 3.205 ns | 1.289 | yes | sign-off, row delay_rise |
+| delay.tpd_fall_ns | tt, 1.2 V, vcm 0.6 V | 2.908 ns | 3.281 ns | 0.886 | yes | sign-off, rows delay_fall, delay_fall_paper |
+| delay.tpd_fall_ns | ss_cold, 1.2 V, vcm 0.6 V | 3.395 ns | 3.122 ns | 1.087 | yes | sign-off, row delay_fall |
+| delay.tpd_rise_large_ns | tt, 1.2 V, vcm 0.6 V | 4.597 ns | 5.883 ns | 0.781 | yes | sign-off, row delay_rise_large |
+| delay.tpd_rise_large_ns | ss_cold, 1.2 V, vcm 0.6 V | 6.07 ns | 5.357 ns | 1.133 | yes | sign-off, row delay_rise_large |
+| delay.tpd_fall_large_ns | tt, 1.2 V, vcm 0.6 V | 4.283 ns | 5.717 ns | 0.749 | yes | sign-off, row delay_fall_large |
+| delay.tpd_fall_large_ns | ss_cold, 1.2 V, vcm 0.6 V | 5.322 ns | 5.123 ns | 1.039 | yes | sign-off, row delay_fall_large |
+| offset.vos_mv (sigma) | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 4.161 mV | 0.812 | yes | sign-off, row offset_sigma_typical (sigma of 40 samples) |
+| offset.vos_mv (sigma) | ss, 1.08 V, vcm 0.54 V | 4.564 mV | 6.118 mV | 0.746 | yes | sign-off, row offset_sigma (sigma of 40 samples) |
+| comparator.area_um2 | layout | 1726 um2 | 2858 um2 | 0.604 | no | sign-off, comparator.area_um2 (lvs) |
 
-5 of 15 predictions lie outside a factor of 1.5 of the simulated figure.
+1 of 19 predictions lie outside a factor of 1.5 of the simulated figure.
+
+The sign-off left the stretch row offset_paper unmeasured, and the page uses no figure of it: vos_mv is -14.199, at most 12 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_printed = ["vos_mv"]
 
 ## Equations
 
@@ -228,131 +234,343 @@ V_H = 2 I_H / gm_eff + V_X, gm_eff = sum of gm f over the conducting pairs, f th
 
 ### delay_rise, tt, 1.2 V, vcm 0.6 V
 
-delay.tpd_rise_ns = 1.103 ns
+delay.tpd_rise_ns = 3.175 ns
 
 ```
-t = C_Z dV_Z / I_ex + sum over D, E (rising only), O1 and OUT of C dV / I, with I_ex = (gm_eff V_od - I_H) / 2 the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), the decision node driven by the mirrored excess current over half its settled swing, C from the tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted; every stage slews, and none regenerates, because the cross-coupled pair is narrower than its diodes (alpha below 1)
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
 ```
 
 | term | value |
 |---|---|
-| C, Z | 13.11 fF |
+| tau, FP | 0.4896 ns |
+| tau, FN | 0.2937 ns |
+| tau, AD | 0.1022 ns |
+| t, folding nodes | 0.4812 ns |
+| C, Z | 27.93 fF |
+| wiring, Z | 9.695 fF |
 | dV, Z | 0.06983 V |
 | I, Z | 2.758 uA |
-| t, Z | 0.3319 ns |
-| C, D2 | 8.365 fF |
-| dV, D2 | 0.1214 V |
-| I, D2 | 15.63 uA |
-| t, D2 | 0.06496 ns |
-| C, E | 2.566 fF |
-| dV, E | 0.7736 V |
-| I, E | 16.54 uA |
-| t, E | 0.12 ns |
-| C, O1 | 6.685 fF |
+| t, Z | 0.4665 ns |
+| C, D2 | 17.05 fF |
+| wiring, D2 | 6.384 fF |
+| dV, D2 | 0.4513 V |
+| I, D2 | 9.924 uA |
+| t, D2 | 0.7756 ns |
+| C, E | 8.02 fF |
+| wiring, E | 2.571 fF |
+| dV, E | 0.2954 V |
+| I, E | 8.272 uA |
+| t, E | 0.2864 ns |
+| C, O1 | 12.31 fF |
+| wiring, O1 | 3.536 fF |
 | dV, O1 | 0.6 V |
-| I, O1 | 16.54 uA |
-| t, O1 | 0.2424 ns |
-| C, OUT | 54.34 fF |
+| I, O1 | 19.71 uA |
+| t, O1 | 0.3746 ns |
+| C, OUT | 62.54 fF |
+| wiring, OUT | 6.855 fF |
 | dV, OUT | 0.6 V |
-| I, OUT | 94.87 uA |
-| t, OUT | 0.3437 ns |
+| I, OUT | 47.43 uA |
+| t, OUT | 0.791 ns |
 | gm_eff | 301.2 uS |
 | G_Z | 46.78 uS |
 | I_H | 0.5088 uA |
 
-### delay_rise, ss_hot, 1.2 V, vcm 0.6 V
+### delay_rise, ss_cold, 1.2 V, vcm 0.6 V
 
-delay.tpd_rise_ns = 1.225 ns
+delay.tpd_rise_ns = 4.133 ns
 
 ```
-t = C_Z dV_Z / I_ex + sum over D, E (rising only), O1 and OUT of C dV / I, with I_ex = (gm_eff V_od - I_H) / 2 the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), the decision node driven by the mirrored excess current over half its settled swing, C from the tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted; every stage slews, and none regenerates, because the cross-coupled pair is narrower than its diodes (alpha below 1)
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
 ```
 
 | term | value |
 |---|---|
-| C, Z | 13.02 fF |
-| dV, Z | 0.06928 V |
-| I, Z | 2.341 uA |
-| t, Z | 0.3852 ns |
-| C, D2 | 8.468 fF |
-| dV, D2 | 0.1126 V |
-| I, D2 | 14.43 uA |
-| t, D2 | 0.06612 ns |
-| C, E | 2.561 fF |
-| dV, E | 0.8251 V |
-| I, E | 16.98 uA |
-| t, E | 0.1245 ns |
-| C, O1 | 6.611 fF |
+| tau, FP | 0.4182 ns |
+| tau, FN | 0.2655 ns |
+| tau, AD | 0.07403 ns |
+| t, folding nodes | 0.4613 ns |
+| C, Z | 28.17 fF |
+| wiring, Z | 9.695 fF |
+| dV, Z | 0.05613 V |
+| I, Z | 2.397 uA |
+| t, Z | 0.436 ns |
+| C, D2 | 16.27 fF |
+| wiring, D2 | 6.384 fF |
+| dV, D2 | 0.6244 V |
+| I, D2 | 8.296 uA |
+| t, D2 | 1.224 ns |
+| C, E | 8.204 fF |
+| wiring, E | 2.571 fF |
+| dV, E | 0.4832 V |
+| I, E | 7.31 uA |
+| t, E | 0.5423 ns |
+| C, O1 | 12.23 fF |
+| wiring, O1 | 3.536 fF |
 | dV, O1 | 0.6 V |
-| I, O1 | 16.98 uA |
-| t, O1 | 0.2336 ns |
-| C, OUT | 54.23 fF |
+| I, O1 | 17.42 uA |
+| t, O1 | 0.4214 ns |
+| C, OUT | 61.68 fF |
+| wiring, OUT | 6.855 fF |
 | dV, OUT | 0.6 V |
-| I, OUT | 78.22 uA |
-| t, OUT | 0.416 ns |
-| gm_eff | 256.8 uS |
-| G_Z | 40.35 uS |
-| I_H | 0.4541 uA |
+| I, OUT | 35.32 uA |
+| t, OUT | 1.048 ns |
+| gm_eff | 260.9 uS |
+| G_Z | 50.26 uS |
+| I_H | 0.4242 uA |
 
 ### delay_fall, tt, 1.2 V, vcm 0.6 V
 
-delay.tpd_fall_ns = 0.9277 ns
+delay.tpd_fall_ns = 2.908 ns
 
 ```
-t = C_Z dV_Z / I_ex + sum over D, E (rising only), O1 and OUT of C dV / I, with I_ex = (gm_eff V_od - I_H) / 2 the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), the decision node driven by the mirrored excess current over half its settled swing, C from the tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted; every stage slews, and none regenerates, because the cross-coupled pair is narrower than its diodes (alpha below 1)
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
 ```
 
 | term | value |
 |---|---|
-| C, Z | 13.11 fF |
+| tau, FP | 0.4896 ns |
+| tau, FN | 0.2937 ns |
+| tau, AD | 0.1022 ns |
+| t, folding nodes | 0.4812 ns |
+| C, Z | 27.93 fF |
+| wiring, Z | 9.695 fF |
 | dV, Z | 0.06983 V |
 | I, Z | 2.758 uA |
-| t, Z | 0.3319 ns |
-| C, D1 | 8.37 fF |
-| dV, D1 | 0.1214 V |
-| I, D1 | 15.63 uA |
-| t, D1 | 0.06499 ns |
-| C, O1 | 6.685 fF |
+| t, Z | 0.4665 ns |
+| C, D1 | 18.7 fF |
+| wiring, D1 | 5.57 fF |
+| dV, D1 | 0.4513 V |
+| I, D1 | 9.924 uA |
+| t, D1 | 0.8506 ns |
+| C, O1 | 12.31 fF |
+| wiring, O1 | 3.536 fF |
 | dV, O1 | 0.6 V |
 | I, O1 | 16.54 uA |
-| t, O1 | 0.2424 ns |
-| C, OUT | 54.34 fF |
+| t, O1 | 0.4463 ns |
+| C, OUT | 62.54 fF |
+| wiring, OUT | 6.855 fF |
 | dV, OUT | 0.6 V |
-| I, OUT | 113.1 uA |
-| t, OUT | 0.2883 ns |
+| I, OUT | 56.54 uA |
+| t, OUT | 0.6636 ns |
 | gm_eff | 301.2 uS |
 | G_Z | 46.78 uS |
 | I_H | 0.5088 uA |
 
-### delay_fall, fs, 1.2 V, vcm 0.6 V
+### delay_fall, ss_cold, 1.2 V, vcm 0.6 V
 
-delay.tpd_fall_ns = 1.067 ns
+delay.tpd_fall_ns = 3.395 ns
 
 ```
-t = C_Z dV_Z / I_ex + sum over D, E (rising only), O1 and OUT of C dV / I, with I_ex = (gm_eff V_od - I_H) / 2 the excess input current at each load node, dV_Z = (gm_eff V_od + I_H) / (2 G_Z), the decision node driven by the mirrored excess current over half its settled swing, C from the tables' cgg and cgd (Miller by the swings) for the schematic: junctions and wiring are not counted; every stage slews, and none regenerates, because the cross-coupled pair is narrower than its diodes (alpha below 1)
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
 ```
 
 | term | value |
 |---|---|
-| C, Z | 13.33 fF |
-| dV, Z | 0.06912 V |
-| I, Z | 2.605 uA |
-| t, Z | 0.3537 ns |
-| C, D1 | 8.884 fF |
-| dV, D1 | 0.1329 V |
-| I, D1 | 13.89 uA |
-| t, D1 | 0.08501 ns |
-| C, O1 | 7.157 fF |
+| tau, FP | 0.4182 ns |
+| tau, FN | 0.2655 ns |
+| tau, AD | 0.07403 ns |
+| t, folding nodes | 0.4613 ns |
+| C, Z | 28.17 fF |
+| wiring, Z | 9.695 fF |
+| dV, Z | 0.05613 V |
+| I, Z | 2.397 uA |
+| t, Z | 0.436 ns |
+| C, D1 | 17.66 fF |
+| wiring, D1 | 5.57 fF |
+| dV, D1 | 0.6244 V |
+| I, D1 | 8.296 uA |
+| t, D1 | 1.329 ns |
+| C, O1 | 12.23 fF |
+| wiring, O1 | 3.536 fF |
 | dV, O1 | 0.6 V |
-| I, O1 | 14.42 uA |
-| t, O1 | 0.2977 ns |
-| C, OUT | 55.1 fF |
+| I, O1 | 14.62 uA |
+| t, O1 | 0.502 ns |
+| C, OUT | 61.68 fF |
+| wiring, OUT | 6.855 fF |
 | dV, OUT | 0.6 V |
-| I, OUT | 99.97 uA |
-| t, OUT | 0.3307 ns |
-| gm_eff | 287.4 uS |
-| G_Z | 45.46 uS |
-| I_H | 0.5364 uA |
+| I, OUT | 55.55 uA |
+| t, OUT | 0.6662 ns |
+| gm_eff | 260.9 uS |
+| G_Z | 50.26 uS |
+| I_H | 0.4242 uA |
+
+### delay_rise_large, tt, 1.2 V, vcm 0.6 V
+
+delay.tpd_rise_large_ns = 4.597 ns
+
+```
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
+```
+
+| term | value |
+|---|---|
+| tau, FP | 0.4896 ns |
+| tau, FN | 0.2937 ns |
+| tau, AD | 0.1022 ns |
+| t, folding nodes | 0.4812 ns |
+| C, FP recovery | 56.23 fF |
+| dV, FP recovery | 0.1716 V |
+| I, FP recovery | 9.85 uA |
+| t, FP recovery | 0.9797 ns |
+| C, Z | 27.93 fF |
+| wiring, Z | 9.695 fF |
+| dV, Z | 0.1318 V |
+| I, Z | 5.045 uA |
+| t, Z | 0.7294 ns |
+| C, D2 | 17.05 fF |
+| wiring, D2 | 6.384 fF |
+| dV, D2 | 0.5214 V |
+| I, D2 | 9.924 uA |
+| t, D2 | 0.8959 ns |
+| C, E | 8.02 fF |
+| wiring, E | 2.571 fF |
+| dV, E | 0.356 V |
+| I, E | 8.272 uA |
+| t, E | 0.3452 ns |
+| C, O1 | 12.31 fF |
+| wiring, O1 | 3.536 fF |
+| dV, O1 | 0.6 V |
+| I, O1 | 19.71 uA |
+| t, O1 | 0.3746 ns |
+| C, OUT | 62.54 fF |
+| wiring, OUT | 6.855 fF |
+| dV, OUT | 0.6 V |
+| I, OUT | 47.43 uA |
+| t, OUT | 0.791 ns |
+| gm_eff | 301.2 uS |
+| G_Z | 46.78 uS |
+| I_H | 0.5088 uA |
+
+### delay_rise_large, ss_cold, 1.2 V, vcm 0.6 V
+
+delay.tpd_rise_large_ns = 6.07 ns
+
+```
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
+```
+
+| term | value |
+|---|---|
+| tau, FP | 0.4182 ns |
+| tau, FN | 0.2655 ns |
+| tau, AD | 0.07403 ns |
+| t, folding nodes | 0.4613 ns |
+| C, FP recovery | 56.72 fF |
+| dV, FP recovery | 0.2442 V |
+| I, FP recovery | 9.85 uA |
+| t, FP recovery | 1.406 ns |
+| C, Z | 28.17 fF |
+| wiring, Z | 9.695 fF |
+| dV, Z | 0.1283 V |
+| I, Z | 4.674 uA |
+| t, Z | 0.7733 ns |
+| C, D2 | 16.27 fF |
+| wiring, D2 | 6.384 fF |
+| dV, D2 | 0.7109 V |
+| I, D2 | 8.296 uA |
+| t, D2 | 1.394 ns |
+| C, E | 8.204 fF |
+| wiring, E | 2.571 fF |
+| dV, E | 0.504 V |
+| I, E | 7.31 uA |
+| t, E | 0.5657 ns |
+| C, O1 | 12.23 fF |
+| wiring, O1 | 3.536 fF |
+| dV, O1 | 0.6 V |
+| I, O1 | 17.42 uA |
+| t, O1 | 0.4214 ns |
+| C, OUT | 61.68 fF |
+| wiring, OUT | 6.855 fF |
+| dV, OUT | 0.6 V |
+| I, OUT | 35.32 uA |
+| t, OUT | 1.048 ns |
+| gm_eff | 260.9 uS |
+| G_Z | 50.26 uS |
+| I_H | 0.4242 uA |
+
+### delay_fall_large, tt, 1.2 V, vcm 0.6 V
+
+delay.tpd_fall_large_ns = 4.283 ns
+
+```
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
+```
+
+| term | value |
+|---|---|
+| tau, FP | 0.4896 ns |
+| tau, FN | 0.2937 ns |
+| tau, AD | 0.1022 ns |
+| t, folding nodes | 0.4812 ns |
+| C, FP recovery | 56.23 fF |
+| dV, FP recovery | 0.1716 V |
+| I, FP recovery | 9.85 uA |
+| t, FP recovery | 0.9797 ns |
+| C, Z | 27.93 fF |
+| wiring, Z | 9.695 fF |
+| dV, Z | 0.1318 V |
+| I, Z | 5.045 uA |
+| t, Z | 0.7294 ns |
+| C, D1 | 18.7 fF |
+| wiring, D1 | 5.57 fF |
+| dV, D1 | 0.5214 V |
+| I, D1 | 9.924 uA |
+| t, D1 | 0.9826 ns |
+| C, O1 | 12.31 fF |
+| wiring, O1 | 3.536 fF |
+| dV, O1 | 0.6 V |
+| I, O1 | 16.54 uA |
+| t, O1 | 0.4463 ns |
+| C, OUT | 62.54 fF |
+| wiring, OUT | 6.855 fF |
+| dV, OUT | 0.6 V |
+| I, OUT | 56.54 uA |
+| t, OUT | 0.6636 ns |
+| gm_eff | 301.2 uS |
+| G_Z | 46.78 uS |
+| I_H | 0.5088 uA |
+
+### delay_fall_large, ss_cold, 1.2 V, vcm 0.6 V
+
+delay.tpd_fall_large_ns = 5.322 ns
+
+```
+t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
+```
+
+| term | value |
+|---|---|
+| tau, FP | 0.4182 ns |
+| tau, FN | 0.2655 ns |
+| tau, AD | 0.07403 ns |
+| t, folding nodes | 0.4613 ns |
+| C, FP recovery | 56.72 fF |
+| dV, FP recovery | 0.2442 V |
+| I, FP recovery | 9.85 uA |
+| t, FP recovery | 1.406 ns |
+| C, Z | 28.17 fF |
+| wiring, Z | 9.695 fF |
+| dV, Z | 0.1283 V |
+| I, Z | 4.674 uA |
+| t, Z | 0.7733 ns |
+| C, D1 | 17.66 fF |
+| wiring, D1 | 5.57 fF |
+| dV, D1 | 0.7109 V |
+| I, D1 | 8.296 uA |
+| t, D1 | 1.513 ns |
+| C, O1 | 12.23 fF |
+| wiring, O1 | 3.536 fF |
+| dV, O1 | 0.6 V |
+| I, O1 | 14.62 uA |
+| t, O1 | 0.502 ns |
+| C, OUT | 61.68 fF |
+| wiring, OUT | 6.855 fF |
+| dV, OUT | 0.6 V |
+| I, OUT | 55.55 uA |
+| t, OUT | 0.6662 ns |
+| gm_eff | 260.9 uS |
+| G_Z | 50.26 uS |
+| I_H | 0.4242 uA |
 
 ### offset_sigma, tt, 1.2 V, vcm 0.6 V
 
@@ -414,7 +632,7 @@ sigma_VOS = sqrt(sum of (f sigma_dI)^2) / gm_eff, sigma_dI = sqrt((gm AVT / sqrt
 
 ### area, layout
 
-comparator.area_um2 = 1720 um2
+comparator.area_um2 = 1726 um2
 
 ```
 A = 2 x the device boxes (diffusion, contacts and gaps as drawn) + the guard rings of the pairs
@@ -422,7 +640,7 @@ A = 2 x the device boxes (diffusion, contacts and gaps as drawn) + the guard rin
 
 | term | value |
 |---|---|
-| device boxes | 809.5 um2 |
+| device boxes | 812.6 um2 |
 | placement factor | 2 |
 | guard rings | 101 um2 |
 | rings | 5 |
