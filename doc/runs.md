@@ -19,7 +19,7 @@ In the table build of 2026-12-23 (`make tables`), the largest difference between
 The build of 2026-12-23 (`make tables`, which runs `segora mismatch`) gave:
 
 | device | AVT (mV um) | Abeta (% um) | pair | offset sigma, simulated | predicted |
-|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|
 | nfet_01v8_lvt | 8.43 | 0.20 | 4 / 0.5 um, 40 uA | 6.24 mV | 5.96 mV |
 | pfet_01v8_lvt | 15.42 | 1.34 | 4 / 0.5 um, 20 uA | 9.63 mV | 11.01 mV |
 | nfet_03v3_nvt | 15.63 | 0.51 | 2.5 / 0.6 um, 50 uA | 10.88 mV | 12.79 mV |
@@ -43,7 +43,7 @@ The stretch rows offset_sigma and offset_sigma_typical read the samples of offse
 At review the comparator was built again with one device group of blocks/comparator/sizing.yaml at half or twice its width, and four changes passed every row that the design passes; they were listed in signoff/pending as the rows segora:draw. Once CI compared the report page with the one built from its own sign-off (commit 73f4a79), each of the four was built again on 2026-12-24 in a clone of 73f4a79: the widths in sizing.yaml scaled, each finger rounded half up to 0.01 um (the tool refuses a finger off that grid), then `make`, `make views`, a full `signoff run signoff/comparator.toml -j 2` and `make check-pages`, each draw pinned to two cores. The review ran `--only spec`; these runs made the whole sign-off, because the page also reads the area and the other items of report.json.
 
 | change | sign-off | delay rise/fall, rise_cm/fall_cm (ns) | page check | figures of the page that moved |
-|---|---|---|---|---|
+|---|---|---|---|---|---|
 | XAC1/XAC2 8.9 to 17.8 um | OPEN: drc, lvs, pex and rebuilt pass, the four delay rows fail as on the design | 3.737/3.616/4.061/4.018 | fails | delay tt rise 3.101 to 3.209 ns, fall 3.096 to 3.203 ns, ss fall 3.427 to 3.557 ns; offset sigma ss 4.715 to 5.263 mV, tt 3.131 to 3.41 mV; area 2350 to 2758 um2, whose ratio 0.610 is a new miss; hysteresis ff_hot vcm 1 V 7.401 to 7.523 mV |
 | XPC1/XPC2 4.46 to 2.24 um | OPEN, as above | 3.589/3.463/4.086/4.064 | fails | supply ff_hot, output high, 125.2 to 123.2 uA; hysteresis tt 3.214 to 3.591 mV; offset sigma ss 4.715 to 5.631 mV; delay fall tt 3.096 to 3.103 ns, fs 3.427 to 3.381 ns |
 | XNC1/XNC2 6.75 to 3.39 um | OPEN, as above | 3.547/3.433/3.907/3.885 | fails | delay tt rise 3.101 to 3.05 ns, fall 3.096 to 3.046 ns; offset sigma tt 3.131 to 3.857 mV, ss 4.715 to 5.522 mV; the greatest hysteresis moves to ff_hot vcm 1.15 V, 8.192 mV |
@@ -59,12 +59,12 @@ The page check catches a change that lands without its page. It does not catch a
 
 Each run below was of a fresh clone beside ../shared, so that the sign-off's lock check compares the locked files, with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`; for 278dc90 cores 2 and 3). Since commit 7da65f7 the set-up is one step, `make`, which makes .venv from the distribution's Python. The earlier landings ran `make install`, `make tables` and `make` as three steps, added up below, with the package and scipy, matplotlib and pytest first uninstalled from the Python on PATH. Up to commit efa158d the report step ran simulations of its own. The times varied by a third or more from run to run with the same decks.
 
-| step | e097216 | 2617acf | bd45478 | 6929715 | 8347ca8 | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| set-up: environment and install, netlist, layout, tables and mismatch coefficients | 264 s | 272 s | 268 s | 281 s | 408 s | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
-| tests | 292 s | 258 s | 227 s | 254 s | 423 s | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
-| sign-off | 972 s | 918 s | 886 s | 918 s | 753 s | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
-| report | 24 s, against the committed page | 27 s, against the committed page | 21 s, against the committed page, which differed | 24 s, against the committed page | 42 s, against the committed page | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
-| total | 1553 s | 1475 s | 1402 s | 1477 s | 1627 s | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
+| step | 57614e0 | e097216 | 2617acf | bd45478 | 6929715 | 8347ca8 | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| set-up: environment and install, netlist, layout, tables and mismatch coefficients (and the junction table from 57614e0) | 291 s | 264 s | 272 s | 268 s | 281 s | 408 s | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
+| tests | 339 s | 292 s | 258 s | 227 s | 254 s | 423 s | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
+| sign-off | 926 s | 972 s | 918 s | 886 s | 918 s | 753 s | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
+| report | 34 s, against the committed page and the parasitics table | 24 s, against the committed page | 27 s, against the committed page | 21 s, against the committed page, which differed | 24 s, against the committed page | 42 s, against the committed page | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
+| total | 1590 s | 1553 s | 1475 s | 1402 s | 1477 s | 1627 s | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
 
-The runs of 6929715, bd45478, 2617acf and e097216 were on 2026-12-24, each alone on cores 0 and 1. Those of 2617acf and e097216 passed, with the sign-off verdict OPEN and the page the same as the committed one; the two before it failed. That of 6929715 failed the sign-off's lock check, because signoff/pending held a project row under a key that the locked list does not have, which bd45478 moved. That of bd45478 passed the sign-off with the verdict OPEN and failed the page check, because the committed page had been built from a sign-off of the same tree that ran before signoff/pending listed every new row and gave the verdict FAIL; the figures were the same, and the next commit holds the page built from the sign-off of that CI run. The runs of 8347ca8, 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24. Those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1; that of 8347ca8 ran after them, alone, on cores 0 and 1. Each step of the three took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 81 %, the report by 71 to 125 %. The lone run was no faster than the two together, and the cause was not found. The runs of 8347ca8, 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.
+The run of 57614e0 was on 2026-12-24, alone on cores 0 and 1, and passed with the sign-off verdict OPEN and the report page and the parasitics table the same as the committed ones. The runs of 6929715, bd45478, 2617acf and e097216 were on 2026-12-24, each alone on cores 0 and 1. Those of 2617acf and e097216 passed, with the sign-off verdict OPEN and the page the same as the committed one; the two before it failed. That of 6929715 failed the sign-off's lock check, because signoff/pending held a project row under a key that the locked list does not have, which bd45478 moved. That of bd45478 passed the sign-off with the verdict OPEN and failed the page check, because the committed page had been built from a sign-off of the same tree that ran before signoff/pending listed every new row and gave the verdict FAIL; the figures were the same, and the next commit holds the page built from the sign-off of that CI run. The runs of 8347ca8, 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24. Those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1; that of 8347ca8 ran after them, alone, on cores 0 and 1. Each step of the three took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 81 %, the report by 71 to 125 %. The lone run was no faster than the two together, and the cause was not found. The runs of 8347ca8, 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.

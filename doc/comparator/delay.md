@@ -142,7 +142,7 @@ The stages and their predicted times at tt, vcm 0.6 V, beside the intervals betw
 | output inverter (O1 to OUT) | 0.79 | 0.54 | 0.66 | 0.63 |
 | in all | 3.18 | 3.14 | 2.91 | 3.27 |
 
-Times in ns. Over the eight corners and the three common modes of the delay rows, the prediction lies between 0.60 (ff_hot, vcm 0.6 V, large step, falling) and 1.47 (ss_cold, vcm 1.15 V, large step, rising) times the figure of this commit's sign-off. It reads low at ff_hot on the falling edge, where the slow input of the output inverter is not counted, and high at ss_cold, and the report compares neither condition. The sizer's delay budget takes the greatest prediction over all corners and common modes, so it carries the high side. The folding node FN has no recovery term, because at vcm 0.05 V, where the pmos pair alone folds into it, the sign-off of 5b26c89 held FN1 and FN2 within 40 mV of their rest through the large step at tt.
+Times in ns. Over the eight corners and the three common modes of the delay rows, the prediction lies between 0.60 (ff_hot, vcm 0.6 V, large step, falling) and 1.47 (ss_cold, vcm 1.15 V, large step, rising) times the figure of this commit's sign-off. It reads low at ff_hot on the falling edge, where the slow input of the output inverter is not counted, and high at ss_cold, and the report compares neither condition. The sizer's delay budget takes the greatest prediction over all corners and common modes, so it carries the high side. The tables' cgd of a saturated device is about 1e-18 F/um, as if it held no overlap capacitance, while a device in triode shows 1e-15 F/um. That was not traced further, so the device part of a drain may lack its overlap. The folding node FN has no recovery term, because at vcm 0.05 V, where the pmos pair alone folds into it, the sign-off of 5b26c89 held FN1 and FN2 within 40 mV of their rest through the large step at tt.
 
 ## Parasitics
 
