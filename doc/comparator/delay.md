@@ -146,7 +146,7 @@ Times in ns. Over the eight corners and the three common modes of the delay rows
 
 ## Parasitics
 
-The table is written by `segora parasitics comparator` from the extracted netlist of the sign-off (`make report` runs it after `segora report comparator`, and `make check-pages` compares it with the table built from the sign-off of the CI run). The estimate of the sizer holds every coupling capacitor that Magic extracts, to the rails and to other nets, from the area, perimeter, sidewall and overlap figures of the extract section of the kit's Magic technology file, and the command fails when the estimate of Z1, Z2, D1 or D2 lies more than 30 % from the extraction.
+The table is written by `segora parasitics comparator` from the extracted netlist of the sign-off (`make report` runs it after `segora report comparator`, and `make check-pages` compares it with the table built from the sign-off of the CI run). The table below came from `signoff run signoff/comparator.toml` on the tree of commit 57614e0, and the CI run of 57614e0 built the same table from its own sign-off. The estimate of the sizer holds every coupling capacitor that Magic extracts, to the rails and to other nets, from the area, perimeter, sidewall and overlap figures of the extract section of the kit's Magic technology file, and the command fails when the estimate of Z1, Z2, D1 or D2 lies more than 30 % from the extraction.
 
 <!-- table written by segora parasitics comparator; do not edit by hand -->
 | net | wiring (fF) | devices (fF) | junctions (fF) | wiring / devices | estimate (fF) | estimate / wiring |
