@@ -73,7 +73,7 @@ def add_arguments(parser):
                           "BUILD/gmid, compare one point of each table with an operating-point run and plot the "
                           "tt, 27 C tables.")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: all cores)")
+    ngspice.add_jobs(parser)
     parser.add_argument("--device", action="append", choices=[short(name) for name in DEVICES],
                         help="build only this device (repeatable)")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="build only this corner (repeatable)")
@@ -96,8 +96,6 @@ def grid(low, high, step=STEP_V):
 
 
 def run(args):
-    if args.jobs is not None and args.jobs < 1:
-        raise SegoraError(f"--jobs {args.jobs}: needs at least one ngspice run at once")
     devices = [PREFIX + name for name in args.device] if args.device else list(DEVICES)
     corners = args.corner or list(CORNERS)
     temperatures = args.temp or list(TEMPERATURES)

@@ -57,13 +57,11 @@ def add_arguments(parser):
                            "with ngspice, write its capacitance per area, perimeter and gate edge to "
                            f"BUILD/gmid/{TABLE} and check it with a charging run and a multi-finger drain.")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: all cores)")
+    ngspice.add_jobs(parser)
     parser.set_defaults(run=run)
 
 
 def run(args):
-    if args.jobs is not None and args.jobs < 1:
-        raise SegoraError(f"--jobs {args.jobs}: needs at least one ngspice run at once")
     path, checks = build(args.build / "gmid", args.build / "run" / "junction", args.jobs)
     print(f"wrote {path}")
     table = load(path)

@@ -70,13 +70,11 @@ def add_arguments(parser):
     parser.description = ("Fit the Pelgrom coefficients of the lvt and native devices from mismatch samples at tt "
                           "and 27 C, check them against a direct offset run and write BUILD/gmid/mismatch.json.")
     parser.add_argument("--build", type=Path, default=Path("build"), help="build folder (default build)")
-    parser.add_argument("--jobs", type=int, help="ngspice runs at once (default: all cores)")
+    ngspice.add_jobs(parser)
     parser.set_defaults(run=run)
 
 
 def run(args):
-    if args.jobs is not None and args.jobs < 1:
-        raise SegoraError(f"--jobs {args.jobs}: needs at least one ngspice run at once")
     models = ngspice.models_path()
     root = args.build / "run" / "mismatch"
     jobs = [pair_run(device, models) for device in DEVICES] + [offset_run(device, models) for device in DEVICES]

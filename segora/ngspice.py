@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -26,6 +27,20 @@ LOG_PROBLEM = re.compile(r"error|warning|fatal|abort|fail|no such|not found|sing
                          r"|could not|no valid", re.IGNORECASE)
 LOG_BENIGN = re.compile(r"^Note: (Starting dynamic gmin stepping|Dynamic gmin stepping completed)$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def add_jobs(parser):
+    parser.add_argument("--jobs", type=_jobs, help="ngspice runs at once (default: all cores)")
+
+
+def _jobs(text):
+    try:
+        count = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number of ngspice runs") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count}: needs at least one ngspice run at once")
+    return count
 
 
 def cores():

@@ -222,10 +222,14 @@ def wiring(netlist):
     return totals
 
 
-def sized_devices(spec, tables, sizing=comparator.SIZING):
-    """The sized group of every device of the comparator, at its operating point at tt."""
-    sized = comparator.read_sized(sizing, tables, spec)
-    circuit = comparator.Circuit(sized, tables, comparator.corner_condition(spec, CORNER))
+def typical(spec, tables, sizing=comparator.SIZING):
+    """The comparator of the sizing file at tt."""
+    return comparator.Circuit(comparator.read_sized(sizing, tables, spec), tables,
+                              comparator.corner_condition(spec, CORNER))
+
+
+def sized_devices(circuit):
+    """The sized group of every device of the comparator, at its operating point in the circuit."""
     return {device: circuit.groups[group] for group, devices, *_ in comparator.KNOBS for device in devices}
 
 
@@ -280,10 +284,9 @@ def parasitics(extracted_path, schematic_path, nets, spec, tables, sizing=compar
         find(totals, net, extracted.path)
         find(schematic.nets(), net, schematic.path)
 
-    devices = sized_devices(spec, tables, sizing)
+    circuit = typical(spec, tables, sizing)
+    devices = sized_devices(circuit)
     check_widths(schematic, devices)
-    circuit = comparator.Circuit(comparator.read_sized(sizing, tables, spec), tables,
-                                 comparator.corner_condition(spec, CORNER))
     known = {node.lower(): node for node in comparator.CONNECTIONS}
     rows = []
     for net in nets:

@@ -1,3 +1,4 @@
+import argparse
 import re
 
 import pytest
@@ -181,3 +182,18 @@ def test_models_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SegoraError, match="no models at"):
         ngspice.models_path()
+
+
+@pytest.mark.parametrize("words, jobs", [([], None), (["--jobs", "1"], 1), (["--jobs", "3"], 3)])
+def test_jobs_option(words, jobs):
+    parser = argparse.ArgumentParser()
+    ngspice.add_jobs(parser)
+    assert parser.parse_args(words).jobs == jobs
+
+
+@pytest.mark.parametrize("count", ["0", "-2", "two", "1.5"])
+def test_jobs_option_refuses_no_run_and_garbled_counts(count):
+    parser = argparse.ArgumentParser()
+    ngspice.add_jobs(parser)
+    with pytest.raises(SystemExit):
+        parser.parse_args(["--jobs", count])

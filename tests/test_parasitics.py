@@ -21,7 +21,7 @@ def spec():
 
 @pytest.fixture(scope="module")
 def devices(spec):
-    return parasitics.sized_devices(spec, Tables(TABLES), ROOT / comparator.SIZING)
+    return parasitics.sized_devices(parasitics.typical(spec, Tables(TABLES), ROOT / comparator.SIZING))
 
 
 def wiring(name):
