@@ -62,9 +62,6 @@ TYPES = {
 FRINGE_SHARE = 0.6366
 FRINGE_REACH = 0.02
 
-# layers that each contact of the route joins
-JOINED = {"mcon": ("li", "metal1"), "via1": ("metal1", "metal2"), "via2": ("metal2", "metal3")}
-
 # layers that each painted type lies on; a via or contact carries the pads of both its layers
 PAINTED = {
     "m1": ("metal1",),
@@ -227,8 +224,8 @@ def contacts(layout):
     """(lower kind, upper kind, (left, bottom, right, top)) of every contact: those of the route, of the
     device cells and of the tap strips and rings."""
     for _, kind, *rectangle in shapes(layout):
-        if kind in JOINED:
-            yield (*JOINED[kind], tuple(rectangle))
+        if len(PAINTED[kind]) == 2:
+            yield (*PAINTED[kind], tuple(rectangle))
     for row in layout.rows:
         for slot in row.slots:
             middle = slot.top - slot.finger_width / 2
