@@ -59,12 +59,12 @@ The page check catches a change that lands without its page. It does not catch a
 
 Each run below was of a fresh clone beside ../shared, so that the sign-off's lock check compares the locked files, with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`; for 278dc90 cores 2 and 3). Since commit 7da65f7 the set-up is one step, `make`, which makes .venv from the distribution's Python. The earlier landings ran `make install`, `make tables` and `make` as three steps, added up below, with the package and scipy, matplotlib and pytest first uninstalled from the Python on PATH. Up to commit efa158d the report step ran simulations of its own. The times varied by a third or more from run to run with the same decks.
 
-| step | 57614e0 | e097216 | 2617acf | bd45478 | 6929715 | 8347ca8 | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| set-up: environment and install, netlist, layout, tables and mismatch coefficients (and the junction table from 57614e0) | 291 s | 264 s | 272 s | 268 s | 281 s | 408 s | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
-| tests | 339 s | 292 s | 258 s | 227 s | 254 s | 423 s | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
-| sign-off | 926 s | 972 s | 918 s | 886 s | 918 s | 753 s | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
-| report | 34 s, against the committed page and the parasitics table | 24 s, against the committed page | 27 s, against the committed page | 21 s, against the committed page, which differed | 24 s, against the committed page | 42 s, against the committed page | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
-| total | 1590 s | 1553 s | 1475 s | 1402 s | 1477 s | 1627 s | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
+| step | 6e118b8 | 57614e0 | e097216 | 2617acf | bd45478 | 6929715 | 8347ca8 | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| set-up: environment and install, netlist, layout, tables and mismatch coefficients (and the junction table from 57614e0) | 321 s | 291 s | 264 s | 272 s | 268 s | 281 s | 408 s | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
+| tests | 302 s | 339 s | 292 s | 258 s | 227 s | 254 s | 423 s | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
+| sign-off | 920 s | 926 s | 972 s | 918 s | 886 s | 918 s | 753 s | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
+| report | 27 s, against the committed page and the parasitics table | 34 s, against the committed page and the parasitics table | 24 s, against the committed page | 27 s, against the committed page | 21 s, against the committed page, which differed | 24 s, against the committed page | 42 s, against the committed page | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
+| total | 1570 s | 1590 s | 1553 s | 1475 s | 1402 s | 1477 s | 1627 s | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
 
-The run of 57614e0 was on 2026-12-24, alone on cores 0 and 1, and passed with the sign-off verdict OPEN and the report page and the parasitics table the same as the committed ones. The runs of 6929715, bd45478, 2617acf and e097216 were on 2026-12-24, each alone on cores 0 and 1. Those of 2617acf and e097216 passed, with the sign-off verdict OPEN and the page the same as the committed one; the two before it failed. That of 6929715 failed the sign-off's lock check, because signoff/pending held a project row under a key that the locked list does not have, which bd45478 moved. That of bd45478 passed the sign-off with the verdict OPEN and failed the page check, because the committed page had been built from a sign-off of the same tree that ran before signoff/pending listed every new row and gave the verdict FAIL; the figures were the same, and the next commit holds the page built from the sign-off of that CI run. The runs of 8347ca8, 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24. Those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1; that of 8347ca8 ran after them, alone, on cores 0 and 1. Each step of the three took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 81 %, the report by 71 to 125 %. The lone run was no faster than the two together, and the cause was not found. The runs of 8347ca8, 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.
+The run of 6e118b8 was on 2026-12-24, alone on cores 0 and 1, and passed the same way. The run of 57614e0 was on 2026-12-24, alone on cores 0 and 1, and passed with the sign-off verdict OPEN and the report page and the parasitics table the same as the committed ones. The runs of 6929715, bd45478, 2617acf and e097216 were on 2026-12-24, each alone on cores 0 and 1. Those of 2617acf and e097216 passed, with the sign-off verdict OPEN and the page the same as the committed one; the two before it failed. That of 6929715 failed the sign-off's lock check, because signoff/pending held a project row under a key that the locked list does not have, which bd45478 moved. That of bd45478 passed the sign-off with the verdict OPEN and failed the page check, because the committed page had been built from a sign-off of the same tree that ran before signoff/pending listed every new row and gave the verdict FAIL; the figures were the same, and the next commit holds the page built from the sign-off of that CI run. The runs of 8347ca8, 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24. Those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1; that of 8347ca8 ran after them, alone, on cores 0 and 1. Each step of the three took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 81 %, the report by 71 to 125 %. The lone run was no faster than the two together, and the cause was not found. The runs of 8347ca8, 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.
