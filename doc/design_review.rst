@@ -114,6 +114,9 @@ R14 to R16 are answered by the decision stage of doc/comparator/design.md, whose
    * - D2
      - Found in this redesign: ceiling devices of the load nodes that conduct at rest add their mismatch to the input offset (sigma 8.33 against 5.66 mV on the schematic at ss, 1.08 V).
      - XU1 and XU2 are drawn at 0.42 um (sigma 5.63 mV). The offset runs of the study are in doc/comparator/delay.md. offset_yield and offset_sigma hold it after extraction.
+   * - D3
+     - Settled supply current over 150 uA beyond 20 mV of input (184.5 uA at tt): floors drew from VDD, and XE2 copied the whole winning current.
+     - Floors between the load nodes, and XEL; supply_current_large_input holds: 143.2 uA at most.
 
 Review of the decision stage
 ----------------------------
@@ -147,7 +150,7 @@ One reviewer who had no part in the redesign read the specification, the plan an
    * - V5
      - At 1.32 V and IBIAS 5.5 uA the supply current is 157 to 161 uA at ff, ss and tt, 85 C, where the sizer predicts 149.8 uA: the XL to XO mirror of mixed lengths runs at 3.37 instead of 2.85, and the ceilings carry 0.68 to 0.76 uA each at rest.
      - low
-     - Listed under segora:crossings:comparator in signoff/pending, with the figure of a run on the schematic. The locked supply rows at 1.2 V and 5 uA are met.
+     - Listed under segora:crossings:comparator in signoff/pending, with the figures of a run on the schematic. At 1.2 V and 5 uA the locked supply rows and supply_current_large_input hold (Comparator design, Currents).
    * - V6
      - The floor replica cannot carry its 0.5 uA (0.019 to 0.255 uA, with FK 4 to 75 mV below VDD), so the floor level follows VDD, and the ceilings conduct at rest at every corner, not at ss alone.
      - low

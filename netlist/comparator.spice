@@ -47,13 +47,15 @@ XQ1 SQ SQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=1 nf=1 ad=0.696 as=0.696 p
 XQ2 CM SQ VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.39 l=1 nf=1 ad=0.6931 as=0.6931 pd=5.36 ps=5.36 nrd=0.121339 nrs=0.121339
 XQR CM IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.98 l=2 nf=1 ad=0.8642 as=0.8642 pd=6.54 ps=6.54 nrd=0.0973154 nrs=0.0973154
 
-* floors: a replica of a load at a small current sets the gate of XF1 and XF2, which source current into a
-* load node only when it falls below the replica, so a large input leaves no load node far from its level
+* floors: a replica of a load at a small current sets the gate of XF1 and XF2, which pass current into a load
+* node only when it falls below the replica, so a large input leaves no load node far from its level. Each
+* floor takes that current from the other load node, which a large input drives the other way, and not from
+* VDD, so a held input adds nothing to the supply current through the floors
 XFB FK PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=3 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16 nrd=0.29 nrs=0.29
 XFR FK FK FF VSS sky130_fd_pr__nfet_01v8_lvt w=0.62 l=0.35 nf=1 ad=0.1798 as=0.1798 pd=1.82 ps=1.82 nrd=0.467742 nrs=0.467742
 XFL FF FF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
-XF1 VDD FK Z1 VSS sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.35 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 nrd=0.118367 nrs=0.118367
-XF2 VDD FK Z2 VSS sky130_fd_pr__nfet_01v8_lvt w=2.45 l=0.35 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48 nrd=0.118367 nrs=0.118367
+XF1 Z2 FK Z1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.23 l=0.35 nf=1 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 nrd=0.235772 nrs=0.235772
+XF2 Z1 FK Z2 VSS sky130_fd_pr__nfet_01v8_lvt w=1.23 l=0.35 nf=1 ad=0.3567 as=0.3567 pd=3.04 ps=3.04 nrd=0.235772 nrs=0.235772
 
 * ceilings: the same from above, so the two load currents keep their sum and the regulation does not wind up
 XUB UX PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.83 l=3 nf=1 ad=0.5307 as=0.5307 pd=4.24 ps=4.24 nrd=0.15847 nrs=0.15847
@@ -81,9 +83,11 @@ XD2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.82 l=0.35 nf=1 ad=0.5278 as=0.
 XX1 D1 D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35 nf=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 nrd=0.189542 nrs=0.189542
 XX2 D2 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.53 l=0.35 nf=1 ad=0.4437 as=0.4437 pd=3.64 ps=3.64 nrd=0.189542 nrs=0.189542
 
-* output stage: the decision currents compared in a mirror
+* output stage: the decision currents compared in a mirror. XEL, a source of the PB mirror in series with XE2,
+* limits the current that XE2 and XE3 draw while OUT is held high and D2 is far below its rest
 XE1 O1 D1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.35 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 nrd=0.103571 nrs=0.103571
-XE2 E D2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38 nrd=0.207143 nrs=0.207143
+XEL EL PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=23.84 l=2 nf=4 ad=3.4568 as=5.1852 pd=25 ps=37.5 nrd=0.0121644 nrs=0.0121644
+XE2 E D2 EL VDD sky130_fd_pr__pfet_01v8_lvt w=1.75 l=0.35 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 nrd=0.165714 nrs=0.165714
 XE3 E E VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.81 l=0.35 nf=1 ad=0.2349 as=0.2349 pd=2.2 ps=2.2 nrd=0.358025 nrs=0.358025
 XE4 O1 E VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.93 l=0.35 nf=1 ad=0.5597 as=0.5597 pd=4.44 ps=4.44 nrd=0.150259 nrs=0.150259
 

@@ -371,7 +371,51 @@ def test_supply_with_the_output_stuck_voids_the_run(tmp_path, benches):
         run_bench(tmp_path, benches["supply"], vos=30e-3)
 
 
-@pytest.mark.parametrize("bench", ["delay", "supply", "hyst", "offset"])
+LARGE = ("vdd", "vcm", "points_high", "points_low", "idd_large_high_ua", "idd_large_low_ua", "idd_large_ua")
+
+
+@pytest.mark.parametrize("ihigh, ilow, gp, gn, high, low", [
+    # OUT high at INP 0.65, 0.75 and 1.15 V, low at INP 0.55, 0.45 and 0.05 V (INN the other way): 10 uA/V of INP
+    # puts the greatest of each state at its highest INP, 40 + 5 + 11.5 and 20 + 5 + 5.5 uA
+    (40e-6, 20e-6, 10e-6, 0, 56.5, 30.5),
+    # the states the other way round, and the greatest at the highest INN: the low state wins
+    (20e-6, 40e-6, 0, 10e-6, 30.5, 56.5),
+    # less current at a higher INP: the greatest is the first point of each state, 40 + 5 - 6.5 and 20 + 5 - 0.5
+    (40e-6, 20e-6, -10e-6, 0, 38.5, 24.5),
+])
+def test_supply_large_input_takes_the_greatest(tmp_path, benches, ihigh, ilow, gp, gn, high, low):
+    figures = run_bench(tmp_path, benches["supply_large"], ihigh=ihigh, ilow=ilow, gp=gp, gn=gn, need=LARGE)
+    assert (figures["vdd"], figures["vcm"]) == (1.2, 0.6)
+    assert (figures["points_high"], figures["points_low"]) == (3, 3)
+    assert figures["idd_large_high_ua"] == pytest.approx(high, abs=1e-3)
+    assert figures["idd_large_low_ua"] == pytest.approx(low, abs=1e-3)
+    assert figures["idd_large_ua"] == pytest.approx(max(high, low), abs=1e-3)
+
+
+def test_supply_large_input_at_the_row_common_mode(tmp_path, benches):
+    # at vcm 0.25 V the points of the high state are INP 0.3, 0.4 and 1.15 V
+    figures = run_bench(tmp_path, benches["supply_large"], vcm=0.25, gp=10e-6, need=LARGE)
+    assert figures["vcm"] == 0.25
+    assert figures["idd_large_high_ua"] == pytest.approx(56.5, abs=1e-3)
+    assert figures["idd_large_low_ua"] == pytest.approx(20 + 5 + 2, abs=1e-3)
+
+
+@pytest.mark.parametrize("vos, first, also", [
+    # a threshold above +100 mV keeps OUT low there, and one below -100 mV keeps it high at -100 mV
+    (0.12, "Error: OUT is not high with the input at +100 mV", []),
+    (-0.12, "Error: OUT is not low with the input at -100 mV", []),
+    # one beyond the whole range keeps OUT low at every point, the two ends of the range included
+    (1.2, "Error: OUT is not high with the input at +100 mV",
+     ["Error: OUT is not high with the input at +300 mV", "Error: OUT is not high with INP at 1.15 V and INN at 0.05 V"]),
+])
+def test_supply_large_input_with_the_wrong_state_voids_the_run(tmp_path, benches, vos, first, also):
+    with pytest.raises(SegoraError, match=reported(first)):
+        run_bench(tmp_path, benches["supply_large"], vos=vos)
+    lines = logged(tmp_path)
+    assert all(line in lines for line in also)
+
+
+@pytest.mark.parametrize("bench", ["delay", "supply", "supply_large", "hyst", "offset"])
 def test_missing_cell_fails(tmp_path, benches, bench):
     other = tmp_path / "other.spice"
     other.write_text(FIXTURE.read_text().replace(".subckt comparator ", ".subckt comparator2 "))
@@ -395,7 +439,7 @@ def test_garbled_cell_fails(tmp_path, benches, old, new, message):
     assert message.format(line=line) in logged(tmp_path)
 
 
-@pytest.mark.parametrize("bench", ["delay", "supply", "hyst", "offset"])
+@pytest.mark.parametrize("bench", ["delay", "supply", "supply_large", "hyst", "offset"])
 def test_deck_without_conditions_fails(tmp_path, benches, bench):
     text = f"* {bench} without conditions\n.include {FIXTURE}\n{marked(benches[bench])}"
     with pytest.raises(SegoraError, match=EXIT):

@@ -189,14 +189,56 @@ def test_current_budget_just_inside_and_just_past(spec, tables, models, sized_fi
         assert total == pytest.approx(limit + offset_ua, abs=0.2)
         assert (problems == []) is passes, problems
         if not passes:
-            assert "current budget at ff_hot" in problems[0] and "over the 150 uA limit" in problems[0]
+            # XEL caps XE2 below the winning current of both inputs, so the large input is over by as much
+            assert [problem.split(":")[0] for problem in problems] == [
+                "current budget at ff_hot, 1.32 V, IBIAS 5.5 uA, output high, input 20 mV",
+                "current budget at ff_hot, 1.32 V, IBIAS 5.5 uA, output high, input 1100 mV"], problems
+            assert all("over the 150 uA limit" in problem for problem in problems)
 
     copy = tmp_path / "sizing.yaml"
     shutil.copy(path, copy)
     before = copy.read_text()
-    with pytest.raises(SegoraError, match="was not written, 1 budget.s. missed:\n  current budget at ff_hot"):
+    with pytest.raises(SegoraError, match="was not written, 2 budget.s. missed:\n  current budget at ff_hot"):
         comparator.size(spec, tables, copy, rows)
     assert copy.read_text() == before
+
+
+def test_current_budget_counts_the_large_input(spec, tables, models, sized_file):
+    # with XEL wide enough to pass the whole winning current, XE2 draws more with the input held at the width of
+    # the common-mode range than at the overdrive, and the budget holds the large input on its own: the total at
+    # 20 mV is set about 1 uA under the limit through the fold_p ratio (the step also moves gm_eff and so XE2, by
+    # about half a uA), so only the large input is over it
+    path, _ = sized_file
+    pairs = comparator.layout_pairs(yaml.safe_load(path.read_text())["layout"])
+    wide = rows_with(output_limit=[(5, (8, IBIAS))])
+    sized = size_all(knob_rows(wide), tables, models, comparator.sizing_condition(spec), pairs)
+    record, _ = comparator.current_budget(sized, tables, spec, _circuits(sized, tables))
+    entry, limit = record["ff_hot"], record["limit_ua"]
+    assert entry["high_large_input"]["XE2"] > entry["high"]["XE2"] + 1
+    assert entry["low_large_input"]["total_ua"] == pytest.approx(entry["low"]["total_ua"], rel=1e-9)
+    ratio = dict((row[0], row[5][0]) for row in comparator.KNOBS)["fold_p"]
+    scaled = ratio * (1 + (limit - 1.0 - entry["high"]["total_ua"]) / entry["high"]["XPF1+XPF2"])
+    rows = rows_with(output_limit=[(5, (8, IBIAS))], fold_p=[(5, (scaled, IBIAS))])
+    sized = size_all(knob_rows(rows), tables, models, comparator.sizing_condition(spec), pairs)
+    record, problems = comparator.current_budget(sized, tables, spec, _circuits(sized, tables))
+    assert limit - 2 < record["ff_hot"]["high"]["total_ua"] < limit
+    assert record["ff_hot"]["high_large_input"]["total_ua"] > limit
+    assert [problem.split(":")[0] for problem in problems] == [
+        "current budget at ff_hot, 1.32 V, IBIAS 5.5 uA, output high, input 1100 mV"], problems
+
+
+@pytest.mark.parametrize("limit, winning, expected", [
+    # XE2 at 0.8 of the decision diode's width: 0.8 of 10 uA under a 10 uA limit, and the limit under 0.8 of 20 uA
+    (10e-6, 10e-6, 8e-6),
+    (10e-6, 20e-6, 10e-6),
+    # a limit under the share, and one just over it
+    (7.9e-6, 10e-6, 7.9e-6),
+    (8.1e-6, 10e-6, 8e-6),
+])
+def test_output_current_is_capped_by_the_limit(limit, winning, expected):
+    circuit = Made({"output_source": sized(5e-6, 1.6), "decision_diode": sized(6e-6, 2.0),
+                    "output_limit": item(limit)})
+    assert circuit.output_current(winning) == pytest.approx(expected, rel=1e-9)
 
 
 def knob_rows(rows):
@@ -578,13 +620,13 @@ class Staged(Made):
         return 0.0
 
 
-def staged_groups(hysteresis=0.5e-6):
+def staged_groups(hysteresis=0.5e-6, limit=30e-6):
     return {"hs_source": item(hysteresis), "load": item(5e-6), "decision_input": item(12e-6),
             "cascode_p": item(10e-6, 10, 0.2), "cascode_n": item(5e-6, 20), "cascode_native": item(8e-6, 20),
             "floor_foot": SimpleNamespace(vgs=0.4), "floor_replica": SimpleNamespace(vgs=0.6),
             "decision_diode": sized(6.6e-6, 2.0, 7, 0.05), "decision_cross": sized(5.28e-6, 1.6),
             "output_source": sized(5.3e-6, 1.6), "output_pull": sized(10.6e-6, 3.2),
-            "output_diode": sized(5.3e-6, 1.0), "output_mirror": sized(8e-6, 1.5)}
+            "output_diode": sized(5.3e-6, 1.0), "output_mirror": sized(8e-6, 1.5), "output_limit": item(limit)}
 
 
 def test_delay_by_hand():
@@ -599,9 +641,10 @@ def test_delay_by_hand():
     #   carries 4.8 uA at 4.8 / 160 = 0.03 V and the sides meet at VSG(12 / 1.8 uA) = 0.466667 V, a swing of
     #   0.436667 V at (0.2 * 12 + 19.2 - 0.8 * 4.8) / 2 = 8.88 uA
     #   rise: D2 of 8 + 4 fF falls in 12 * 0.436667 / 8.88 = 0.590090 ns; fall: D1 of 7 + 3 fF in 0.491742 ns
-    # output: once D has switched XE2 carries 0.8 of 19.2 uA = 15.36 uA, XE4 1.5 times that, 23.04 uA, and XE1
-    #   1.6 times 19.2 uA, 30.72 uA, each half of it on the way
-    #   rise: E of 6 fF rises from 0.3 to 0.3 + 0.02 * 5.3333 = 0.406667 V: 6 * 0.106667 / 7.68 = 0.083333 ns;
+    # output: once D has switched XE2 carries 0.8 of 19.2 uA = 15.36 uA, under XEL's 30 uA, XE4 1.5 times that,
+    #   23.04 uA, and XE1 1.6 times 19.2 uA, 30.72 uA, each half of it on the way
+    #   rise: E of 6 fF rises from 0.3 V to where XE3 carries its 5.3 uA at rest, 0.3 + 0.02 * 5.3 = 0.406 V:
+    #         6 * 0.106 / 7.68 = 0.0828125 ns;
     #         XE4 pulls O1 of 11 fF down 0.6 V: 11 * 0.6 / 11.52 = 0.572917 ns; XIP lifts 52 fF by 0.6 V at
     #         70 uA: 0.445714 ns
     #   fall: XE1 lifts O1 in 11 * 0.6 / 15.36 = 0.429688 ns and XIN pulls OUT down at 110 uA: 0.283636 ns
@@ -610,14 +653,27 @@ def test_delay_by_hand():
     assert rise_terms["D2"]["t_ns"] == pytest.approx(0.590090, rel=1e-5) and "D1" not in rise_terms
     assert fall_terms["D1"]["t_ns"] == pytest.approx(0.491742, rel=1e-5) and "D2" not in fall_terms
     assert rise_terms["D2"]["wire_ff"] == pytest.approx(4, rel=1e-5)
-    assert rise_terms["E"]["t_ns"] == pytest.approx(0.083333, rel=1e-4) and "E" not in fall_terms
+    assert rise_terms["E"]["t_ns"] == pytest.approx(0.0828125, rel=1e-5) and "E" not in fall_terms
     assert rise_terms["O1"]["t_ns"] == pytest.approx(0.572917, rel=1e-5)
     assert fall_terms["O1"]["t_ns"] == pytest.approx(0.429688, rel=1e-5)
     assert rise_terms["OUT"]["t_ns"] == pytest.approx(0.445714, rel=1e-5)
     assert fall_terms["OUT"]["t_ns"] == pytest.approx(0.283636, rel=1e-5)
     assert "regeneration" not in rise_terms and "FP recovery" not in rise_terms
-    assert rise == pytest.approx(2.304118e-9, rel=1e-5)
+    assert rise == pytest.approx(2.303597e-9, rel=1e-5)
     assert fall == pytest.approx(1.817129e-9, rel=1e-5)
+
+
+def test_delay_with_the_output_current_limited_by_hand():
+    # XEL passes 10 uA, under the 15.36 uA of XE2's share: E of 6 fF rises 0.106 V at 5 uA, 0.1272 ns, and XE4
+    # pulls O1 down with 1.5 * 10 uA, half of it on the way: 11 fF * 0.6 V / 7.5 uA = 0.88 ns. XE1, which XEL
+    # does not feed, lifts O1 as before
+    circuit = Staged(staged_groups(limit=10e-6))
+    _, rise_terms = circuit.delay(0.6, "rise", 0.02, 50e-15)
+    _, fall_terms = circuit.delay(0.6, "fall", 0.02, 50e-15)
+    assert rise_terms["E"]["i_ua"] == pytest.approx(5, rel=1e-9)
+    assert rise_terms["E"]["t_ns"] == pytest.approx(0.1272, rel=1e-5)
+    assert rise_terms["O1"]["t_ns"] == pytest.approx(0.88, rel=1e-5)
+    assert fall_terms["O1"]["t_ns"] == pytest.approx(0.429688, rel=1e-5)
 
 
 def test_delay_of_the_large_step_by_hand():
@@ -686,8 +742,8 @@ def test_predictions_of_the_written_file(sized_file, tables, spec):
     path, _ = sized_file
     found = comparator.predictions(path, tables, ROOT / "build" / "gmid" / "mismatch.json", spec)
     figures = {(item.figure, item.corner) for item in found}
-    for figure in ("supply.idd_high_ua", "supply.idd_low_ua", "hyst.hyst_mv", "delay.tpd_rise_ns",
-                   "delay.tpd_fall_ns", "offset.vos_mv"):
+    for figure in ("supply.idd_high_ua", "supply.idd_low_ua", "supply_large.idd_large_ua", "hyst.hyst_mv",
+                   "delay.tpd_rise_ns", "delay.tpd_fall_ns", "offset.vos_mv"):
         assert (figure, "tt") in figures
     assert ("comparator.area_um2", "tt") in figures
     for item in found:
@@ -695,6 +751,11 @@ def test_predictions_of_the_written_file(sized_file, tables, spec):
     high = {item.corner: item.value for item in found if item.figure == "supply.idd_high_ua"}
     low = {item.corner: item.value for item in found if item.figure == "supply.idd_low_ua"}
     assert high["tt"] > low["tt"]
+    # the large input is predicted at the lowest common mode of its row, where XTP runs saturated, so it draws
+    # more than the overdrive at vcm 0.6 V, where XTP is in triode
+    large = {item.corner: item for item in found if item.figure == "supply_large.idd_large_ua"}
+    assert large["tt"].at == {"vdd": 1.2, "vcm": comparator.LARGE_INPUT_VCM_V}
+    assert large["tt"].value > high["tt"]
 
 
 def test_predictions_fail_on_a_missing_mismatch_file(sized_file, tables, spec, tmp_path):

@@ -47,13 +47,15 @@ XQ1 SQ SQ VDD VDD {{ pfet }} {{ size("XQ1") }}
 XQ2 CM SQ VDD VDD {{ pfet }} {{ size("XQ2") }}
 XQR CM IBIAS VSS VSS {{ nfet }} {{ size("XQR") }}
 
-* floors: a replica of a load at a small current sets the gate of XF1 and XF2, which source current into a
-* load node only when it falls below the replica, so a large input leaves no load node far from its level
+* floors: a replica of a load at a small current sets the gate of XF1 and XF2, which pass current into a load
+* node only when it falls below the replica, so a large input leaves no load node far from its level. Each
+* floor takes that current from the other load node, which a large input drives the other way, and not from
+* VDD, so a held input adds nothing to the supply current through the floors
 XFB FK PB VDD VDD {{ pfet }} {{ size("XFB") }}
 XFR FK FK FF VSS {{ nfet }} {{ size("XFR") }}
 XFL FF FF VSS VSS {{ nfet }} {{ size("XFL") }}
-XF1 VDD FK Z1 VSS {{ nfet }} {{ size("XF1") }}
-XF2 VDD FK Z2 VSS {{ nfet }} {{ size("XF2") }}
+XF1 Z2 FK Z1 VSS {{ nfet }} {{ size("XF1") }}
+XF2 Z1 FK Z2 VSS {{ nfet }} {{ size("XF2") }}
 
 * ceilings: the same from above, so the two load currents keep their sum and the regulation does not wind up
 XUB UX PB VDD VDD {{ pfet }} {{ size("XUB") }}
@@ -81,9 +83,11 @@ XD2 D2 D2 VDD VDD {{ pfet }} {{ size("XD2") }}
 XX1 D1 D2 VDD VDD {{ pfet }} {{ size("XX1") }}
 XX2 D2 D1 VDD VDD {{ pfet }} {{ size("XX2") }}
 
-* output stage: the decision currents compared in a mirror
+* output stage: the decision currents compared in a mirror. XEL, a source of the PB mirror in series with XE2,
+* limits the current that XE2 and XE3 draw while OUT is held high and D2 is far below its rest
 XE1 O1 D1 VDD VDD {{ pfet }} {{ size("XE1") }}
-XE2 E D2 VDD VDD {{ pfet }} {{ size("XE2") }}
+XEL EL PB VDD VDD {{ pfet }} {{ size("XEL") }}
+XE2 E D2 EL VDD {{ pfet }} {{ size("XE2") }}
 XE3 E E VSS VSS {{ nfet }} {{ size("XE3") }}
 XE4 O1 E VSS VSS {{ nfet }} {{ size("XE4") }}
 

@@ -66,7 +66,9 @@ KNOBS = [
     ("floor_source",    ("XFB",),         "pfet",   3,    "pb_diode",     (0.1, IBIAS),           0.25,  0),
     ("floor_replica",   ("XFR",),         "nfet",   0.35, 21,             (1, "floor_source"),    DIODE, 0.45),
     ("floor_foot",      ("XFL",),         "nfet",   2,    13,             (1, "floor_source"),    DIODE, 0),
-    ("floor",           ("XF1", "XF2"),   "nfet",   0.35, "floor_replica", (2.7, "floor_replica"), 0.5,   0.45),
+    # XF1 and XF2 both lie between Z1 and Z2, so both conduct when either load node falls to the floor, and each is
+    # sized for half the current of one floor
+    ("floor",           ("XF1", "XF2"),   "nfet",   0.35, "floor_replica", (1.35, "floor_replica"), 0.5,  0.45),
     ("ceiling_sink",    ("XUS",),         "nfet",   2,    "reference",    (0.1, IBIAS),           0.3,   0),
     ("ceiling_source",  ("XUB",),         "pfet",   3,    "pb_diode",     (0.2, IBIAS),           0.45,  0),
     ("ceiling_foot",    ("XUL",),         "nfet",   3,    11,             (0.5, "ceiling_source"), DIODE, 0),
@@ -89,8 +91,13 @@ KNOBS = [
     # XE1 and XE4 pull O1 up and down and never conduct together in a held state, so they carry twice the current
     # of XE2 and XE3 for drive without static current, in the same ratio so that O1 stays balanced
     ("output_pull",     ("XE1",),         "pfet",   0.35, "decision_diode", (1.6, "decision_diode"), 0.6,  0),
-    ("output_source",   ("XE2",),         "pfet",   0.35, "decision_diode", (0.8, "decision_diode"), 0.6,  0),
-    ("output_diode",    ("XE3",),         "nfet",   0.35, 12,             (1, "output_source"),   DIODE, 0),
+    # XEL limits the current of XE2 and XE3 while OUT is held high, where D2 carries the whole winning decision
+    # current (doc/comparator/design.md, Output stage). It is a leg of the PB mirror sized for its current at about
+    # the VDS it has there. At rest it takes some of the gate drive of XE2, so XE2 is sized for 1.0 of the decision
+    # diode's current at the diode's VGS instead of 0.8, and XE3 and XE4 keep their sizes for 0.8
+    ("output_limit",    ("XEL",),         "pfet",   2,    "pb_diode",     (2.5, IBIAS),           0.14,  0),
+    ("output_source",   ("XE2",),         "pfet",   0.35, "decision_diode", (1.0, "decision_diode"), 0.6,  0),
+    ("output_diode",    ("XE3",),         "nfet",   0.35, 12,             (0.8, "output_source"), DIODE, 0),
     ("output_mirror",   ("XE4",),         "nfet",   0.35, "output_diode", (2, "output_diode"),    0.6,   0),
     ("inverter_p",      ("XIP",),         "pfet",   0.35, {"vgs": 1.2},   (19, IBIAS),            0.6,   0),
     ("inverter_n",      ("XIN",),         "nfet",   0.35, {"vgs": 1.2},   (22.6, IBIAS),            0.6,   0),
@@ -127,6 +134,9 @@ TAIL_LEAST_VDS_V = 0.05
 # a pair whose solved current is below this share of its saturated tail current is counted as off
 CONDUCTING_SHARE = 0.1
 BUDGET_CORNERS = ("ss_cold", "ff_hot")
+# the lowest common mode of the project row supply_current_large_input (signoff/comparator.toml), at which the report
+# predicts it
+LARGE_INPUT_VCM_V = 0.25
 CURRENT_CORNER = "ff_hot"
 SOLVE_TOLERANCE_V = 1e-6
 
@@ -342,9 +352,10 @@ class Circuit:
         return {"winning": ratio * (load + signal), "losing": ratio * (load - signal), "signal": signal}
 
     def supply(self, vcm, output, overdrive):
-        """Supply current in A with the output settled high or low, and its terms. The floors are off at rest, a
-        ceiling that conducts takes its current from a load node, and with OUT low the output mirror is counted
-        as off, because XE2 then carries the current of the losing side."""
+        """Supply current in A with the output settled high or low, and its terms. The floors take their current
+        from the other load node and a ceiling that conducts takes its current from a load node, so neither draws
+        from the supply. With OUT low the output mirror is counted as off, because XE2 then carries the current of
+        the losing side. The decision currents are counted at rest, where the sizing sets them."""
         groups = self.groups
         terms = {
             "ibias": self.condition.ibias,
@@ -358,9 +369,15 @@ class Circuit:
             "XO1+XO2": 2 * groups["decision_input"].current,
         }
         if output == "high":
-            diode, source = groups["decision_diode"], groups["output_source"]
-            terms["XE2"] = self.settled(vcm, overdrive)["winning"] * source.width / diode.width
+            terms["XE2"] = self.output_current(self.settled(vcm, overdrive)["winning"])
         return sum(terms.values()), terms
+
+    def output_current(self, winning):
+        """Current of XE2 and XE3 with D2 holding the winning decision current: its share by width, up to the
+        current of XEL at the VDS of its knob, which is about what XEL passes while OUT is held high."""
+        groups = self.groups
+        share = groups["output_source"].width / groups["decision_diode"].width
+        return min(winning * share, groups["output_limit"].current)
 
     def folding(self, vcm):
         """Share of each pair's signal current that reaches the load nodes, and the conductances that set it."""
@@ -554,7 +571,8 @@ class Circuit:
         # held against a folding node that has left its range, a load node sits where the floor sources the nmos
         # cascode's current, and the other one where its diode takes the pmos cascode's current
         fk = groups["floor_foot"].vgs + groups["floor_replica"].vgs
-        floor = fk - self.point("floor", current=groups["cascode_n"].current, vds=vdd / 2)["vgs"]
+        # the two floors, both between Z1 and Z2, share that current
+        floor = fk - self.point("floor", current=groups["cascode_n"].current / 2, vds=vdd / 2)["vgs"]
         ceiling = self.point("load", current=groups["cascode_p"].current, vds=DIODE)["vgs"]
 
         # a folding node falls until the devices that fold into it leave saturation
@@ -615,17 +633,17 @@ class Circuit:
             terms["regeneration"] = {"tau_ns": growth * 1e9, "t_ns": time * 1e9}
             total += time
 
-        # output stage: XE2 carries its share of the winning decision current into XE3, XE4 sinks that times its
-        # ratio to XE3, and XE1 sources its own share
+        # output stage: XE2 carries its share of the winning decision current into XE3, up to what XEL passes, XE4
+        # sinks that times its ratio to XE3, and XE1 sources its own share; E rises to where XE3 carries its
+        # current at rest
         source = groups["output_source"]
-        share = source.width / diode.width
-        output = final["winning"] * share
+        output = self.output_current(final["winning"])
         pull = final["winning"] * groups["output_pull"].width / diode.width
         sink = output * groups["output_mirror"].width / groups["output_diode"].width
         if edge == "rise":
             leak = self.point("output_source", vgs=cross_vds, vds=vdd / 2)["id_w"] * source.width
             low = self.point("output_diode", current=max(leak, 1e-12), vds=DIODE)["vgs"]
-            high = self.point("output_diode", current=rest / (1 + alpha) * share, vds=DIODE)["vgs"]
+            high = self.point("output_diode", current=groups["output_diode"].current, vds=DIODE)["vgs"]
             c_e, device_e = node(None, "E")
             stage("E", c_e, max(high - low, 0.0), output / 2, device_e)
         c_o, device_o = node(None, "O1")
@@ -799,21 +817,26 @@ def supply_limit(spec):
 
 def current_budget(sized, tables, spec, circuits):
     """Supply current in both output states at tt (nominal IBIAS) and at ff_hot with the highest IBIAS and supply,
-    at the lowest common mode, where the PMOS tail runs saturated."""
+    at the lowest common mode, where the PMOS tail runs saturated, with the input held at the overdrive and at the
+    largest difference that the common-mode range allows, which steers the whole load current to one side."""
     limit = supply_limit(spec)
     record, problems = {"limit_ua": limit * 1e6}, []
     cases = [corner_condition(spec, "tt"),
              corner_condition(spec, CURRENT_CORNER, spec.supply.range_v[1], spec.bias.range_ua[1])]
+    low, high = spec.stimulus.common_mode_range_v
+    inputs = {"": spec.stimulus.overdrive_mv * 1e-3, "_large_input": high - low}
     for condition in cases:
         circuit = circuits(condition)
         vcm = common_modes(spec, condition.vdd)[0]
         entry = {"ibias_ua": condition.ibias * 1e6, "vdd_v": condition.vdd, "vcm_v": vcm}
-        for output in ("high", "low"):
-            total, terms = circuit.supply(vcm, output, spec.stimulus.overdrive_mv * 1e-3)
-            entry[output] = {"total_ua": total * 1e6, **{key: value * 1e6 for key, value in terms.items()}}
-            if total > limit:
-                problems.append(f"current budget at {condition}, output {output}: {total * 1e6:.1f} uA is over "
-                                f"the {limit * 1e6:g} uA limit")
+        for suffix, overdrive in inputs.items():
+            for output in ("high", "low"):
+                total, terms = circuit.supply(vcm, output, overdrive)
+                entry[output + suffix] = {"total_ua": total * 1e6,
+                                          **{key: value * 1e6 for key, value in terms.items()}}
+                if total > limit:
+                    problems.append(f"current budget at {condition}, output {output}, input {overdrive * 1e3:g} mV: "
+                                    f"{total * 1e6:.1f} uA is over the {limit * 1e6:g} uA limit")
         record[condition.name] = entry
     return record, problems
 
@@ -1173,11 +1196,24 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
                                  ("low", "supply_current_low", "supply.idd_low_ua")):
         values = each(lambda circuit: circuit.supply(vcm, output, overdrive))
         worst = binding(values, lambda value: value[0])
-        text = equation.format(high=" + I_XE2 (XE2 mirrors the winning decision current with OUT high, and is off "
-                               "with OUT low)" if output == "high" else "")
+        text = equation.format(high=" + I_XE2 (XE2 carries its share of the winning decision current with OUT "
+                               "high, up to the current of XEL, and is off with OUT low)" if output == "high" else "")
         for corner in dict.fromkeys(("tt", worst)):
             total, terms = values[corner]
             add(name, figure, total * 1e6, "uA", circuits[corner].condition, text, _supply_terms(terms))
+
+    # supply with the input held at the width of the common-mode range, OUT high, at the lowest common mode of the
+    # row supply_current_large_input, where the pmos tail runs saturated
+    low, high = spec.stimulus.common_mode_range_v
+    values = each(lambda circuit: circuit.supply(LARGE_INPUT_VCM_V, "high", high - low))
+    worst = binding(values, lambda value: value[0])
+    text = equation.format(high=" + I_XE2, with the whole load current steered to one side (I_win = 2 I_O), so that "
+                           "XE2 carries the current of XEL; the floors take their current from the other load node")
+    for corner in dict.fromkeys(("tt", worst)):
+        total, terms = values[corner]
+        add("supply_current_large_input", "supply_large.idd_large_ua", total * 1e6, "uA",
+            circuits[corner].condition, text, _supply_terms(terms), _at(circuits[corner].condition,
+                                                                         LARGE_INPUT_VCM_V))
 
     # hysteresis
     values = each(lambda circuit: circuit.hysteresis(vcm))

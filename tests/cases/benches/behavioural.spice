@@ -9,7 +9,9 @@
 *   fx_tfall  delay of OUT falling, s
 *   fx_ihigh  supply current with OUT high, A, besides the reference current
 *   fx_ilow   supply current with OUT low, A
-.param fx_vos=3m fx_hyst=5m fx_width=1u fx_trise=1n fx_tfall=1n fx_ihigh=40u fx_ilow=20u
+*   fx_gp     supply current added per volt of INP, A/V
+*   fx_gn     supply current added per volt of INN, A/V
+.param fx_vos=3m fx_hyst=5m fx_width=1u fx_trise=1n fx_tfall=1n fx_ihigh=40u fx_ilow=20u fx_gp=0 fx_gn=0
 
 .subckt comparator VDD VSS INP INN IBIAS OUT
 * IBIAS sinks the reference current into a fixed voltage, as a diode-connected device would
@@ -22,5 +24,5 @@ bdrive drive VSS v = 0.5 * (1 + tanh((v(INP, INN) - fx_vos - fx_hyst * (0.5 - v(
 bstate VSS state i = 1p * v(drive, state) * ln(2) / (v(drive, state) > 0 ? fx_trise : fx_tfall)
 cstate state VSS 1p
 bout OUT VSS v = v(VDD, VSS) * v(state, VSS)
-bsupply VDD VSS i = fx_ilow + (fx_ihigh - fx_ilow) * v(state, VSS)
+bsupply VDD VSS i = fx_ilow + (fx_ihigh - fx_ilow) * v(state, VSS) + fx_gp * v(INP, VSS) + fx_gn * v(INN, VSS)
 .ends comparator

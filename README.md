@@ -56,11 +56,11 @@ The kit varies only the threshold of these devices, so the fitted Abeta is not a
 
 ## Sizing and report
 
-`segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V. It places and routes the layout plan with the new widths, without Magic, and writes the wiring capacitance of each net of the signal path that segora/layout/wiring.py estimates from the route and the device cells into the wiring_ff section, with the coupling to other nets counted by the rules of Magic's extraction and the figures of the kit's technology file. It records the greatest predicted delay of each edge and step over the corners and the common modes 0.05, 0.6 and 1.15 V beside the delay limit, which the design may miss. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
+`segora size comparator` sizes the comparator from its specification and the gm/ID tables and writes blocks/comparator/sizing.yaml, which is committed. The design choices are a table of knobs in segora/blocks/comparator.py: for each device group the device type, length, gm/ID at tt and 27 degrees Celsius, and current as a ratio of IBIAS or of another branch. A mirror leg takes its width from its reference device and the current ratio at the same VGS. A width is found as W = ID / (ID/W) and split into fingers that lie inside the model bin of one table. The command refuses a sizing that breaks one of its budgets, and records them in sizing.yaml: the VGS budget of each input pair at ss_cold and ff_hot, at 1.08 and 1.2 V, the VDS of at least 0.1 V of every conducting input device at vcm 0.05 and 1.15 V, and the supply current at ff_hot with IBIAS at 5.5 uA and the supply at 1.32 V, with the input held at the overdrive and at the width of the common-mode range. It places and routes the layout plan with the new widths, without Magic, and writes the wiring capacitance of each net of the signal path that segora/layout/wiring.py estimates from the route and the device cells into the wiring_ff section, with the coupling to other nets counted by the rules of Magic's extraction and the figures of the kit's technology file. It records the greatest predicted delay of each edge and step over the corners and the common modes 0.05, 0.6 and 1.15 V beside the delay limit, which the design may miss. It also sets the hysteresis current, which the knob table gives only as a first guess. The predicted hysteresis, 2 I_H / gm_eff with the node conductances counted, is proportional to that current. The command scales the current once so that the least and the greatest prediction over the eight corners and the common modes 0.05, 0.2, 0.4, 0.6, 0.8, 1.0 and 1.15 V lie evenly, by ratio, about the centre of the 2 to 10 mV window. It then holds that range inside the window. Run it, then `make views`, whenever the knobs change.
 
 `make study` runs the decision-path study of doc/comparator/delay.md. `segora study comparator --prepare` writes each arrangement named in blocks/comparator/study/study.toml into build/study, with the wiring of the first layout added as capacitors on its signal nodes, and a configuration that is signoff/comparator.toml with that netlist as its schematic. The target then runs `signoff sim` of the delay, hyst and supply benches on each, at the corners and common modes of the study, one thread a ngspice run, and `segora study comparator --table` writes build/study/table.md from the values.csv of those runs. The values are read with the reader of `segora report`, held to the rows, units and corners of signoff/comparator.toml and to the schematic netlist. A missing figure, a value that is not a number and a wiring node that no device touches are errors.
 
-`segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout at the same corner and condition, and runs no simulation of its own. The figures come from build/signoff/comparator/spec/values.csv, which holds the value of every row of signoff/comparator.toml and its limits file at every corner, condition and mismatch sample, and from report.json of the same run. The offset sigma comes from the project's stretch rows offset_sigma (ss, 1.08 V, vcm 0.54 V) and offset_sigma_typical (tt, vcm 0.6 V), which take the standard deviation over the 40 samples that offset_yield and offset_paper already run. The command fails when a row of the configuration is missing from the results, when two rows give different figures at one condition, when a prediction finds no figure, and when build/netlist/comparator.spice differs from the netlist that the sign-off ran. A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
+`segora report comparator` (`make report`, after `signoff run`) writes doc/comparator/report.md. It sets each hand prediction (supply current in both output states and with a large input, hysteresis, delay, offset sigma and area) beside the figure that the sign-off measured on the extracted layout at the same corner and condition, and runs no simulation of its own. The figures come from build/signoff/comparator/spec/values.csv, which holds the value of every row of signoff/comparator.toml and its limits file at every corner, condition and mismatch sample, and from report.json of the same run. The offset sigma comes from the project's stretch rows offset_sigma (ss, 1.08 V, vcm 0.54 V) and offset_sigma_typical (tt, vcm 0.6 V), which take the standard deviation over the 40 samples that offset_yield and offset_paper already run. The command fails when a row of the configuration is missing from the results, when two rows give different figures at one condition, when a prediction finds no figure, and when build/netlist/comparator.spice differs from the netlist that the sign-off ran. A prediction off by more than a factor of 1.5 must be named with its ratio in the segora:report:comparator row of signoff/pending, and the command fails when the row and the misses disagree.
 
 `segora parasitics comparator` (also in `make report`) sets the wiring capacitance of each net of the signal path, summed over the coupling capacitors of the extracted netlist that the sign-off leaves in build/signoff/comparator/netlists, beside the device capacitance of the same net (cgg and cgd of the gm/ID tables, and the junctions of the junction table) and beside the wiring that `segora size comparator` estimated from the layout plan. It writes the table between its two marker lines in doc/comparator/delay.md. It fails when the netlist is missing or a line of it cannot be read, when a net is not found, and when the estimate of Z1, Z2, D1 or D2 lies more than 30% from the extraction.
 

@@ -8,7 +8,7 @@ The landed design had no cross-coupled stage. Four stages followed the load node
 
 ### Study
 
-Five arrangements of the decision path were simulated on the schematic, each with the wiring of the first layout lumped as capacitors to VSS: 25 fF on each folding node (FP1, FP2, FN1, FN2), 10 fF on Z1 and Z2, and 5 fF on each signal node behind them. On the extracted netlist of the first layout (sign-off of commit 0787e34) the folding nodes carried 24 to 27 fF, the load nodes 8 to 11 fF and each node of the output stage 4.5 to 6.5 fF. The arrangements, their netlists and the wiring are in blocks/comparator/study/study.toml. The tables below were printed by `make study` on this commit, which runs `signoff sim` of the delay, hyst and supply benches of signoff/comparator.toml at ss_hot and fs, vcm 0.05, 0.6 and 1.15 V, and tabulates the results with `segora study comparator --table`.
+Five arrangements of the decision path were simulated on the schematic, each with the wiring of the first layout lumped as capacitors to VSS: 25 fF on each folding node (FP1, FP2, FN1, FN2), 10 fF on Z1 and Z2, and 5 fF on each signal node behind them. On the extracted netlist of the first layout (sign-off of commit 0787e34) the folding nodes carried 24 to 27 fF, the load nodes 8 to 11 fF and each node of the output stage 4.5 to 6.5 fF. The arrangements, their netlists and the wiring are in blocks/comparator/study/study.toml. The tables below were printed by `make study` on commit 6929715 (a3 is the committed netlist, so a run on a later commit gives other figures for it), which runs `signoff sim` of the delay, hyst and supply benches of signoff/comparator.toml at ss_hot and fs, vcm 0.05, 0.6 and 1.15 V, and tabulates the results with `segora study comparator --table`.
 
 | arrangement | corner | vcm V | rise | fall | rise, large | fall, large | hysteresis | supply, OUT high | supply, OUT low |
 |---|---|---|---|---|---|---|---|---|---|
@@ -101,38 +101,41 @@ Every attempt below was drawn by `segora layout comparator --run`, passed DRC an
 | 3b | the same at 0.25 | 3.91/3.98 | 4.61/4.82 | 4.00/5.09 | 3.45/3.50 | 5.09 / 6.52 |
 | 4a | XE1 at 2.8 um, XE4 at 1.64 um, XX1, XX2 at 1.22 um | 3.46/3.56 | 3.77/4.04 | 3.56/4.07 | 3.10/3.12 | 4.10 / 5.89 |
 | 4b | XE1 at 3.22 um, XE4 at 1.72 um, XX1, XX2 at 1.22 um | 3.51/3.50 | 3.88/3.90 | 3.68/3.88 | 3.13/3.07 | 3.96 / 5.90 |
-| 5 | this commit: XE1 and XE4 sized by `segora size comparator` for twice the current of XE2 and XE3 (2.8 and 1.93 um), the cross-coupled pair kept | 3.50/3.76 | 3.81/4.40 | 3.08/4.42 | 3.13/3.28 | 4.42 / 5.88 |
+| 5 | commit 57614e0: XE1 and XE4 sized by `segora size comparator` for twice the current of XE2 and XE3 (2.8 and 1.93 um), the cross-coupled pair kept | 3.50/3.76 | 3.81/4.40 | 3.08/4.42 | 3.13/3.28 | 4.42 / 5.88 |
 
-Delays in ns, rise/fall for the 20 mV step, on each candidate's own extracted layout. The worst is over ff_hot, fs, ss_hot and tt at vcm 0.05, 0.6 and 1.15 V for the attempts, and over the eight corners of the sign-off for 5b26c89 and this commit.
+Delays in ns, rise/fall for the 20 mV step, on each candidate's own extracted layout. The worst is over ff_hot, fs, ss_hot and tt at vcm 0.05, 0.6 and 1.15 V for the attempts, and over the eight corners of the sign-off for 5b26c89 and 57614e0.
 
-The two-row floorplans (1a, 1b) made every row that holds a pair and the decision stage as high as the pair's fingers, so the gate and drain stubs of the small devices grew: the wiring of D1 rose from 5.5 to 8.6 fF, D2 from 6.2 to 11.2 fF and OUT from 6.7 to 11.3 fF, while FP1 fell only from 33.7 to 25.0 fF. The extra stage of 2a and 2b costs more than the lighter O1 saves, because the small inverter passes about 7 uA at its trip point. A narrower cross-coupled pair (3a, 3b) lets D cross earlier but leaves a smaller swing to drive XE1 and XE2, so O1 is no faster. The wider XE1 and XE4 of 4a and 4b give O1 more drive without static current, because the two never conduct together in a held state. In the sign-off of 4b through `segora size comparator` (XX1, XX2 at 0.7 of the diodes, XE1 and XE4 out of the ratio of XE2 and XE3) the offset sigma at ss, 1.08 V rose from 5.23 to 7.02 mV, offset_yield fell from 1 to exactly its limit of 0.95 and offset_yield_low_cm from 0.925 to 0.85. This commit keeps the cross-coupled pair and gives XE1 and XE4 twice the current of XE2 and XE3 at the same VDS, so that O1 balances at equal decision currents. Its sign-off gave an offset sigma of 6.12 mV, offset_yield 0.975 and offset_yield_low_cm 0.925, for delays 0.1 to 0.6 ns below those of 5b26c89.
+The two-row floorplans (1a, 1b) made every row that holds a pair and the decision stage as high as the pair's fingers, so the gate and drain stubs of the small devices grew: the wiring of D1 rose from 5.5 to 8.6 fF, D2 from 6.2 to 11.2 fF and OUT from 6.7 to 11.3 fF, while FP1 fell only from 33.7 to 25.0 fF. The extra stage of 2a and 2b costs more than the lighter O1 saves, because the small inverter passes about 7 uA at its trip point. A narrower cross-coupled pair (3a, 3b) lets D cross earlier but leaves a smaller swing to drive XE1 and XE2, so O1 is no faster. The wider XE1 and XE4 of 4a and 4b give O1 more drive without static current, because the two never conduct together in a held state. In the sign-off of 4b through `segora size comparator` (XX1, XX2 at 0.7 of the diodes, XE1 and XE4 out of the ratio of XE2 and XE3) the offset sigma at ss, 1.08 V rose from 5.23 to 7.02 mV, offset_yield fell from 1 to exactly its limit of 0.95 and offset_yield_low_cm from 0.925 to 0.85. Commit 57614e0 keeps the cross-coupled pair and gives XE1 and XE4 twice the current of XE2 and XE3 at the same VDS, so that O1 balances at equal decision currents. Its sign-off gave an offset sigma of 6.12 mV, offset_yield 0.975 and offset_yield_low_cm 0.925, for delays 0.1 to 0.6 ns below those of 5b26c89.
 
-No attempt comes near the 3 ns limit at ss_hot or at vcm 1.15 V. Without any wiring the layout of 5b26c89 still took 2.54 ns at ss_hot, vcm 0.6 V, and the load nodes alone need 1.2 to 1.4 ns to cross after a 20 mV step (2.2 to 2.6 ns after the large step), so neither the floorplan nor the back end can close the rows. Each stage of the back end integrates the current of the stage before, so halving one stage's capacitance or doubling its current bought 0.1 to 0.3 ns. The supply current at ff_hot, vcm 0.6 V, OUT high, is 141.6 uA of the 150 uA limit, which leaves no room to raise the currents of the folding branches or of the decision stage. The delay rows and the large-step rows stay in signoff/pending with the figures of this commit.
+No attempt comes near the 3 ns limit at ss_hot or at vcm 1.15 V. Without any wiring the layout of 5b26c89 still took 2.54 ns at ss_hot, vcm 0.6 V, and the load nodes alone need 1.2 to 1.4 ns to cross after a 20 mV step (2.2 to 2.6 ns after the large step), so neither the floorplan nor the back end can close the rows. Each stage of the back end integrates the current of the stage before, so halving one stage's capacitance or doubling its current bought 0.1 to 0.3 ns. The supply current of this commit reaches 143.2 uA of the 150 uA limit over the input range (row supply_current_large_input, ss_hot, in the run at vcm 0.25 V, OUT high), which leaves no room to raise the currents of the folding branches or of the decision stage. The delay rows and the large-step rows stay in signoff/pending with the figures of this commit.
 
-The floorplan of this commit is that of 5b26c89: the folding nodes FP1 and FP2 touch four rows and FN1 and FN2 three, while every other node of the signal path lies in two neighbouring rows. The test tests/test_layout.py::test_comparator_signal_nodes_within_two_rows fails on it and is listed in signoff/pending.
+The floorplan of this commit is that of 5b26c89 with the floors XF1 and XF2 moved to the middle of their row and XEL added to the top row: the folding nodes FP1 and FP2 touch four rows and FN1 and FN2 three, while every other node of the signal path lies in two neighbouring rows. The test tests/test_layout.py::test_comparator_signal_nodes_within_two_rows fails on it and is listed in signoff/pending.
 
 ## Sign-off of this commit
 
 `signoff run signoff/comparator.toml` on the tree of this commit gave, on the extracted layout:
 
-| row | limit | this commit | 5b26c89 |
+| row | limit | this commit | 6e118b8 |
 |---|---|---|---|
-| delay_rise | 3 ns | 3.50 ns (ss_hot, vcm 0.6 V) | 3.87 ns (ss_hot, vcm 0.6 V) |
-| delay_fall | 3 ns | 3.76 ns (ss_hot, vcm 0.6 V) | 3.84 ns (ss_hot, vcm 0.6 V) |
-| delay_rise_cm | 3 ns | 3.81 ns (ss_hot, vcm 1.15 V) | 4.41 ns (ss_hot, vcm 1.15 V) |
-| delay_fall_cm | 3 ns | 4.42 ns (ff_hot, vcm 1.15 V) | 4.52 ns (ff_hot, vcm 1.15 V) |
-| delay_rise_large | 3 ns | 5.88 ns (tt, vcm 0.6 V) | 6.31 ns (tt, vcm 0.6 V) |
-| delay_fall_large | 3 ns | 5.86 ns (fs, vcm 0.6 V) | 6.11 ns (ff_hot, vcm 0.6 V) |
-| hysteresis, hysteresis_sweep | 2 to 10 mV | 2.58 to 8.02 mV | 2.59 to 8.05 mV |
-| supply current | 150 uA | 141.6 uA (ff_hot, OUT high) | 140.9 uA |
-| offset_yield | 0.95 | 0.975, sigma 6.12 mV | 1, sigma 5.23 mV |
-| offset_yield_low_cm | 0.95 | 0.925 | 0.925 |
+| delay_rise | 3 ns | 3.51 ns (ss_hot, vcm 0.6 V) | 3.50 ns (ss_hot, vcm 0.6 V) |
+| delay_fall | 3 ns | 3.74 ns (ss_hot, vcm 0.6 V) | 3.76 ns (ss_hot, vcm 0.6 V) |
+| delay_rise_cm | 3 ns | 3.84 ns (ss_hot, vcm 1.15 V) | 3.81 ns (ss_hot, vcm 1.15 V) |
+| delay_fall_cm | 3 ns | 4.29 ns (ss_hot, vcm 1.15 V) | 4.42 ns (ff_hot, vcm 1.15 V) |
+| delay_rise_large | 3 ns | 4.98 ns (ss_hot, vcm 1.15 V) | 5.88 ns (tt, vcm 0.6 V) |
+| delay_fall_large | 3 ns | 5.45 ns (ss_hot, vcm 1.15 V) | 5.86 ns (fs, vcm 0.6 V) |
+| hysteresis, hysteresis_sweep | 2 to 10 mV | 2.58 to 7.98 mV | 2.58 to 8.02 mV |
+| supply_current_high, supply_current_low | 150 uA | 135.2 uA (ff_hot, OUT high) | 141.6 uA (ff_hot, OUT high) |
+| supply_current_large_input | 150 uA | 143.2 uA (ss_hot, vcm 0.25 V, OUT high) | no row |
+| offset_yield | 0.95 | 0.975, sigma 5.72 mV | 0.975, sigma 6.12 mV |
+| offset_yield_low_cm | 0.95 | 0.825 | 0.925 |
+
+Every delay row that held at a corner in the sign-off of 6e118b8 holds there in this one; the nearest to the limit are delay_rise_sweep at ff_cold, vcm 0.8 V (2.96 ns) and delay_fall_sweep at ff_cold, vcm 0.4 V (2.95 ns). With the floors taking their current from the other load node and with XEL, the large steps are up to 1.77 ns shorter than in the sign-off of 6e118b8, and longer only for the falling step at vcm 1.15 V at ss (by 0.01 ns) and ss_cold (by 0.15 ns).
 
 ## Delay prediction
 
 `segora report comparator` sets the predicted delay of both steps beside the sign-off's figure at tt and at the corner where the prediction is greatest, at vcm 0.6 V, and the equation and the terms of each stage are on doc/comparator/report.md. Each node's capacitance is the device part (cgg and cgd of the gm/ID tables, Miller by the swings, and the junctions of its drains and sources from the junction table that `segora junctions` builds) and the wiring that `segora size comparator` estimates from the layout plan before Magic draws it. The sizer writes that estimate into the wiring_ff section of blocks/comparator/sizing.yaml and records the greatest predicted delay of each edge and step in its delay budget.
 
-The stages and their predicted times at tt, vcm 0.6 V, beside the intervals between the node crossings of this commit's sign-off run at that condition:
+The stages and their predicted times at tt, vcm 0.6 V, for commit 57614e0, beside the intervals between the node crossings of the sign-off run of 57614e0 at that condition:
 
 | stage | predicted, rise | measured, rise | predicted, fall | measured, fall |
 |---|---|---|---|---|
@@ -142,36 +145,36 @@ The stages and their predicted times at tt, vcm 0.6 V, beside the intervals betw
 | output inverter (O1 to OUT) | 0.79 | 0.54 | 0.66 | 0.63 |
 | in all | 3.18 | 3.14 | 2.91 | 3.27 |
 
-Times in ns. Over the eight corners and the three common modes of the delay rows, the prediction lies between 0.60 (ff_hot, vcm 0.6 V, large step, falling) and 1.47 (ss_cold, vcm 1.15 V, large step, rising) times the figure of this commit's sign-off. It reads low at ff_hot on the falling edge, where the slow input of the output inverter is not counted, and high at ss_cold, and the report compares neither condition. The sizer's delay budget takes the greatest prediction over all corners and common modes, so it carries the high side. The tables' cgd of a saturated device is about 1e-18 F/um, as if it held no overlap capacitance, while a device in triode shows 1e-15 F/um. That was not traced further, so the device part of a drain may lack its overlap. The folding node FN has no recovery term, because at vcm 0.05 V, where the pmos pair alone folds into it, the sign-off of 5b26c89 held FN1 and FN2 within 40 mV of their rest through the large step at tt.
+Times in ns. Over the eight corners and the three common modes of the delay rows, the prediction lies between 0.60 (ff_hot, vcm 0.6 V, large step, falling) and 1.47 (ss_cold, vcm 1.15 V, large step, rising) times the figure of the sign-off of 57614e0. It reads low at ff_hot on the falling edge, where the slow input of the output inverter is not counted, and high at ss_cold, and the report compares neither condition. The sizer's delay budget takes the greatest prediction over all corners and common modes, so it carries the high side. The tables' cgd of a saturated device is about 1e-18 F/um, as if it held no overlap capacitance, while a device in triode shows 1e-15 F/um. That was not traced further, so the device part of a drain may lack its overlap. The folding node FN has no recovery term, because at vcm 0.05 V, where the pmos pair alone folds into it, the sign-off of 5b26c89 held FN1 and FN2 within 40 mV of their rest through the large step at tt.
 
 ## Parasitics
 
-The table is written by `segora parasitics comparator` from the extracted netlist of the sign-off (`make report` runs it after `segora report comparator`, and `make check-pages` compares it with the table built from the sign-off of the CI run). The table below came from `signoff run signoff/comparator.toml` on the tree of commit 57614e0, and the CI run of 57614e0 built the same table from its own sign-off. The estimate of the sizer holds every coupling capacitor that Magic extracts, to the rails and to other nets, from the area, perimeter, sidewall and overlap figures of the extract section of the kit's Magic technology file, and the command fails when the estimate of Z1, Z2, D1 or D2 lies more than 30 % from the extraction.
+The table is written by `segora parasitics comparator` from the extracted netlist of the sign-off (`make report` runs it after `segora report comparator`, and `make check-pages` compares it with the table built from the sign-off of the CI run). The table below came from `signoff run signoff/comparator.toml` on the tree of this commit. The estimate of the sizer holds every coupling capacitor that Magic extracts, to the rails and to other nets, from the area, perimeter, sidewall and overlap figures of the extract section of the kit's Magic technology file, and the command fails when the estimate of Z1, Z2, D1 or D2 lies more than 30 % from the extraction.
 
 <!-- table written by segora parasitics comparator; do not edit by hand -->
 | net | wiring (fF) | devices (fF) | junctions (fF) | wiring / devices | estimate (fF) | estimate / wiring |
 | --- | --- | --- | --- | --- | --- | --- |
-| FP1 | 33.71 | 7.48 | 15.11 | 1.49 | 33.64 | 1.00 |
-| FP2 | 24.49 | 7.48 | 15.11 | 1.08 | 24.42 | 1.00 |
-| FN1 | 19.97 | 11.60 | 8.22 | 1.01 | 19.94 | 1.00 |
-| FN2 | 16.99 | 11.60 | 8.22 | 0.86 | 16.95 | 1.00 |
-| AD1 | 9.05 | 6.25 | 4.07 | 0.88 | 8.99 | 0.99 |
-| AD2 | 9.21 | 6.25 | 4.07 | 0.89 | 9.15 | 0.99 |
-| Z1 | 9.20 | 13.10 | 5.13 | 0.50 | 9.19 | 1.00 |
-| Z2 | 9.71 | 13.10 | 5.13 | 0.53 | 9.70 | 1.00 |
-| D1 | 5.57 | 10.82 | 2.30 | 0.42 | 5.57 | 1.00 |
-| D2 | 6.38 | 8.36 | 2.30 | 0.60 | 6.38 | 1.00 |
-| E | 2.57 | 4.43 | 1.01 | 0.47 | 2.57 | 1.00 |
-| O1 | 3.55 | 6.52 | 2.08 | 0.41 | 3.54 | 1.00 |
-| OB | 5.44 | 1.34 | - | 4.06 | 5.44 | 1.00 |
-| OUT | 6.86 | 4.17 | 1.34 | 1.25 | 6.86 | 1.00 |
+| FP1 | 36.45 | 7.48 | 15.11 | 1.61 | 36.38 | 1.00 |
+| FP2 | 25.25 | 7.48 | 15.11 | 1.12 | 25.18 | 1.00 |
+| FN1 | 17.79 | 11.60 | 8.22 | 0.90 | 17.75 | 1.00 |
+| FN2 | 19.59 | 11.60 | 8.22 | 0.99 | 19.55 | 1.00 |
+| AD1 | 8.48 | 6.25 | 4.07 | 0.82 | 8.43 | 0.99 |
+| AD2 | 8.70 | 6.25 | 4.07 | 0.84 | 8.65 | 0.99 |
+| Z1 | 9.73 | 11.41 | 4.63 | 0.61 | 9.72 | 1.00 |
+| Z2 | 10.73 | 11.41 | 4.63 | 0.67 | 10.71 | 1.00 |
+| D1 | 5.66 | 10.82 | 2.30 | 0.43 | 5.67 | 1.00 |
+| D2 | 6.11 | 8.98 | 2.30 | 0.54 | 6.11 | 1.00 |
+| E | 4.52 | 4.44 | 1.17 | 0.81 | 4.52 | 1.00 |
+| O1 | 3.49 | 6.52 | 2.08 | 0.41 | 3.48 | 1.00 |
+| OB | 5.46 | 1.34 | - | 4.08 | 5.46 | 1.00 |
+| OUT | 6.94 | 4.17 | 1.34 | 1.26 | 6.93 | 1.00 |
 
 Wiring capacitance is summed from the capacitors of build/signoff/comparator/netlists/comparator.spice, each counted for both of its nets. Device capacitance is cgg and cgd of the gm/ID tables at tt for the devices of netlist/comparator.spice, and junction capacitance that of their drains and sources on the net from the junction table at the net's rest voltage, where the delay prediction knows the net. The estimate is the wiring that `segora size comparator` estimated from the layout plan, and the nets Z1, Z2, D1, D2 must lie within 30% of the extraction.
 <!-- end of the table of segora parasitics comparator -->
 
 ## Earlier attempts on the landed back end
 
-These attempts were made on the back end that this commit replaces. Every figure below was measured on 2026-12-23 by `signoff run signoff/comparator.toml` (or by its `signoff sim` of the delay bench for the screening runs) on the extracted netlist that sign-off made of the candidate's own layout, in a scratch copy of the repository. Those candidates and their netlists were not committed, so only the figures below remain of them. The nodes OA, O1, O2 and O3 and the devices XO3, XO4, XO5, XCL, XS3 and XS4 named here are those of blocks/comparator/study/a0.spice.
+These attempts were made on the back end that commit 57614e0 replaced. Every figure below was measured on 2026-12-23 by `signoff run signoff/comparator.toml` (or by its `signoff sim` of the delay bench for the screening runs) on the extracted netlist that sign-off made of the candidate's own layout, in a scratch copy of the repository. Those candidates and their netlists were not committed, so only the figures below remain of them. The nodes OA, O1, O2 and O3 and the devices XO3, XO4, XO5, XCL, XS3 and XS4 named here are those of blocks/comparator/study/a0.spice.
 
 ### Where the time went
 

@@ -8,38 +8,38 @@ The ratio is the prediction divided by the simulated figure.
 
 | figure | condition | prediction | simulation | ratio | within 1.5 | source |
 |---|---|---|---|---|---|---|
-| supply.idd_high_ua | tt, 1.2 V, vcm 0.6 V | 128.4 uA | 134.4 uA | 0.955 | yes | sign-off, rows supply_current_high, supply_current_paper |
-| supply.idd_high_ua | ff_hot, 1.2 V, vcm 0.6 V | 134.4 uA | 141.6 uA | 0.949 | yes | sign-off, rows supply_current_high, supply_current_paper |
-| supply.idd_low_ua | tt, 1.2 V, vcm 0.6 V | 111.8 uA | 118.1 uA | 0.947 | yes | sign-off, row supply_current_low |
-| supply.idd_low_ua | ff_hot, 1.2 V, vcm 0.6 V | 118.8 uA | 126.5 uA | 0.939 | yes | sign-off, row supply_current_low |
-| hyst.hyst_mv | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 3.151 mV | 1.072 | yes | sign-off, row hysteresis |
-| hyst.hyst_mv | ff_cold, 1.2 V, vcm 0.6 V | 3.1 mV | 3.086 mV | 1.005 | yes | sign-off, row hysteresis |
-| hyst.hyst_mv | ss_cold, 1.2 V, vcm 0.8 V | 2.294 mV | 2.585 mV | 0.887 | yes | sign-off, row hysteresis_sweep |
-| hyst.hyst_mv | ff_hot, 1.2 V, vcm 1 V | 8.717 mV | 7.246 mV | 1.203 | yes | sign-off, row hysteresis_sweep |
-| delay.tpd_rise_ns | tt, 1.2 V, vcm 0.6 V | 3.175 ns | 3.129 ns | 1.015 | yes | sign-off, rows delay_rise, delay_rise_paper |
-| delay.tpd_rise_ns | ss_cold, 1.2 V, vcm 0.6 V | 4.133 ns | 3.205 ns | 1.289 | yes | sign-off, row delay_rise |
-| delay.tpd_fall_ns | tt, 1.2 V, vcm 0.6 V | 2.908 ns | 3.281 ns | 0.886 | yes | sign-off, rows delay_fall, delay_fall_paper |
-| delay.tpd_fall_ns | ss_cold, 1.2 V, vcm 0.6 V | 3.395 ns | 3.122 ns | 1.087 | yes | sign-off, row delay_fall |
-| delay.tpd_rise_large_ns | tt, 1.2 V, vcm 0.6 V | 4.597 ns | 5.883 ns | 0.781 | yes | sign-off, row delay_rise_large |
-| delay.tpd_rise_large_ns | ss_cold, 1.2 V, vcm 0.6 V | 6.07 ns | 5.357 ns | 1.133 | yes | sign-off, row delay_rise_large |
-| delay.tpd_fall_large_ns | tt, 1.2 V, vcm 0.6 V | 4.283 ns | 5.717 ns | 0.749 | yes | sign-off, row delay_fall_large |
-| delay.tpd_fall_large_ns | ss_cold, 1.2 V, vcm 0.6 V | 5.322 ns | 5.123 ns | 1.039 | yes | sign-off, row delay_fall_large |
-| offset.vos_mv (sigma) | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 4.161 mV | 0.812 | yes | sign-off, row offset_sigma_typical (sigma of 40 samples) |
-| offset.vos_mv (sigma) | ss, 1.08 V, vcm 0.54 V | 4.564 mV | 6.118 mV | 0.746 | yes | sign-off, row offset_sigma (sigma of 40 samples) |
-| comparator.area_um2 | layout | 1726 um2 | 2858 um2 | 0.604 | no | sign-off, comparator.area_um2 (lvs) |
+| supply.idd_high_ua | tt, 1.2 V, vcm 0.6 V | 124.3 uA | 128.6 uA | 0.966 | yes | sign-off, rows supply_current_high, supply_current_paper |
+| supply.idd_high_ua | ff_hot, 1.2 V, vcm 0.6 V | 130.5 uA | 135.2 uA | 0.965 | yes | sign-off, rows supply_current_high, supply_current_paper |
+| supply.idd_low_ua | tt, 1.2 V, vcm 0.6 V | 111.8 uA | 117.9 uA | 0.948 | yes | sign-off, row supply_current_low |
+| supply.idd_low_ua | ff_hot, 1.2 V, vcm 0.6 V | 118.8 uA | 126 uA | 0.943 | yes | sign-off, row supply_current_low |
+| supply_large.idd_large_ua | tt, 1.2 V, vcm 0.25 V | 132.9 uA | 141.8 uA | 0.937 | yes | sign-off, row supply_current_large_input |
+| supply_large.idd_large_ua | sf, 1.2 V, vcm 0.25 V | 134.3 uA | 140.3 uA | 0.957 | yes | sign-off, row supply_current_large_input |
+| hyst.hyst_mv | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 3.143 mV | 1.075 | yes | sign-off, row hysteresis |
+| hyst.hyst_mv | ff_cold, 1.2 V, vcm 0.6 V | 3.1 mV | 3.078 mV | 1.007 | yes | sign-off, row hysteresis |
+| hyst.hyst_mv | ss_cold, 1.2 V, vcm 0.8 V | 2.294 mV | 2.579 mV | 0.890 | yes | sign-off, row hysteresis_sweep |
+| hyst.hyst_mv | ff_hot, 1.2 V, vcm 1 V | 8.717 mV | 7.211 mV | 1.209 | yes | sign-off, row hysteresis_sweep |
+| delay.tpd_rise_ns | tt, 1.2 V, vcm 0.6 V | 3.496 ns | 3.137 ns | 1.115 | yes | sign-off, rows delay_rise, delay_rise_paper |
+| delay.tpd_rise_ns | ss_cold, 1.2 V, vcm 0.6 V | 4.385 ns | 3.234 ns | 1.356 | yes | sign-off, row delay_rise |
+| delay.tpd_fall_ns | tt, 1.2 V, vcm 0.6 V | 2.909 ns | 3.283 ns | 0.886 | yes | sign-off, rows delay_fall, delay_fall_paper |
+| delay.tpd_fall_ns | ss_cold, 1.2 V, vcm 0.6 V | 3.4 ns | 3.166 ns | 1.074 | yes | sign-off, row delay_fall |
+| delay.tpd_rise_large_ns | tt, 1.2 V, vcm 0.6 V | 4.997 ns | 4.26 ns | 1.173 | yes | sign-off, row delay_rise_large |
+| delay.tpd_rise_large_ns | ss_cold, 1.2 V, vcm 0.6 V | 6.394 ns | 4.43 ns | 1.443 | yes | sign-off, row delay_rise_large |
+| delay.tpd_fall_large_ns | tt, 1.2 V, vcm 0.6 V | 4.32 ns | 4.493 ns | 0.961 | yes | sign-off, row delay_fall_large |
+| delay.tpd_fall_large_ns | ss_cold, 1.2 V, vcm 0.6 V | 5.38 ns | 4.534 ns | 1.186 | yes | sign-off, row delay_fall_large |
+| offset.vos_mv (sigma) | tt, 1.2 V, vcm 0.6 V | 3.378 mV | 3.668 mV | 0.921 | yes | sign-off, row offset_sigma_typical (sigma of 40 samples) |
+| offset.vos_mv (sigma) | ss, 1.08 V, vcm 0.54 V | 4.564 mV | 5.721 mV | 0.798 | yes | sign-off, row offset_sigma (sigma of 40 samples) |
+| comparator.area_um2 | layout | 1851 um2 | 3023 um2 | 0.612 | no | sign-off, comparator.area_um2 (lvs) |
 
-1 of 19 predictions lie outside a factor of 1.5 of the simulated figure.
-
-The sign-off left the stretch row offset_paper unmeasured, and the page uses no figure of it: vos_mv is -14.199, at most 12 by its sign alone (a source's current, an earlier edge, an offset with no abs?); if it is right, give the [[bench]] as_printed = ["vos_mv"]
+1 of 21 predictions lie outside a factor of 1.5 of the simulated figure.
 
 ## Equations
 
 ### supply_current_high, tt, 1.2 V, vcm 0.6 V
 
-supply.idd_high_ua = 128.4 uA
+supply.idd_high_ua = 124.3 uA
 
 ```
-I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XFB + I_XUB + I_XHS + 2 I_XO1 + I_XE2 (XE2 mirrors the winning decision current with OUT high, and is off with OUT low), every mirrored branch from the tables at its own VDS, XTP solved against its pair at vcm
+I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XFB + I_XUB + I_XHS + 2 I_XO1 + I_XE2 (XE2 carries its share of the winning decision current with OUT high, up to the current of XEL, and is off with OUT low), every mirrored branch from the tables at its own VDS, XTP solved against its pair at vcm
 ```
 
 | term | value |
@@ -56,14 +56,14 @@ I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2
 | XUB | 1 uA |
 | XHS | 0.5088 uA |
 | XO1+XO2 | 25.94 uA |
-| XE2 | 16.54 uA |
+| XE2 | 12.49 uA |
 
 ### supply_current_high, ff_hot, 1.2 V, vcm 0.6 V
 
-supply.idd_high_ua = 134.4 uA
+supply.idd_high_ua = 130.5 uA
 
 ```
-I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XFB + I_XUB + I_XHS + 2 I_XO1 + I_XE2 (XE2 mirrors the winning decision current with OUT high, and is off with OUT low), every mirrored branch from the tables at its own VDS, XTP solved against its pair at vcm
+I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XFB + I_XUB + I_XHS + 2 I_XO1 + I_XE2 (XE2 carries its share of the winning decision current with OUT high, up to the current of XEL, and is off with OUT low), every mirrored branch from the tables at its own VDS, XTP solved against its pair at vcm
 ```
 
 | term | value |
@@ -80,7 +80,7 @@ I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2
 | XUB | 1.06 uA |
 | XHS | 0.5797 uA |
 | XO1+XO2 | 25.08 uA |
-| XE2 | 15.54 uA |
+| XE2 | 11.7 uA |
 
 ### supply_current_low, tt, 1.2 V, vcm 0.6 V
 
@@ -127,6 +127,54 @@ I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2
 | XUB | 1.06 uA |
 | XHS | 0.5797 uA |
 | XO1+XO2 | 25.08 uA |
+
+### supply_current_large_input, tt, 1.2 V, vcm 0.25 V
+
+supply_large.idd_large_ua = 132.9 uA
+
+```
+I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XFB + I_XUB + I_XHS + 2 I_XO1 + I_XE2, with the whole load current steered to one side (I_win = 2 I_O), so that XE2 carries the current of XEL; the floors take their current from the other load node, every mirrored branch from the tables at its own VDS, XTP solved against its pair at vcm
+```
+
+| term | value |
+|---|---|
+| IBIAS | 5 uA |
+| XPB | 4.946 uA |
+| XBCN | 2.579 uA |
+| XCP | 2.276 uA |
+| XBCA | 1.482 uA |
+| XTP | 18.91 uA |
+| XPF1+XPF2 | 50.56 uA |
+| XQ1+XQ2 | 6.71 uA |
+| XFB | 0.5042 uA |
+| XUB | 1 uA |
+| XHS | 0.5088 uA |
+| XO1+XO2 | 25.94 uA |
+| XE2 | 12.49 uA |
+
+### supply_current_large_input, sf, 1.2 V, vcm 0.25 V
+
+supply_large.idd_large_ua = 134.3 uA
+
+```
+I_DD = IBIAS + I_XPB + I_XBCN + I_XCP + I_XBCA + I_XTP + 2 I_XPF + I_XQ1 + I_XQ2 + I_XFB + I_XUB + I_XHS + 2 I_XO1 + I_XE2, with the whole load current steered to one side (I_win = 2 I_O), so that XE2 carries the current of XEL; the floors take their current from the other load node, every mirrored branch from the tables at its own VDS, XTP solved against its pair at vcm
+```
+
+| term | value |
+|---|---|
+| IBIAS | 5 uA |
+| XPB | 4.968 uA |
+| XBCN | 2.436 uA |
+| XCP | 2.286 uA |
+| XBCA | 1.391 uA |
+| XTP | 17.7 uA |
+| XPF1+XPF2 | 49.2 uA |
+| XQ1+XQ2 | 6.512 uA |
+| XFB | 0.4781 uA |
+| XUB | 0.9537 uA |
+| XHS | 0.4736 uA |
+| XO1+XO2 | 29.97 uA |
+| XE2 | 12.93 uA |
 
 ### hysteresis, tt, 1.2 V, vcm 0.6 V
 
@@ -234,7 +282,7 @@ V_H = 2 I_H / gm_eff + V_X, gm_eff = sum of gm f over the conducting pairs, f th
 
 ### delay_rise, tt, 1.2 V, vcm 0.6 V
 
-delay.tpd_rise_ns = 3.175 ns
+delay.tpd_rise_ns = 3.496 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -242,42 +290,42 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4896 ns |
-| tau, FN | 0.2937 ns |
-| tau, AD | 0.1022 ns |
-| t, folding nodes | 0.4812 ns |
-| C, Z | 27.93 fF |
-| wiring, Z | 9.695 fF |
+| tau, FP | 0.5135 ns |
+| tau, FN | 0.2909 ns |
+| tau, AD | 0.09959 ns |
+| t, folding nodes | 0.4983 ns |
+| C, Z | 26.75 fF |
+| wiring, Z | 10.71 fF |
 | dV, Z | 0.06983 V |
 | I, Z | 2.758 uA |
-| t, Z | 0.4665 ns |
-| C, D2 | 17.05 fF |
-| wiring, D2 | 6.384 fF |
+| t, Z | 0.4468 ns |
+| C, D2 | 17.4 fF |
+| wiring, D2 | 6.111 fF |
 | dV, D2 | 0.4513 V |
 | I, D2 | 9.924 uA |
-| t, D2 | 0.7756 ns |
-| C, E | 8.02 fF |
-| wiring, E | 2.571 fF |
-| dV, E | 0.2954 V |
-| I, E | 8.272 uA |
-| t, E | 0.2864 ns |
-| C, O1 | 12.31 fF |
-| wiring, O1 | 3.536 fF |
+| t, D2 | 0.7912 ns |
+| C, E | 10.12 fF |
+| wiring, E | 4.521 fF |
+| dV, E | 0.2925 V |
+| I, E | 6.246 uA |
+| t, E | 0.4742 ns |
+| C, O1 | 12.25 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
-| I, O1 | 19.71 uA |
-| t, O1 | 0.3746 ns |
-| C, OUT | 62.54 fF |
-| wiring, OUT | 6.855 fF |
+| I, O1 | 14.88 uA |
+| t, O1 | 0.494 ns |
+| C, OUT | 62.61 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 47.43 uA |
-| t, OUT | 0.791 ns |
+| t, OUT | 0.7919 ns |
 | gm_eff | 301.2 uS |
 | G_Z | 46.78 uS |
 | I_H | 0.5088 uA |
 
 ### delay_rise, ss_cold, 1.2 V, vcm 0.6 V
 
-delay.tpd_rise_ns = 4.133 ns
+delay.tpd_rise_ns = 4.385 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -285,42 +333,42 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4182 ns |
-| tau, FN | 0.2655 ns |
-| tau, AD | 0.07403 ns |
-| t, folding nodes | 0.4613 ns |
-| C, Z | 28.17 fF |
-| wiring, Z | 9.695 fF |
+| tau, FP | 0.4384 ns |
+| tau, FN | 0.263 ns |
+| tau, AD | 0.0722 ns |
+| t, folding nodes | 0.4805 ns |
+| C, Z | 26.87 fF |
+| wiring, Z | 10.71 fF |
 | dV, Z | 0.05613 V |
 | I, Z | 2.397 uA |
-| t, Z | 0.436 ns |
-| C, D2 | 16.27 fF |
-| wiring, D2 | 6.384 fF |
+| t, Z | 0.4159 ns |
+| C, D2 | 16.55 fF |
+| wiring, D2 | 6.111 fF |
 | dV, D2 | 0.6244 V |
 | I, D2 | 8.296 uA |
-| t, D2 | 1.224 ns |
-| C, E | 8.204 fF |
-| wiring, E | 2.571 fF |
-| dV, E | 0.4832 V |
-| I, E | 7.31 uA |
-| t, E | 0.5423 ns |
-| C, O1 | 12.23 fF |
-| wiring, O1 | 3.536 fF |
+| t, D2 | 1.245 ns |
+| C, E | 10.32 fF |
+| wiring, E | 4.521 fF |
+| dV, E | 0.4742 V |
+| I, E | 6.663 uA |
+| t, E | 0.7341 ns |
+| C, O1 | 12.18 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
-| I, O1 | 17.42 uA |
-| t, O1 | 0.4214 ns |
-| C, OUT | 61.68 fF |
-| wiring, OUT | 6.855 fF |
+| I, O1 | 15.88 uA |
+| t, O1 | 0.4603 ns |
+| C, OUT | 61.75 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 35.32 uA |
-| t, OUT | 1.048 ns |
+| t, OUT | 1.049 ns |
 | gm_eff | 260.9 uS |
 | G_Z | 50.26 uS |
 | I_H | 0.4242 uA |
 
 ### delay_fall, tt, 1.2 V, vcm 0.6 V
 
-delay.tpd_fall_ns = 2.908 ns
+delay.tpd_fall_ns = 2.909 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -328,37 +376,37 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4896 ns |
-| tau, FN | 0.2937 ns |
-| tau, AD | 0.1022 ns |
-| t, folding nodes | 0.4812 ns |
-| C, Z | 27.93 fF |
-| wiring, Z | 9.695 fF |
+| tau, FP | 0.5135 ns |
+| tau, FN | 0.2909 ns |
+| tau, AD | 0.09959 ns |
+| t, folding nodes | 0.4983 ns |
+| C, Z | 26.75 fF |
+| wiring, Z | 10.71 fF |
 | dV, Z | 0.06983 V |
 | I, Z | 2.758 uA |
-| t, Z | 0.4665 ns |
-| C, D1 | 18.7 fF |
-| wiring, D1 | 5.57 fF |
+| t, Z | 0.4468 ns |
+| C, D1 | 18.8 fF |
+| wiring, D1 | 5.667 fF |
 | dV, D1 | 0.4513 V |
 | I, D1 | 9.924 uA |
-| t, D1 | 0.8506 ns |
-| C, O1 | 12.31 fF |
-| wiring, O1 | 3.536 fF |
+| t, D1 | 0.855 ns |
+| C, O1 | 12.25 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
 | I, O1 | 16.54 uA |
-| t, O1 | 0.4463 ns |
-| C, OUT | 62.54 fF |
-| wiring, OUT | 6.855 fF |
+| t, O1 | 0.4444 ns |
+| C, OUT | 62.61 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 56.54 uA |
-| t, OUT | 0.6636 ns |
+| t, OUT | 0.6644 ns |
 | gm_eff | 301.2 uS |
 | G_Z | 46.78 uS |
 | I_H | 0.5088 uA |
 
 ### delay_fall, ss_cold, 1.2 V, vcm 0.6 V
 
-delay.tpd_fall_ns = 3.395 ns
+delay.tpd_fall_ns = 3.4 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -366,37 +414,37 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4182 ns |
-| tau, FN | 0.2655 ns |
-| tau, AD | 0.07403 ns |
-| t, folding nodes | 0.4613 ns |
-| C, Z | 28.17 fF |
-| wiring, Z | 9.695 fF |
+| tau, FP | 0.4384 ns |
+| tau, FN | 0.263 ns |
+| tau, AD | 0.0722 ns |
+| t, folding nodes | 0.4805 ns |
+| C, Z | 26.87 fF |
+| wiring, Z | 10.71 fF |
 | dV, Z | 0.05613 V |
 | I, Z | 2.397 uA |
-| t, Z | 0.436 ns |
-| C, D1 | 17.66 fF |
-| wiring, D1 | 5.57 fF |
+| t, Z | 0.4159 ns |
+| C, D1 | 17.75 fF |
+| wiring, D1 | 5.667 fF |
 | dV, D1 | 0.6244 V |
 | I, D1 | 8.296 uA |
-| t, D1 | 1.329 ns |
-| C, O1 | 12.23 fF |
-| wiring, O1 | 3.536 fF |
+| t, D1 | 1.336 ns |
+| C, O1 | 12.18 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
 | I, O1 | 14.62 uA |
-| t, O1 | 0.502 ns |
-| C, OUT | 61.68 fF |
-| wiring, OUT | 6.855 fF |
+| t, O1 | 0.4999 ns |
+| C, OUT | 61.75 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 55.55 uA |
-| t, OUT | 0.6662 ns |
+| t, OUT | 0.667 ns |
 | gm_eff | 260.9 uS |
 | G_Z | 50.26 uS |
 | I_H | 0.4242 uA |
 
 ### delay_rise_large, tt, 1.2 V, vcm 0.6 V
 
-delay.tpd_rise_large_ns = 4.597 ns
+delay.tpd_rise_large_ns = 4.997 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -404,46 +452,46 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4896 ns |
-| tau, FN | 0.2937 ns |
-| tau, AD | 0.1022 ns |
-| t, folding nodes | 0.4812 ns |
-| C, FP recovery | 56.23 fF |
+| tau, FP | 0.5135 ns |
+| tau, FN | 0.2909 ns |
+| tau, AD | 0.09959 ns |
+| t, folding nodes | 0.4983 ns |
+| C, FP recovery | 58.97 fF |
 | dV, FP recovery | 0.1716 V |
 | I, FP recovery | 9.85 uA |
-| t, FP recovery | 0.9797 ns |
-| C, Z | 27.93 fF |
-| wiring, Z | 9.695 fF |
-| dV, Z | 0.1318 V |
+| t, FP recovery | 1.027 ns |
+| C, Z | 26.75 fF |
+| wiring, Z | 10.71 fF |
+| dV, Z | 0.1317 V |
 | I, Z | 5.045 uA |
-| t, Z | 0.7294 ns |
-| C, D2 | 17.05 fF |
-| wiring, D2 | 6.384 fF |
+| t, Z | 0.6981 ns |
+| C, D2 | 17.4 fF |
+| wiring, D2 | 6.111 fF |
 | dV, D2 | 0.5214 V |
 | I, D2 | 9.924 uA |
-| t, D2 | 0.8959 ns |
-| C, E | 8.02 fF |
-| wiring, E | 2.571 fF |
-| dV, E | 0.356 V |
-| I, E | 8.272 uA |
-| t, E | 0.3452 ns |
-| C, O1 | 12.31 fF |
-| wiring, O1 | 3.536 fF |
+| t, D2 | 0.9139 ns |
+| C, E | 10.12 fF |
+| wiring, E | 4.521 fF |
+| dV, E | 0.3535 V |
+| I, E | 6.246 uA |
+| t, E | 0.573 ns |
+| C, O1 | 12.25 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
-| I, O1 | 19.71 uA |
-| t, O1 | 0.3746 ns |
-| C, OUT | 62.54 fF |
-| wiring, OUT | 6.855 fF |
+| I, O1 | 14.88 uA |
+| t, O1 | 0.494 ns |
+| C, OUT | 62.61 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 47.43 uA |
-| t, OUT | 0.791 ns |
+| t, OUT | 0.7919 ns |
 | gm_eff | 301.2 uS |
 | G_Z | 46.78 uS |
 | I_H | 0.5088 uA |
 
 ### delay_rise_large, ss_cold, 1.2 V, vcm 0.6 V
 
-delay.tpd_rise_large_ns = 6.07 ns
+delay.tpd_rise_large_ns = 6.394 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -451,46 +499,46 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4182 ns |
-| tau, FN | 0.2655 ns |
-| tau, AD | 0.07403 ns |
-| t, folding nodes | 0.4613 ns |
-| C, FP recovery | 56.72 fF |
+| tau, FP | 0.4384 ns |
+| tau, FN | 0.263 ns |
+| tau, AD | 0.0722 ns |
+| t, folding nodes | 0.4805 ns |
+| C, FP recovery | 59.46 fF |
 | dV, FP recovery | 0.2442 V |
 | I, FP recovery | 9.85 uA |
-| t, FP recovery | 1.406 ns |
-| C, Z | 28.17 fF |
-| wiring, Z | 9.695 fF |
-| dV, Z | 0.1283 V |
+| t, FP recovery | 1.474 ns |
+| C, Z | 26.87 fF |
+| wiring, Z | 10.71 fF |
+| dV, Z | 0.1282 V |
 | I, Z | 4.674 uA |
-| t, Z | 0.7733 ns |
-| C, D2 | 16.27 fF |
-| wiring, D2 | 6.384 fF |
+| t, Z | 0.7371 ns |
+| C, D2 | 16.55 fF |
+| wiring, D2 | 6.111 fF |
 | dV, D2 | 0.7109 V |
 | I, D2 | 8.296 uA |
-| t, D2 | 1.394 ns |
-| C, E | 8.204 fF |
-| wiring, E | 2.571 fF |
-| dV, E | 0.504 V |
-| I, E | 7.31 uA |
-| t, E | 0.5657 ns |
-| C, O1 | 12.23 fF |
-| wiring, O1 | 3.536 fF |
+| t, D2 | 1.418 ns |
+| C, E | 10.32 fF |
+| wiring, E | 4.521 fF |
+| dV, E | 0.5008 V |
+| I, E | 6.663 uA |
+| t, E | 0.7754 ns |
+| C, O1 | 12.18 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
-| I, O1 | 17.42 uA |
-| t, O1 | 0.4214 ns |
-| C, OUT | 61.68 fF |
-| wiring, OUT | 6.855 fF |
+| I, O1 | 15.88 uA |
+| t, O1 | 0.4603 ns |
+| C, OUT | 61.75 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 35.32 uA |
-| t, OUT | 1.048 ns |
+| t, OUT | 1.049 ns |
 | gm_eff | 260.9 uS |
 | G_Z | 50.26 uS |
 | I_H | 0.4242 uA |
 
 ### delay_fall_large, tt, 1.2 V, vcm 0.6 V
 
-delay.tpd_fall_large_ns = 4.283 ns
+delay.tpd_fall_large_ns = 4.32 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -498,41 +546,41 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4896 ns |
-| tau, FN | 0.2937 ns |
-| tau, AD | 0.1022 ns |
-| t, folding nodes | 0.4812 ns |
-| C, FP recovery | 56.23 fF |
+| tau, FP | 0.5135 ns |
+| tau, FN | 0.2909 ns |
+| tau, AD | 0.09959 ns |
+| t, folding nodes | 0.4983 ns |
+| C, FP recovery | 58.97 fF |
 | dV, FP recovery | 0.1716 V |
 | I, FP recovery | 9.85 uA |
-| t, FP recovery | 0.9797 ns |
-| C, Z | 27.93 fF |
-| wiring, Z | 9.695 fF |
-| dV, Z | 0.1318 V |
+| t, FP recovery | 1.027 ns |
+| C, Z | 26.75 fF |
+| wiring, Z | 10.71 fF |
+| dV, Z | 0.1317 V |
 | I, Z | 5.045 uA |
-| t, Z | 0.7294 ns |
-| C, D1 | 18.7 fF |
-| wiring, D1 | 5.57 fF |
+| t, Z | 0.6981 ns |
+| C, D1 | 18.8 fF |
+| wiring, D1 | 5.667 fF |
 | dV, D1 | 0.5214 V |
 | I, D1 | 9.924 uA |
-| t, D1 | 0.9826 ns |
-| C, O1 | 12.31 fF |
-| wiring, O1 | 3.536 fF |
+| t, D1 | 0.9877 ns |
+| C, O1 | 12.25 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
 | I, O1 | 16.54 uA |
-| t, O1 | 0.4463 ns |
-| C, OUT | 62.54 fF |
-| wiring, OUT | 6.855 fF |
+| t, O1 | 0.4444 ns |
+| C, OUT | 62.61 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 56.54 uA |
-| t, OUT | 0.6636 ns |
+| t, OUT | 0.6644 ns |
 | gm_eff | 301.2 uS |
 | G_Z | 46.78 uS |
 | I_H | 0.5088 uA |
 
 ### delay_fall_large, ss_cold, 1.2 V, vcm 0.6 V
 
-delay.tpd_fall_large_ns = 5.322 ns
+delay.tpd_fall_large_ns = 5.38 ns
 
 ```
 t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Miller by the swings) of its devices plus the wiring that the sizer estimated from the layout plan (junctions not counted): the folding nodes add their time constants C_F / (gm + gmb + gds) of the cascode, weighted by the share of gm_eff through each; a folding node that the held input drove out of its range first recovers at its cascode's current; the load nodes cross in C_Z / G_Z ln((I_held + I_ex) / I_ex), I_held = gm_eff V_held + I_H and I_ex = gm_eff V_od - I_H, or, where the held input clamped them, slew from the floor to the middle of the window of floor and ceiling at I_L / 2 + I_ex / 2, the mean of what a node with its diode off and one with its diode at rest take; D slews from the held level of the losing side, where the cross-coupled device alone carries its decision current, to the level where both sides carry the same, at the mean of (1 - alpha) I_O and I_win - alpha I_lose; E (rising only), O1 and OUT slew to their switching levels at half the current that they have once the stage before has switched, because that current grows from zero as it switches; a decision stage whose cross-coupled pair latches (alpha > 1 + gds/gm) adds C_D / (gm_D (alpha - 1 - gds/gm)) ln(dV_D / v_0); here alpha is 0.84
@@ -540,34 +588,34 @@ t = sum over the stages of C dV / I, each node's C the tables' cgg and cgd (Mill
 
 | term | value |
 |---|---|
-| tau, FP | 0.4182 ns |
-| tau, FN | 0.2655 ns |
-| tau, AD | 0.07403 ns |
-| t, folding nodes | 0.4613 ns |
-| C, FP recovery | 56.72 fF |
+| tau, FP | 0.4384 ns |
+| tau, FN | 0.263 ns |
+| tau, AD | 0.0722 ns |
+| t, folding nodes | 0.4805 ns |
+| C, FP recovery | 59.46 fF |
 | dV, FP recovery | 0.2442 V |
 | I, FP recovery | 9.85 uA |
-| t, FP recovery | 1.406 ns |
-| C, Z | 28.17 fF |
-| wiring, Z | 9.695 fF |
-| dV, Z | 0.1283 V |
+| t, FP recovery | 1.474 ns |
+| C, Z | 26.87 fF |
+| wiring, Z | 10.71 fF |
+| dV, Z | 0.1282 V |
 | I, Z | 4.674 uA |
-| t, Z | 0.7733 ns |
-| C, D1 | 17.66 fF |
-| wiring, D1 | 5.57 fF |
+| t, Z | 0.7371 ns |
+| C, D1 | 17.75 fF |
+| wiring, D1 | 5.667 fF |
 | dV, D1 | 0.7109 V |
 | I, D1 | 8.296 uA |
-| t, D1 | 1.513 ns |
-| C, O1 | 12.23 fF |
-| wiring, O1 | 3.536 fF |
+| t, D1 | 1.521 ns |
+| C, O1 | 12.18 fF |
+| wiring, O1 | 3.483 fF |
 | dV, O1 | 0.6 V |
 | I, O1 | 14.62 uA |
-| t, O1 | 0.502 ns |
-| C, OUT | 61.68 fF |
-| wiring, OUT | 6.855 fF |
+| t, O1 | 0.4999 ns |
+| C, OUT | 61.75 fF |
+| wiring, OUT | 6.927 fF |
 | dV, OUT | 0.6 V |
 | I, OUT | 55.55 uA |
-| t, OUT | 0.6662 ns |
+| t, OUT | 0.667 ns |
 | gm_eff | 260.9 uS |
 | G_Z | 50.26 uS |
 | I_H | 0.4242 uA |
@@ -632,7 +680,7 @@ sigma_VOS = sqrt(sum of (f sigma_dI)^2) / gm_eff, sigma_dI = sqrt((gm AVT / sqrt
 
 ### area, layout
 
-comparator.area_um2 = 1726 um2
+comparator.area_um2 = 1851 um2
 
 ```
 A = 2 x the device boxes (diffusion, contacts and gaps as drawn) + the guard rings of the pairs
@@ -640,7 +688,7 @@ A = 2 x the device boxes (diffusion, contacts and gaps as drawn) + the guard rin
 
 | term | value |
 |---|---|
-| device boxes | 812.6 um2 |
+| device boxes | 875.1 um2 |
 | placement factor | 2 |
 | guard rings | 101 um2 |
 | rings | 5 |
