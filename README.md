@@ -87,11 +87,12 @@ Each bench run is one ngspice process on one core, models included. The times be
 |---|---|---|---|---|
 | delay | tt and ss_hot, vcm 0.6 V, both steps | 64 | 2.7 to 2.8 s | 6929715 |
 | supply | tt and ff_hot, vcm 0.6 V | 8 | 0.5 to 0.6 s | 6929715 |
+| supply_large | tt and ff_hot, vcm 0.25 V, six operating points | 24 | 0.9 to 1.2 s | 0e72302 |
 | hyst | tt and ss_hot, vcm 0.6 V | 56 | 4.9 to 5.3 s | 6929715 |
 | offset | ss, 1.08 V, vcm 0.54 V, two mismatch samples | 40 | 8.5 to 9.0 s | 6929715 |
 | offset | ss, 1.08 V, vcm 0.05 V (offset_yield_low_cm), two mismatch samples | 40 | 8.7 to 9.6 s | 6929715 |
 | offset | tt, vcm 0.6 V, two mismatch samples | 40 | 10.2 to 11.2 s | 6929715 |
 
-The 248 runs add up to about 25 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run. The offset runs at tt exceed it since the decision stage was built, at 10.2 to 11.2 s two at a time and up to 13.9 s alone in another sitting, because the circuit takes more Newton iterations, not because of the bench (Run record, Bench run times). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
+The 272 runs add up to about 25 minutes of one core. The tests run the offset bench twice more on the schematic at tt (tests/test_benches.py, a made-up offset), each in about 8 s. The plan allows 10 s for one bench run. The offset runs at tt exceed it since the decision stage was built, at 10.2 to 11.2 s two at a time and up to 13.9 s alone in another sitting, because the circuit takes more Newton iterations, not because of the bench (Run record, Bench run times). No test holds that bound, because the project sets its budgets by counts of runs and a test would have to time a run in seconds. The report makes no simulation of its own and reads the sign-off's figures.
 
-`bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6e118b8 with an empty HOME, alone on the machine's cores 0 and 1) passed in 1570 s: 321 s for the set-up, 302 s for the tests, 920 s for the sign-off and 27 s for the report and the parasitics table against the committed pages. The earlier CI times are kept in the Run record, section CI times.
+`bash .ci/run` prints the time at which each step starts. The latest two-core run (`taskset -c 0,1 bash .ci/run` on a fresh clone of commit 0e72302 with an empty HOME, on the machine's cores 0 and 1, with nothing else on them) passed in 1417 s: 253 s for the set-up, 285 s for the tests, 854 s for the sign-off and 25 s for the report and the parasitics table against the committed pages. The earlier CI times are kept in the Run record, section CI times.

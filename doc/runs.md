@@ -36,6 +36,8 @@ The offset bench was timed again on 2026-12-24, after commit 79f2b1c gave it a f
 
 All four benches were timed again on 2026-12-24 on the decision stage of commit 6929715, in the decks that `signoff run signoff/comparator.toml` on its tree left in build/signoff/comparator/spec (the delay bench now with the large steps), two at a time on two cores (`taskset -c 4` and `taskset -c 5`) while a CI run used cores 0 and 1: supply 0.54 to 0.64 s, delay 2.72 to 2.83 s, hyst 4.93 to 5.26 s at tt and ss_hot, vcm 0.6 V; offset 8.52 and 8.96 s (samples 1 and 2 at ss, 1.08 V, vcm 0.54 V), 8.73 and 9.57 s (the same samples at vcm 0.05 V) and 10.16 and 11.22 s (samples 21 and 20 at tt). Single runs of the same offset decks on one core, one at a time, took 9.5 to 13.9 s, so the times moved by a third between sittings. The offset bench of commit 6929715 approaches each fine test and ramp in 400 ns instead of 100 ns, but that is not what made it slower: the bench before that change took 14.0 s in the deck of sample 20 at tt, and the new one 13.9 s, one after the other on one core. The decision stage makes each run take 27081 Newton iterations at about 0.47 ms each in that deck, so the offset runs at tt exceed the plan's 10 s for one run.
 
+The supply_large bench was timed on 2026-12-25 on commit 0e72302, in the decks at tt and ff_hot, vcm 0.25 V, that `signoff sim signoff/comparator.toml supply_large` left on the extracted layout (the same as the decks of a sign-off run but for comments and indentation), two at a time on two cores (`taskset -c 6` and `taskset -c 7`), twice each, while a CI run used cores 0 and 1: 1.08 and 1.21 s at tt, 0.90 and 0.92 s at ff_hot.
+
 The stretch rows offset_sigma and offset_sigma_typical read the samples of offset_yield and offset_paper and add no run. The sign-off with them left the same 80 offset folders, and the same 208 run logs, as the one of commit 0787e34 without them.
 
 ## Fault draw
@@ -59,12 +61,12 @@ The page check catches a change that lands without its page. It does not catch a
 
 Each run below was of a fresh clone beside ../shared, so that the sign-off's lock check compares the locked files, with an empty HOME, pinned to two cores (`taskset -c 0,1 bash .ci/run`; for 278dc90 cores 2 and 3). Since commit 7da65f7 the set-up is one step, `make`, which makes .venv from the distribution's Python. The earlier landings ran `make install`, `make tables` and `make` as three steps, added up below, with the package and scipy, matplotlib and pytest first uninstalled from the Python on PATH. Up to commit efa158d the report step ran simulations of its own. The times varied by a third or more from run to run with the same decks.
 
-| step | 6e118b8 | 57614e0 | e097216 | 2617acf | bd45478 | 6929715 | 8347ca8 | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| set-up: environment and install, netlist, layout, tables and mismatch coefficients (and the junction table from 57614e0) | 321 s | 291 s | 264 s | 272 s | 268 s | 281 s | 408 s | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
-| tests | 302 s | 339 s | 292 s | 258 s | 227 s | 254 s | 423 s | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
-| sign-off | 920 s | 926 s | 972 s | 918 s | 886 s | 918 s | 753 s | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
-| report | 27 s, against the committed page and the parasitics table | 34 s, against the committed page and the parasitics table | 24 s, against the committed page | 27 s, against the committed page | 21 s, against the committed page, which differed | 24 s, against the committed page | 42 s, against the committed page | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
-| total | 1570 s | 1590 s | 1553 s | 1475 s | 1402 s | 1477 s | 1627 s | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
+| step | 0e72302 | 6e118b8 | 57614e0 | e097216 | 2617acf | bd45478 | 6929715 | 8347ca8 | 278dc90 | 11cd397 | 73f4a79 | da0e411 | e02bf9c | 7b2eb0d | efa158d | 538cfaf |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| set-up: environment and install, netlist, layout, tables and mismatch coefficients (and the junction table from 57614e0) | 253 s | 321 s | 291 s | 264 s | 272 s | 268 s | 281 s | 408 s | 375 s | 374 s | 285 s | 289 s, 20 s of it the environment and install | 279 s | 329 s | 291 s | 515 s |
+| tests | 285 s | 302 s | 339 s | 292 s | 258 s | 227 s | 254 s | 423 s | 390 s | 385 s | 234 s | 255 s | 265 s | 313 s | 236 s | 208 s |
+| sign-off | 854 s | 920 s | 926 s | 972 s | 918 s | 886 s | 918 s | 753 s | 804 s | 778 s | 540 s | 499 s | 574 s | 480 s | 415 s | 601 s |
+| report | 25 s, against the committed page and the parasitics table | 27 s, against the committed page and the parasitics table | 34 s, against the committed page and the parasitics table | 24 s, against the committed page | 27 s, against the committed page | 21 s, against the committed page, which differed | 24 s, against the committed page | 42 s, against the committed page | 41 s, against the committed page | 54 s, against the committed page | 24 s, against the committed page | 24 s | 23 s | 24 s | 460 s, 88 runs of its own | 800 s, 86 runs |
+| total | 1417 s | 1570 s | 1590 s | 1553 s | 1475 s | 1402 s | 1477 s | 1627 s | 1610 s | 1591 s | 1083 s | 1068 s | 1141 s | 1146 s | 1402 s | 2124 s |
 
-The run of 6e118b8 was on 2026-12-24, alone on cores 0 and 1, and passed the same way. The run of 57614e0 was on 2026-12-24, alone on cores 0 and 1, and passed with the sign-off verdict OPEN and the report page and the parasitics table the same as the committed ones. The runs of 6929715, bd45478, 2617acf and e097216 were on 2026-12-24, each alone on cores 0 and 1. Those of 2617acf and e097216 passed, with the sign-off verdict OPEN and the page the same as the committed one; the two before it failed. That of 6929715 failed the sign-off's lock check, because signoff/pending held a project row under a key that the locked list does not have, which bd45478 moved. That of bd45478 passed the sign-off with the verdict OPEN and failed the page check, because the committed page had been built from a sign-off of the same tree that ran before signoff/pending listed every new row and gave the verdict FAIL; the figures were the same, and the next commit holds the page built from the sign-off of that CI run. The runs of 8347ca8, 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24. Those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1; that of 8347ca8 ran after them, alone, on cores 0 and 1. Each step of the three took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 81 %, the report by 71 to 125 %. The lone run was no faster than the two together, and the cause was not found. The runs of 8347ca8, 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.
+The run of 0e72302 was on 2026-12-25 on cores 0 and 1, while two short timings of the supply_large bench ran on cores 6 and 7, and passed with 736 tests passed and 5 listed misses, the sign-off verdict OPEN, and the report page and the parasitics table the same as the committed ones. The run of 6e118b8 was on 2026-12-24, alone on cores 0 and 1, and passed the same way. The run of 57614e0 was on 2026-12-24, alone on cores 0 and 1, and passed with the sign-off verdict OPEN and the report page and the parasitics table the same as the committed ones. The runs of 6929715, bd45478, 2617acf and e097216 were on 2026-12-24, each alone on cores 0 and 1. Those of 2617acf and e097216 passed, with the sign-off verdict OPEN and the page the same as the committed one; the two before it failed. That of 6929715 failed the sign-off's lock check, because signoff/pending held a project row under a key that the locked list does not have, which bd45478 moved. That of bd45478 passed the sign-off with the verdict OPEN and failed the page check, because the committed page had been built from a sign-off of the same tree that ran before signoff/pending listed every new row and gave the verdict FAIL; the figures were the same, and the next commit holds the page built from the sign-off of that CI run. The runs of 8347ca8, 278dc90, 11cd397, 73f4a79 and da0e411 were on 2026-12-24. Those of 278dc90 and 11cd397 ran at the same time, on cores 2 and 3 and on cores 0 and 1; that of 8347ca8 ran after them, alone, on cores 0 and 1. Each step of the three took longer than in the run of 73f4a79 with the same decks: the set-up and the sign-off by 31 to 49 %, the tests by 64 to 81 %, the report by 71 to 125 %. The lone run was no faster than the two together, and the cause was not found. The runs of 8347ca8, 278dc90 and 11cd397 built the page again from their own sign-off and found it the same as the committed one. That of da0e411 left doc/comparator/report.md unchanged. That of 73f4a79 built the page again from its sign-off and found it the same as the committed one.

@@ -32,7 +32,7 @@ XO1 and XO2 mirror the load currents at 2.85 times into the decision nodes D1 an
 
 ## Output stage
 
-XE2 copies the current of the diode XD2 at about 0.8 times into the nmos diode XE3, and XE3 is mirrored by XE4 onto O1, against XE1, which copies the current of XD1. XE2 takes its source from XEL, a leg of the PB mirror sized to pass 12.5 uA at a VDS of 0.14 V. While OUT is held high, D2 carries the whole winning decision current, and XE2 copies its share into XE3. In ngspice operating points at tt, the netlist of commit 6e118b8, without XEL, drew 16.9 uA through XE2 at +20 mV about vcm 0.6 V and 21.7 uA with INP at 1.15 V and INN at 0.05 V; the netlist of this commit draws 11.0 and 12.7 uA there, and XEL then drops 0.11 and 0.14 V. At rest XEL takes some of the gate drive of XE2 (55 mV with no input at vcm 0.6 V, where XE2 carries 6.3 uA beside 10.8 uA in XD2), so XE2 is sized for 1.0 times the current of XD2 at its VGS instead of 0.8, while XE3 and XE4 keep their sizes for 0.8. XE1 and XE4 are sized for twice the currents of XE2 and XE3 at the same VDS, so O1 still balances when the two decision currents are equal. The two never conduct together in a held state, so the extra width drives O1 harder without static current. This made the delays 0.1 to 0.6 ns shorter on the extracted layout (doc/comparator/delay.md, Attempts). O1 is the single-ended output of this comparison, and the inverter XIP, XIN drives OUT. Behind the load nodes the rising edge passes D2, E, O1 and OUT, and the falling edge D1, O1 and OUT.
+XE2 copies a share of the current of the diode XD2 into the nmos diode XE3, and XE3 is mirrored by XE4 onto O1, against XE1, which copies the current of XD1. XE2 takes its source from XEL, a leg of the PB mirror sized to pass 12.5 uA at a VDS of 0.14 V. While OUT is held high, D2 carries the whole winning decision current, and XE2 copies its share into XE3. In ngspice operating points at tt, the netlist of commit 6e118b8, without XEL, drew 16.9 uA through XE2 at +20 mV about vcm 0.6 V and 21.7 uA with INP at 1.15 V and INN at 0.05 V; the netlist of this commit draws 11.0 and 12.7 uA there, and XEL then drops 0.11 and 0.14 V. At rest XEL takes some of the gate drive of XE2 (55 mV with no input at vcm 0.6 V, where XE2 carries 6.3 uA beside 10.8 uA in XD2), so XE2 is sized for 1.0 times the current of XD2 at its VGS instead of 0.8, while XE3 and XE4 keep their sizes for 0.8. XE1 and XE4 are sized for twice the currents of XE2 and XE3 at the same VDS, so O1 still balances when the two decision currents are equal. The two never conduct together in a held state, so the extra width drives O1 harder without static current. This made the delays 0.1 to 0.6 ns shorter on the extracted layout (doc/comparator/delay.md, Attempts). O1 is the single-ended output of this comparison, and the inverter XIP, XIN drives OUT. Behind the load nodes the rising edge passes D2, E, O1 and OUT, and the falling edge D1, O1 and OUT.
 
 ## Hysteresis
 
