@@ -380,7 +380,8 @@ LARGE = ("vdd", "vcm", "points_high", "points_low", "idd_large_high_ua", "idd_la
     (40e-6, 20e-6, 10e-6, 0, 56.5, 30.5),
     # the states the other way round, and the greatest at the highest INN: the low state wins
     (20e-6, 40e-6, 0, 10e-6, 30.5, 56.5),
-    # less current at a higher INP: the greatest is the first point of each state, 40 + 5 - 6.5 and 20 + 5 - 0.5
+    # less current at a higher INP: the greatest of the high state is its first point (INP 0.65 V), 40 + 5 - 6.5, and
+    # that of the low state its last (INP 0.05 V), 20 + 5 - 0.5
     (40e-6, 20e-6, -10e-6, 0, 38.5, 24.5),
 ])
 def test_supply_large_input_takes_the_greatest(tmp_path, benches, ihigh, ilow, gp, gn, high, low):

@@ -189,7 +189,7 @@ def test_current_budget_just_inside_and_just_past(spec, tables, models, sized_fi
         assert total == pytest.approx(limit + offset_ua, abs=0.2)
         assert (problems == []) is passes, problems
         if not passes:
-            # XEL caps XE2 below the winning current of both inputs, so the large input is over by as much
+            # XEL caps XE2 at both inputs, so the large input gives the same total and is over the limit too
             assert [problem.split(":")[0] for problem in problems] == [
                 "current budget at ff_hot, 1.32 V, IBIAS 5.5 uA, output high, input 20 mV",
                 "current budget at ff_hot, 1.32 V, IBIAS 5.5 uA, output high, input 1100 mV"], problems
