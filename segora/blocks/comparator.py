@@ -815,6 +815,13 @@ def supply_limit(spec):
     return min(limits) * 1e-6
 
 
+def largest_input(spec):
+    """The largest differential input in V that the common-mode range allows, one input at each end: it steers the
+    whole load current to one side."""
+    low, high = spec.stimulus.common_mode_range_v
+    return high - low
+
+
 def current_budget(sized, tables, spec, circuits):
     """Supply current in both output states at tt (nominal IBIAS) and at ff_hot with the highest IBIAS and supply,
     at the lowest common mode, where the PMOS tail runs saturated, with the input held at the overdrive and at the
@@ -823,8 +830,7 @@ def current_budget(sized, tables, spec, circuits):
     record, problems = {"limit_ua": limit * 1e6}, []
     cases = [corner_condition(spec, "tt"),
              corner_condition(spec, CURRENT_CORNER, spec.supply.range_v[1], spec.bias.range_ua[1])]
-    low, high = spec.stimulus.common_mode_range_v
-    inputs = {"": spec.stimulus.overdrive_mv * 1e-3, "_large_input": high - low}
+    inputs = {"": spec.stimulus.overdrive_mv * 1e-3, "_large_input": largest_input(spec)}
     for condition in cases:
         circuit = circuits(condition)
         vcm = common_modes(spec, condition.vdd)[0]
@@ -1204,8 +1210,7 @@ def predictions(sizing_path=SIZING, tables=None, mismatch=pelgrom.DEFAULT_RESULT
 
     # supply with the input held at the width of the common-mode range, OUT high, at the lowest common mode of the
     # row supply_current_large_input, where the pmos tail runs saturated
-    low, high = spec.stimulus.common_mode_range_v
-    values = each(lambda circuit: circuit.supply(LARGE_INPUT_VCM_V, "high", high - low))
+    values = each(lambda circuit: circuit.supply(LARGE_INPUT_VCM_V, "high", largest_input(spec)))
     worst = binding(values, lambda value: value[0])
     text = equation.format(high=" + I_XE2, with the whole load current steered to one side (I_win = 2 I_O), so that "
                            "XE2 carries the current of XEL; the floors take their current from the other load node")
